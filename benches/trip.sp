@@ -1,0 +1,61 @@
+* Maedro sense-core trip bench: slow vout ramp through every threshold
+.param vdd=1.2
+.include ../spice/clock_gate.spice
+.include ../spice/sense_core.spice
+
+* ---------------------------------------------------------------------------
+* Design trip points, 0.72 V times 100 over the tap's unit count
+* ---------------------------------------------------------------------------
+.param trip_hi_v  = '72/77'
+.param trip_lo_v  = 0.9
+.param trip_lo1_v = '72/83'
+.param trip_lo2_v = '72/85'
+
+* ---------------------------------------------------------------------------
+* Surroundings
+* ---------------------------------------------------------------------------
+Vsup   sup    0   {vdd}
+Rsup   sup    vin 0.1
+XCIN   vin    0   cap_cmim w=100u l=100u
+Vclk   clksrc 0   PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
+Rclk   clksrc clk 200
+Vref   refsrc 0   0.72
+Rref   refsrc vref 1k
+Ven    ensrc  0   PWL(0 0 5n 0 5.05n {vdd})
+Ren    ensrc  en  200
+
+* vout rises 0.1 mV/ns from 0.80 to 0.96 V and falls back, so that the
+* decision latency cancels in the mean of the two crossings
+Vramp  rampsrc 0  PWL(0 0.80 20n 0.80 1620n 0.96 1640n 0.96 3240n 0.80)
+Rramp  rampsrc vout 0.1
+
+XGATE  clk en clk_g vin 0 clock_gate
+XCORE  vout vref clk_g en vin 0 hi lo lo1 lo2 sense_core
+
+* next-stage loads
+XLHI   hi  0  cap_cmim w=2.6u l=2.6u
+XLLO   lo  0  cap_cmim w=5.2u l=5.2u
+XLL1   lo1 0  cap_cmim w=2.6u l=2.6u
+XLL2   lo2 0  cap_cmim w=2.6u l=2.6u
+
+.save v(vout) v(hi) v(lo) v(lo1) v(lo2)
+.tran 250p 3240n
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+.meas tran hi_up    find v(vout) when v(hi)='vdd/2'  rise=1 from=20n   to=1640n
+.meas tran hi_down  find v(vout) when v(hi)='vdd/2'  fall=1 from=1640n to=3240n
+.meas tran lo_up    find v(vout) when v(lo)='vdd/2'  fall=1 from=20n   to=1640n
+.meas tran lo_down  find v(vout) when v(lo)='vdd/2'  rise=1 from=1640n to=3240n
+.meas tran lo1_up   find v(vout) when v(lo1)='vdd/2' fall=1 from=20n   to=1640n
+.meas tran lo1_down find v(vout) when v(lo1)='vdd/2' rise=1 from=1640n to=3240n
+.meas tran lo2_up   find v(vout) when v(lo2)='vdd/2' fall=1 from=20n   to=1640n
+.meas tran lo2_down find v(vout) when v(lo2)='vdd/2' rise=1 from=1640n to=3240n
+.meas tran hi_error_mv  param='((hi_up + hi_down)/2 - trip_hi_v)*1e3'
+.meas tran lo_error_mv  param='((lo_up + lo_down)/2 - trip_lo_v)*1e3'
+.meas tran lo1_error_mv param='((lo1_up + lo1_down)/2 - trip_lo1_v)*1e3'
+.meas tran lo2_error_mv param='((lo2_up + lo2_down)/2 - trip_lo2_v)*1e3'
+.meas tran lo_hysteresis_mv param='(lo_down - lo_up)*1e3'
+
+.end

@@ -1,0 +1,102 @@
+=============================
+Maedro design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design by cycle-level arithmetic, with no circuit
+simulation. Each finding below is carried with its severity, the fix taken in
+the design and the run that covers it. A run marked pending is listed in
+signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 14 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 1
+     - Integral-only one-switch loop with one clock of latency grows its orbit
+       until the code clips (55 to 200 mV peak to peak).
+     - Blocks ripple, fast-shift, DC error and overshoot rows
+     - Two-unit P segment driven from the lo latch within the clock, and
+       one-switch register moves every N_I clocks, captured on the falling
+       edge of clk_g.
+     - Loop model orbit at five corners and 1, 8, 16 mA (doc/loop_model.rst);
+       regulation bench ripple rows at typical. Other corners pending.
+   * - 2
+     - A lo1 that stays high through the loop latency repeats +3 moves and
+       overshoots at fast_cold.
+     - Blocks ripple at 16 mA and overshoot
+     - lo1 adds 3 once per excursion and re-arms when lo falls. lo2 and hi
+       act at most every second clock.
+     - Controller d_cosim smoke test (tests/test_controller_cosim.py); model
+       load-step sweep; load-step bench at typical. Other corners and the
+       cocotb sequences pending.
+   * - 3
+     - A fixed wake code either stalls at slow_hot or peaks above 0.95 V at
+       fast_cold.
+     - Blocks wake-up rows and regulation at slow corners
+     - Rate-limited wake ramp of one switch every M clocks with no cap, ended
+       by the first sample with lo low or hi high.
+     - Model wake from 0 and 0.3 V at 1, 2, 16 mA over every clock phase;
+       wake-up rows at typical. Other corners pending.
+   * - 4
+     - en low for 10 to 20 ns near an orbit peak at fast_cold strands the
+       ramp with hi disabled, and vout climbs to about 1.3 V.
+     - Functional overvoltage in a mode change
+     - The wake ramp also ends on hi, and hi acts in every mode.
+     - Glitch bench at typical at 1 and 16 mA (rows glitch_peak_1ma,
+       glitch_peak_16ma, glitch_recovery_1ma, glitch_recovery_16ma); model
+       glitch case. fast_cold 1 mA and slow_hot 16 mA pending.
+   * - 5
+     - StrongARM kickback through unequal tap and reference impedances
+       leaves about 26 mV of differential error at the decision.
+     - Blocks DC error rows and moves every threshold
+     - Each comparator has its own rppd reference branch equal to its tap's
+       Thevenin resistance, a 150 fF cap_cmim on both inputs, and a 2 pF
+       decoupled reference node in the core.
+     - Trip bench at typical (rows trip_lo, trip_hi, trip_lo1, trip_lo2).
+       Other corners pending.
+   * - 6
+     - At fast_cold and light load the one-sided orbit reaches hi's trip
+       point.
+     - Blocks ripple and fast-shift rows at light load
+     - hi and lo1 placed from the model's orbit peak and trough plus
+       3 sqrt(2) sigma of offset and the kickback residue, on a ladder of
+       100 units.
+     - Model orbit table; regulation bench fast_shifts at typical. fast_cold
+       and the mismatch run's fast_shifts pending.
+   * - 7
+     - Capture on the edge that starts the next comparison tears the
+       thermometer code when a decision is slow.
+     - Erodes margin, silicon hazard
+     - Capture on the falling edge of clk_g, bridge delays from the
+       standard-cell Liberty.
+     - Comparator bench at typical (row comparator_decision). slow_cold and
+       the flow's slack with that constraint pending.
+   * - 8
+     - Per-load runs at five corners and faults rerunning rows exceed the CI
+       time aim.
+     - Misses the CI aim
+     - One regulation run a corner carries the wake and the load staircase,
+       one load-step run carries both steps, other benches start precharged,
+       and the schematic ladder holds one rppd a tap interval.
+     - CPU time of each bench run and CI wall time in README.md.
+   * - 9
+     - The clock gate's input stage toggles at 400 MHz in power-down and
+       draws about 5.5 uA.
+     - Erodes margin of the 30 uA row
+     - Small input stage and NAND clock input. The row is measured as an
+       average over whole clock periods of a transient.
+     - Powerdown bench (row powerdown_current).
+   * - 10
+     - One switch for one clock budgeted inconsistently against the output
+       capacitance at bcs.
+     - Minor
+     - Step budget derived from the model's code-to-current table at bcs.
+     - Loop model table (doc/loop_model.rst).

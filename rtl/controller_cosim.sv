@@ -1,0 +1,44 @@
+// ---------------------------------------------------------------------------
+// controller_cosim.sv    controller wrapper for ngspice d_cosim
+// ---------------------------------------------------------------------------
+
+// vlnggen reorders ports, so the wrapper keeps exactly one input vector and
+// one output vector. d_cosim maps its node lists MSB first.
+module controller_cosim #(
+    parameter int N_I = 2,
+    parameter int M   = 8
+) (
+    input  logic [6:0]  pins,
+    output logic [23:0] on
+);
+
+    logic clk_g;
+    logic en;
+    logic fdr_en;
+    logic hi;
+    logic lo;
+    logic lo1;
+    logic lo2;
+
+    assign {clk_g, en, fdr_en, hi, lo, lo1, lo2} = pins;
+
+    // clock inverter
+    logic clk_n;
+
+    assign clk_n = !clk_g;
+
+    controller #(
+        .N_I (N_I),
+        .M   (M)
+    ) core (
+        .clk_n  (clk_n),
+        .rst_n  (en),
+        .fdr_en (fdr_en),
+        .hi     (hi),
+        .lo     (lo),
+        .lo1    (lo1),
+        .lo2    (lo2),
+        .on     (on)
+    );
+
+endmodule

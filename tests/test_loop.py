@@ -1,0 +1,408 @@
+# ---------------------------------------------------------------------------
+# test_loop.py             unit tests of the loop model and its measures
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop          # noqa: E402
+import switch_table  # noqa: E402
+
+from loop import Inputs, Params, State, next_state, RESET  # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+def released(code=0, **fields):
+    """Register state right after the synchroniser has let go."""
+    return replace(RESET, code=code, sync1=1, sync2=1, **fields)
+
+
+def run(state, samples, params):
+    codes = []
+    for sample in samples:
+        state = next_state(state, sample, params)
+        codes.append(state.code)
+    return state, codes
+
+
+LO = Inputs(lo=1)
+HIGH = Inputs(lo=0)
+
+
+def triangle(low, high, rise, fall, periods, start=0.0):
+    times, volts, marks, t = [], [], [], start
+    for _ in range(periods):
+        marks.append(t)
+        times += [t, t + rise]
+        volts += [low, high]
+        t += rise + fall
+    times.append(t)
+    volts.append(low)
+    marks.append(t)
+    return times, volts, marks
+
+
+# ---------------------------------------------------------------------------
+# Measures
+# ---------------------------------------------------------------------------
+def test_orbit_of_triangle():
+    times, volts, marks = triangle(0.89, 0.93, 2.0, 8.0, 5)
+    figures = loop.orbit_figures(times, volts, marks)
+    assert figures["ripple_pp"] == pytest.approx(0.040, abs=1e-9)
+    assert figures["mean"] == pytest.approx(0.910, abs=1e-9)
+    assert figures["peak"] == pytest.approx(0.93)
+    assert figures["trough"] == pytest.approx(0.89)
+
+
+def test_orbit_mean_is_time_weighted():
+    # 0.95 V for 3 ns and 0.85 V for 7 ns with 1 ps edges: mean 0.88 V
+    times, volts, marks = [], [], []
+    for k in range(4):
+        t = 10.0 * k
+        marks.append(t)
+        times += [t, t + 0.001, t + 3.0, t + 3.001]
+        volts += [0.85, 0.95, 0.95, 0.85]
+    times.append(40.0)
+    volts.append(0.85)
+    marks.append(40.0)
+    figures = loop.orbit_figures(times, volts, marks)
+    assert figures["mean"] == pytest.approx(0.88, abs=2e-4)
+    assert figures["ripple_pp"] == pytest.approx(0.10)
+
+
+def test_orbit_window_excludes_the_settling():
+    times, volts, marks = triangle(0.89, 0.91, 1.0, 1.0, 6, start=10.0)
+    times = [0.0, 5.0] + times
+    volts = [0.3, 0.99] + volts
+    figures = loop.orbit_figures(times, volts, marks)
+    assert figures["ripple_pp"] == pytest.approx(0.02)
+
+
+def test_undershoot_and_overshoot_of_a_step():
+    times = [0.0, 10.0, 15.0, 30.0, 40.0, 45.0, 60.0]
+    volts = [0.90, 0.90, 0.81, 0.90, 0.90, 0.97, 0.90]
+    assert loop.undershoot(times, volts, 10.0, 40.0) == pytest.approx(0.090)
+    assert loop.overshoot(times, volts, 40.0, 60.0) == pytest.approx(0.070)
+    # the release peak lies outside the step window and must not count
+    assert loop.overshoot(times, volts, 10.0, 40.0) == pytest.approx(0.0)
+
+
+def test_settle_time():
+    times = [0.0, 100.0, 300.0, 320.0, 800.0]
+    volts = [0.0, 0.5, 0.95, 0.90, 0.90]
+    # last point outside 0.9 +- 25 mV is 300 ns, measured from 100 ns
+    assert loop.settle_time(times, volts, 100.0) == pytest.approx(200.0)
+
+
+def test_settle_time_fails_when_never_settled():
+    times = [0.0, 100.0, 200.0]
+    volts = [0.0, 0.5, 0.7]
+    with pytest.raises(ValueError):
+        loop.settle_time(times, volts, 0.0)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_picks_the_largest_in_either_order(order):
+    values = {"a": {"x": 0.030}, "b": {"x": 0.012}}
+    results = {name: values[name] for name in order}
+    assert loop.worst(results, "x") == ("a", 0.030)
+    assert loop.worst(results, "x", min) == ("b", 0.012)
+
+
+@pytest.mark.parametrize("times, volts", [
+    ([0.0, 1.0, 2.0], [0.9, 0.9]),
+    ([0.0, 1.0, 2.0], [0.9, float("nan"), 0.9]),
+    ([0.0, 2.0, 1.0], [0.9, 0.9, 0.9]),
+    ([0.0], [0.9]),
+])
+def test_garbled_waveform_raises(times, volts):
+    with pytest.raises(ValueError):
+        loop.undershoot(times, volts, 0.0, 1.0)
+
+
+def test_orbit_needs_two_whole_orbits():
+    times, volts, marks = triangle(0.89, 0.93, 2.0, 8.0, 1)
+    with pytest.raises(ValueError):
+        loop.orbit_figures(times, volts, marks)
+
+
+def test_window_outside_waveform_raises():
+    with pytest.raises(ValueError):
+        loop.undershoot([0.0, 1.0], [0.9, 0.9], 0.0, 5.0)
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(ValueError):
+        loop.worst({}, "x")
+
+
+# ---------------------------------------------------------------------------
+# Ladder, load and table
+# ---------------------------------------------------------------------------
+def test_trip_points():
+    assert loop.trip(80) == pytest.approx(0.900)
+    assert loop.trip(79) == pytest.approx(0.91139, abs=1e-5)
+    assert loop.trip(82) == pytest.approx(0.87805, abs=1e-5)
+    with pytest.raises(ValueError):
+        loop.trip(0)
+
+
+def test_load_knee_and_edges():
+    load = loop.Load.steps(1e-3, [(10.0, 16e-3)], edge=1.0)
+    assert load.at(5.0, 0.9) == pytest.approx(1e-3)
+    assert load.at(10.5, 0.9) == pytest.approx(8.5e-3)
+    assert load.at(20.0, 0.9) == pytest.approx(16e-3)
+    assert load.at(20.0, 0.15) == pytest.approx(8e-3)
+    assert load.at(20.0, -0.1) == 0.0
+
+
+def test_load_out_of_order_raises():
+    with pytest.raises(ValueError):
+        loop.Load([(5.0, 1e-3), (1.0, 2e-3)])
+
+
+def table_rows(corner="typ", drop=None):
+    rows = []
+    for vin in (1.14, 1.2, 1.26):
+        for vout in (0.0, 0.5, 1.0):
+            rows.append({"corner": corner, "quantity": "current_ma", "code": "1",
+                         "vin_v": str(vin), "vout_v": str(vout),
+                         "value": str(2.0 * (1.0 - vout / 2) * vin / 1.2)})
+    for name, value in (("delay_on_ns", 0.1), ("delay_off_ns", 0.05),
+                        ("cap_on_ff", 30.0), ("cap_off_ff", 10.0)):
+        rows.append({"corner": corner, "quantity": name, "code": "1", "vin_v": "1.2",
+                     "vout_v": "0.9", "value": str(value)})
+    return [row for row in rows if row["quantity"] != drop]
+
+
+def test_table_interpolates_and_scales_by_code():
+    table = loop.SwitchTable(table_rows(), "typ")
+    assert table.current(1, 1.2, 0.25) == pytest.approx(1.75e-3)
+    assert table.current(4, 1.2, 0.25) == pytest.approx(7.0e-3)
+    assert table.current(1, 1.23, 0.5) == pytest.approx(1.5e-3 * 1.23 / 1.2)
+    assert table.current(0, 1.2, 0.5) == 0.0
+
+
+def test_table_without_delay_raises():
+    with pytest.raises(ValueError):
+        loop.SwitchTable(table_rows(drop="delay_on_ns"), "typ")
+
+
+@pytest.mark.parametrize("value", ["nan", "1.2.3", ""])
+def test_table_with_garbled_value_raises(value):
+    rows = table_rows()
+    rows[4]["value"] = value
+    with pytest.raises(ValueError):
+        loop.SwitchTable(rows, "typ")
+
+
+def test_table_without_corner_raises():
+    with pytest.raises(ValueError):
+        loop.SwitchTable(table_rows(), "slow_hot")
+
+
+def test_missing_table_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        loop.read_table(tmp_path / "absent.csv")
+
+
+def test_table_with_wrong_columns_raises(tmp_path):
+    path = tmp_path / "bad.csv"
+    path.write_text("# generated\ncorner,what,value\ntyp,current_ma,1\n")
+    with pytest.raises(ValueError):
+        loop.read_table(path)
+
+
+def test_committed_table_names_its_generator():
+    first = (ROOT / "model" / "switch_table.csv").read_text().split("\n")[0]
+    assert first.startswith("# generated by python3 model/switch_table.py")
+
+
+def test_committed_table_covers_every_corner():
+    rows = loop.read_table()
+    for corner in switch_table.CORNERS:
+        plant = loop.make_plant(corner, rows)
+        assert 0.5e-3 < plant.unit(0.9) < 6e-3
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(ValueError):
+        loop.make_plant("nokit", loop.read_table())
+
+
+# ---------------------------------------------------------------------------
+# Plant
+# ---------------------------------------------------------------------------
+def test_discharge_rate_with_switches_off():
+    # en low: every switch off, 1 mA from about 2.2 nF at slow_hot
+    plant = loop.make_plant("slow_hot", loop.read_table())
+    design = loop.Design()
+    trace = loop.simulate(plant, design, loop.Load.constant(1e-3), 100.0,
+                          en_start=0, v_start=0.9)
+    c_total = plant.c_out + loop.LADDER_CAP_F + 26 * plant.table.cap_on
+    expected = 0.9 - 1e-3 * 100e-9 / c_total
+    assert trace.volts[-1] == pytest.approx(expected, abs=1e-4)
+    assert trace.volts[-1] < 0.9
+
+
+def test_synthetic_spread_is_five_to_one():
+    rows = loop.read_table()
+    wide = loop.make_plant("wide_fast", rows).unit(0.9)
+    slow = loop.make_plant("slow_hot", rows).unit(0.9)
+    assert wide / slow == pytest.approx(5.0, rel=1e-6)
+
+
+def test_step_too_coarse_does_not_move_the_orbit():
+    plant = loop.make_plant("fast_cold", loop.read_table())
+    design = loop.Design()
+    figures = []
+    for step in (1.0, 0.1):
+        trace = loop.simulate(plant, design, loop.Load.constant(8e-3), 600.0,
+                              state=loop.running_state(2), step_ns=step)
+        figures.append(loop.orbit_figures(trace.times, trace.volts, trace.lo_rises(300.0)))
+    assert figures[0]["ripple_pp"] == pytest.approx(figures[1]["ripple_pp"], abs=2e-4)
+
+
+# ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+def test_reset_clears_everything():
+    busy = State(code=17, wake=0, lo1_armed=0, div=1, ramp=3, guard=1, sync1=1, sync2=1)
+    assert next_state(busy, Inputs(lo=1, rst_n=0), Params()) == RESET
+
+
+def test_synchroniser_holds_two_edges():
+    params = Params(n_i=1, m=1)
+    state, codes = run(RESET, [LO] * 4, params)
+    assert codes == [0, 0, 1, 2]
+
+
+def test_wake_ramp_every_m():
+    params = Params(n_i=2, m=3)
+    state, codes = run(released(), [LO] * 9, params)
+    assert codes == [0, 0, 1, 1, 1, 2, 2, 2, 3]
+    assert state.wake == 1
+
+
+def test_wake_ignores_fast_rules():
+    params = Params(n_i=2, m=2)
+    _, codes = run(released(), [Inputs(lo=1, lo1=1, lo2=1)] * 4, params)
+    assert codes == [0, 1, 1, 2]
+
+
+def test_wake_ends_on_lo_low_with_normal_rules():
+    params = Params(n_i=2, m=1)
+    state, codes = run(released(), [LO, LO, LO, HIGH], params)
+    # div is 1 on the fourth edge, so the ending sample removes one
+    assert codes == [1, 2, 3, 2]
+    assert state.wake == 0
+
+
+def test_wake_ends_on_hi_with_six_down():
+    params = Params(n_i=2, m=1)
+    state, codes = run(released(), [LO] * 8 + [Inputs(hi=1, lo=0)], params)
+    assert codes == [1, 2, 3, 4, 5, 6, 7, 8, 2]
+    assert state.wake == 0 and state.guard == 1
+
+
+def test_early_exit_on_lo1_low_removes_six():
+    params = Params(n_i=2, m=1, early_exit=True)
+    ramp = [Inputs(lo=1, lo1=1)] * 8
+    state, codes = run(released(), ramp + [Inputs(lo=1, lo1=0)], params)
+    assert codes == [1, 2, 3, 4, 5, 6, 7, 8, 2]
+    assert state.wake == 0 and state.guard == 1 and state.rule == "exit"
+
+
+def test_early_exit_acts_without_fdr():
+    params = Params(n_i=2, m=1, early_exit=True)
+    ramp = [Inputs(lo=1, lo1=1, fdr_en=0)] * 3
+    _, codes = run(released(), ramp + [Inputs(lo=1, lo1=0, fdr_en=0)], params)
+    assert codes == [1, 2, 3, 0]
+
+
+def test_one_switch_every_n_i():
+    params = Params(n_i=3, m=1)
+    _, codes = run(released(5, wake=0), [LO] * 6 + [HIGH] * 6, params)
+    assert codes == [5, 5, 6, 6, 6, 7, 7, 7, 6, 6, 6, 5]
+
+
+def test_lo1_once_per_excursion_and_rearm():
+    params = Params(n_i=4, m=1)
+    dip = Inputs(lo=1, lo1=1)
+    samples = [dip, dip, dip, HIGH, dip]
+    state, codes = run(released(5, wake=0), samples, params)
+    # +3, nothing (div 1), nothing (div 2), -1 at div 3 and re-arm, +3 again
+    assert codes == [8, 8, 8, 7, 10]
+
+
+def test_lo2_every_second_clock():
+    params = Params(n_i=2, m=1)
+    deep = Inputs(lo=1, lo1=1, lo2=1)
+    _, codes = run(released(2, wake=0), [deep] * 4, params)
+    # +6, then lo1 +3 while guarded, +6, then rule d at div 1
+    assert codes == [8, 11, 17, 18]
+
+
+def test_hi_every_second_clock_and_priority_over_lo2():
+    params = Params(n_i=2, m=1)
+    both = Inputs(hi=1, lo=0, lo2=1)
+    _, codes = run(released(20, wake=0), [both] * 4, params)
+    # -6, guarded so rule d at div 1 removes one, -6, guarded again at div 1
+    assert codes == [14, 13, 7, 6]
+
+
+def test_fdr_off_moves_one_switch():
+    params = Params(n_i=1, m=1)
+    samples = [Inputs(hi=1, lo=0, fdr_en=0), Inputs(lo=1, lo1=1, lo2=1, fdr_en=0)]
+    _, codes = run(released(10, wake=0), samples, params)
+    assert codes == [9, 10]
+
+
+def test_saturation_at_both_ends():
+    params = Params(n_i=1, m=1)
+    _, codes = run(released(22, wake=0), [Inputs(lo=1, lo1=1, lo2=1)] * 2, params)
+    assert codes == [24, 24]
+    _, codes = run(released(23, wake=0), [LO] * 3, params)
+    assert codes == [24, 24, 24]
+    _, codes = run(released(4, wake=0), [Inputs(hi=1)], params)
+    assert codes == [0]
+    _, codes = run(released(1, wake=0), [HIGH] * 3, params)
+    assert codes == [0, 0, 0]
+
+
+def test_parameters_out_of_range_raise():
+    with pytest.raises(ValueError):
+        Params(n_i=5)
+    with pytest.raises(ValueError):
+        Params(m=0)
+    with pytest.raises(ValueError):
+        loop.Design(tap_hi=81)
+
+
+# ---------------------------------------------------------------------------
+# Chosen design, short runs
+# ---------------------------------------------------------------------------
+def test_chosen_orbit_has_no_fast_move():
+    rows = loop.read_table()
+    for corner, load in (("fast_cold", 1e-3), ("slow_hot", 16e-3)):
+        figures = loop.orbit(loop.make_plant(corner, rows), loop.Design(), load)
+        assert figures["fast_moves"] == 0
+        assert figures["ripple_pp"] < 0.040
+
+
+def test_taps_clear_the_margin():
+    design = loop.Design()
+    assert loop.trip(design.tap_hi) - loop.TARGET_V > loop.MARGIN_V
+    assert loop.TARGET_V - loop.trip(design.tap_1) > loop.MARGIN_V
+    assert loop.MARGIN_V == pytest.approx(0.01473, abs=1e-5)
+    assert math.isclose(loop.hi_tap(0.0188), 77)
+    assert loop.lo1_tap(0.0139) == 83
