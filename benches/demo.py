@@ -18,7 +18,7 @@ HEADER = f"""* Maedro regulation at typical
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
 .lib {MODELS}/models/cornerRES.lib res_typ
 .lib {MODELS}/models/cornerCAP.lib cap_typ
-.option method=gear reltol=1e-3 chgtol=1e-13 abstol=1e-9 vntol=1e-4
+.option method=gear reltol=1e-3
 .temp 27
 """
 
@@ -75,7 +75,7 @@ def plot(data, out):
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (ns)")
     for axis in (top, bottom):
-        for edge in (900, 1300, 1700):
+        for edge in (600, 850, 1100):
             axis.axvline(edge, color="grey", linewidth=0.4, linestyle=":")
     figure.tight_layout()
     figure.savefig(out)

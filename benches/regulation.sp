@@ -21,7 +21,7 @@ XDUT   vin 0 vout vref clk en fdr_en maedro
 XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
 
 * load in mA, cut below 0.3 V as logic does
-Vprof  prof   0   PWL(0 2 900n 2 901n 1 1300n 1 1301n 8 1700n 8 1701n 16)
+Vprof  prof   0   PWL(0 2 600n 2 601n 1 850n 1 851n 8 1100n 8 1101n 16)
 Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
 
 * ---------------------------------------------------------------------------
@@ -40,35 +40,35 @@ Berr   err    0   V = abs(v(vout) - 0.9)
 
 .ic v(vout)=0
 .save v(vout) v(code) v(fast) v(err)
-.tran 250p 2100n
+.tran 250p 1350n
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran wake_last    when v(err)=0.025 cross=last from=20n to=900n
+.meas tran wake_last    when v(err)=0.025 cross=last from=20n to=600n
 .meas tran wake_time_ns param='(wake_last - 20n)*1e9'
-.meas tran wake_peak_v  max v(vout) from=20n to=900n
+.meas tran wake_peak_v  max v(vout) from=20n to=600n
 
-.meas tran mean_2ma     avg v(vout) from=700n to=900n
-.meas tran mean_1ma     avg v(vout) from=1100n to=1300n
-.meas tran mean_8ma     avg v(vout) from=1500n to=1700n
-.meas tran mean_16ma    avg v(vout) from=1900n to=2100n
+.meas tran mean_2ma     avg v(vout) from=450n to=600n
+.meas tran mean_1ma     avg v(vout) from=700n to=850n
+.meas tran mean_8ma     avg v(vout) from=950n to=1100n
+.meas tran mean_16ma    avg v(vout) from=1200n to=1350n
 .meas tran dc_error_2ma_mv  param='(mean_2ma - 0.9)*1e3'
 .meas tran dc_error_1ma_mv  param='(mean_1ma - 0.9)*1e3'
 .meas tran dc_error_8ma_mv  param='(mean_8ma - 0.9)*1e3'
 .meas tran dc_error_16ma_mv param='(mean_16ma - 0.9)*1e3'
 
-.meas tran pp_1ma       pp v(vout) from=1100n to=1300n
-.meas tran pp_8ma       pp v(vout) from=1500n to=1700n
-.meas tran pp_16ma      pp v(vout) from=1900n to=2100n
+.meas tran pp_1ma       pp v(vout) from=700n to=850n
+.meas tran pp_8ma       pp v(vout) from=950n to=1100n
+.meas tran pp_16ma      pp v(vout) from=1200n to=1350n
 .meas tran ripple_1ma_mv    param='pp_1ma*1e3'
 .meas tran ripple_8ma_mv    param='pp_8ma*1e3'
 .meas tran ripple_16ma_mv   param='pp_16ma*1e3'
 .meas tran ripple_worst_mv  param='max(max(pp_1ma, pp_8ma), pp_16ma)*1e3'
 
-.meas tran fast_1ma     integ v(fast) from=1100n to=1300n
-.meas tran fast_8ma     integ v(fast) from=1500n to=1700n
-.meas tran fast_16ma    integ v(fast) from=1900n to=2100n
+.meas tran fast_1ma     integ v(fast) from=700n to=850n
+.meas tran fast_8ma     integ v(fast) from=950n to=1100n
+.meas tran fast_16ma    integ v(fast) from=1200n to=1350n
 .meas tran fast_shifts  param='floor((fast_1ma + fast_8ma + fast_16ma)/2.5n + 0.5)'
 
 .end

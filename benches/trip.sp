@@ -16,7 +16,7 @@
 * ---------------------------------------------------------------------------
 Vsup   sup    0   {vdd}
 Rsup   sup    vin 0.1
-XCIN   vin    0   cap_cmim w=100u l=100u
+XCIN   vin    0   cap_cmim w=816.5u l=816.5u
 Vclk   clksrc 0   PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 Rclk   clksrc clk 200
 Vref   refsrc 0   0.72
@@ -32,11 +32,13 @@ Rramp  rampsrc vout 0.1
 XGATE  clk en clk_g vin 0 clock_gate
 XCORE  vout vref clk_g en vin 0 hi lo lo1 lo2 sense_core
 
-* next-stage loads
-XLHI   hi  0  cap_cmim w=2.6u l=2.6u
-XLLO   lo  0  cap_cmim w=5.2u l=5.2u
-XLL1   lo1 0  cap_cmim w=2.6u l=2.6u
-XLL2   lo2 0  cap_cmim w=2.6u l=2.6u
+* next-stage loads: the P segment's two drivers on lo, a logic input on the rest
+* A small cap_cmim would put its 55 mohm series resistor in a femtosecond time
+* constant, which stops ngspice on a time step too small.
+XLHI   hi  0  cparasitic c=10f
+XLLO   lo  0  cparasitic c=30f
+XLL1   lo1 0  cparasitic c=10f
+XLL2   lo2 0  cparasitic c=10f
 
 .save v(vout) v(hi) v(lo) v(lo1) v(lo2)
 .tran 250p 3240n

@@ -100,3 +100,14 @@ signoff/pending until it exists.
      - Minor
      - Step budget derived from the model's code-to-current table at bcs.
      - Loop model table (doc/loop_model.rst).
+   * - 11
+     - Found with the loop model after the review. A rate-limited wake ramp
+       ended by lo low or hi high arrives at 0.9 V with about five units and
+       the P segment on, and peaks at 0.951 V at typical and 0.958 V at
+       fast_cold for every M up to 8.
+     - Blocks the wakeup_peak row
+     - The ramp ends on the first sample with lo1 low or hi high, which
+       removes six switches and sets the guard whatever fdr_en is. M = 8.
+     - Model wake table (doc/loop_model.rst, section 5);
+       tests/test_controller_cosim.py against the model's controller;
+       wake-up rows at typical. Other corners pending.

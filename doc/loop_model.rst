@@ -80,7 +80,7 @@ reset      rst_n low (asynchronous)                      code 0, wake 1, lo1_arm
 sync       first two clk_n edges after rst_n rises       none, registers held in reset
 ramp       wake, lo high, hi low                         ramp counts modulo M, +1 when
                                                          ramp was M − 1
-wake end   wake, lo low or hi high                       wake 0, then rules a to d
+wake end   wake, lo1 low or hi high                      wake 0, −6, guard 1, no other move
 a          hi, fdr_en, guard low                         −6
 b          lo2, fdr_en, guard low                        +6
 c          lo1, fdr_en, lo1_armed                        +3, lo1_armed 0
@@ -89,8 +89,10 @@ d          div = N_I − 1                                 +1 if lo, else −1
 
 On every edge div counts modulo N_I (in the ramp too), guard is set only when
 rule a or b acted, and lo1_armed returns to 1 whenever lo is low. The code
-saturates at 0 and 24. ``Params.early_exit`` selects the wake exit proposed in
-section 5.2. With ``early_exit`` false the rules are exactly those above.
+saturates at 0 and 24. The wake end above is the early exit of section 5.2,
+which ``Params.early_exit`` selects and ``rtl/controller.sv`` implements. With
+``early_exit`` false the wake instead ends on lo low or hi high and hands that
+sample to rules a to d, as first planned.
 
 1.4 Measures
 ------------
@@ -182,7 +184,7 @@ t_hi               n = 77    0.9351 V, 35.1 mV above 0.9 V
 t_0                n = 80    0.9000 V
 t_1                n = 83    0.8675 V, dV1 = 32.5 mV
 t_2                n = 85    0.8471 V, dV2 = 52.9 mV
-wake exit          early     section 5.2, a change of the controller rules
+wake exit          early     section 5.2, lo1 low or hi high, then −6
 =================  ========  ============================================
 
 3.1 P and N_I
@@ -317,7 +319,7 @@ Only wide_fast at 1 mA fires hi in that case, as section 3.2 predicts.
 5.1 With the rules as specified
 -------------------------------
 
-With the controller rules as they stand, the wake ramp ends on the first sample
+With the rules as first planned, the wake ramp ends on the first sample
 with lo low or hi high. At the fast corners the ramp reaches 0.9 V with about
 five units plus the P segment conducting, so vout rises at about 15 mV/ns when
 it crosses lo. hi removes six switches only after the next sample plus 1.7 ns,
@@ -346,11 +348,11 @@ that M would have to be about 60 for the ramp to arrive with at most two units
 above the load, and slow_hot at 16 mA would then need more than 2 µs to reach
 its code.
 
-5.2 Proposed rule change
-------------------------
+5.2 Early wake exit
+-------------------
 
 The smallest change that was found to meet the targets is an earlier exit from
-the ramp:
+the ramp, which the controller now implements:
 
   If wake = 1 and (hi = 1 or lo1 = 0): wake <= 0, code -= 6 (saturating at 0)
   and guard <= 1. No other move is made on this edge. The exit acts whatever
@@ -360,8 +362,8 @@ The exit fires while vout is still dV1 below the target, so the six switches
 have left before vout reaches 0.9 V, and the P segment with the one-switch
 rules finishes the approach. At slow_hot and 16 mA the exit leaves the code six
 below the load for a few clocks, and lo2 (rule b) or the one-switch rule refills
-it. The cocotb bench needs the same change in ``rtl/controller.sv`` before it
-can compare the RTL with ``next_state`` with ``early_exit`` set.
+it. ``tests/test_controller_cosim.py`` compares the controller's d_cosim trace
+with ``next_state`` and ``early_exit`` set, edge by edge.
 
 Two other exits were tried in the model while the rule was chosen and are not
 kept as options: an exit on lo low that halves the code, and an exit on lo2 low

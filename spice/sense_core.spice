@@ -1,21 +1,63 @@
 * ---------------------------------------------------------------------------
-* sense_core.spice           ladder, reference branches and four comparators
+* sense_core.spice           ladder, reference replica and four comparators
 * ---------------------------------------------------------------------------
-* Each comparator sees its tap and its own reference branch through equal
-* resistance and equal capacitance, so the kick at evaluation is common mode.
+* The reference inputs hang on a replica of the ladder whose two ends are tied
+* to the decoupled reference node. Each reference input then sees the same
+* resistances to its neighbours and to a stiff node as its tap, with equal
+* capacitance, so the kick of the four comparators is common mode. Separate
+* branches of the tap's Thevenin resistance to one node left 13 to 18 mV of
+* trip error at typical.
+
+* replica of the ladder, no DC current
+.subckt reference_ladder vref r_hi r_0 r_1 r_2 vss
+
+* units 86 to 100
+XF20 vref f19  vss ladder_five
+XF19 f19  f18  vss ladder_five
+XF18 f18  r_2  vss ladder_five
+
+* units 78 to 85
+XR85 r_2  u84  vss rppd w=2u l=0.5u
+XR84 u84  r_1  vss rppd w=2u l=0.5u
+XR83 r_1  u82  vss rppd w=2u l=0.5u
+XR82 u82  u81  vss rppd w=2u l=0.5u
+XR81 u81  r_0  vss rppd w=2u l=0.5u
+XR80 r_0  u79  vss rppd w=2u l=0.5u
+XR79 u79  u78  vss rppd w=2u l=0.5u
+XR78 u78  r_hi vss rppd w=2u l=0.5u
+
+* units 1 to 77
+XR77 r_hi u76  vss rppd w=2u l=0.5u
+XR76 u76  u75  vss rppd w=2u l=0.5u
+XF15 u75  f14  vss ladder_five
+XF14 f14  f13  vss ladder_five
+XF13 f13  f12  vss ladder_five
+XF12 f12  f11  vss ladder_five
+XF11 f11  f10  vss ladder_five
+XF10 f10  f9   vss ladder_five
+XF9  f9   f8   vss ladder_five
+XF8  f8   f7   vss ladder_five
+XF7  f7   f6   vss ladder_five
+XF6  f6   f5   vss ladder_five
+XF5  f5   f4   vss ladder_five
+XF4  f4   f3   vss ladder_five
+XF3  f3   f2   vss ladder_five
+XF2  f2   f1   vss ladder_five
+XF1  f1   vref vss ladder_five
+
+* tap wiring, as on the ladder
+XCW1 r_hi vss cparasitic c=5f
+XCW2 r_0  vss cparasitic c=5f
+XCW3 r_1  vss cparasitic c=5f
+XCW4 r_2  vss cparasitic c=5f
+.ends reference_ladder
+
 .subckt sense_core vout vref clk_g en vin vss hi lo lo1 lo2
 
-* divider
-XLAD vout en t_hi t_0 t_1 t_2 vss ladder
-
-* decoupled reference node
-XCREF vref vss cap_cmim w=36.5u l=36.5u        $ 2 pF holds the shared node through four kicks
-
-* reference branches, each equal to its tap's Thevenin resistance
-XRBH vref r_hi vss rppd w=2u l=13.40u          $ 1762 ohm, 77 units
-XRB0 vref r_0  vss rppd w=2u l=12.08u          $ 1592 ohm, 80 units
-XRB1 vref r_1  vss rppd w=2u l=10.62u          $ 1404 ohm, 83 units
-XRB2 vref r_2  vss rppd w=2u l=9.573u          $ 1269 ohm, 85 units
+* divider and its replica
+XLAD  vout en t_hi t_0 t_1 t_2 vss ladder
+XREP  vref r_hi r_0 r_1 r_2 vss reference_ladder
+XCREF vref vss cap_cmim w=36.5u l=36.5u        $ 2 pF, the replica's stiff end
 
 * matched input capacitors
 XCTH t_hi vss cap_cmim w=10u l=10u             $ 150 fF, tap time constant under 0.3 ns

@@ -17,7 +17,7 @@ Fix
 ===
 
 Every bench now prints at 250 ps, which leaves the step to the truncation
-error, and the configuration sets reltol = 1e-3, abstol = 1 nA,
-vntol = 100 uV and chgtol = 0.1 fC with the Gear method. On the first 40 ns
-of the regulation bench at typical this went from 2376 to 680 accepted steps
-and from 24 s to 8 s of CPU time.
+error, and the configuration sets reltol = 1e-3 with the Gear method. On the
+first 40 ns of the regulation bench at typical the step count fell from 2376
+to 1170 and the CPU time from 24 s to 16 s. Looser vntol, abstol and chgtol
+were tried as well and dropped (see the note on time steps too small).
