@@ -19,7 +19,7 @@ test: rtl
 # ---------------------------------------------------------------------------
 # Sign-off: every configuration, whole, then the open items
 # ---------------------------------------------------------------------------
-check: rtl test
+check: rtl rtl-lint test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \

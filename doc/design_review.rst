@@ -5,10 +5,11 @@ Maedro design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design by cycle-level arithmetic, with no circuit
-simulation. Each finding below is carried with its severity, the fix taken in
-the design and the run that covers it. A run marked pending is listed in
-signoff/pending until it exists.
+The findings below come from the design review of the plan, which worked by
+cycle-level arithmetic and ran no circuit simulation, and finding 11 from the
+loop model. Each is carried with its severity, the fix taken in the design and
+the run that covers it. A run marked pending is listed in signoff/pending
+until it exists.
 
 .. list-table::
    :header-rows: 1
