@@ -17,7 +17,7 @@ Fix
 ===
 
 Every bench now prints at 250 ps, which leaves the step to the truncation
-error, and the configuration sets reltol = 1e-3 with the Gear method. On the
-first 40 ns of the regulation bench at typical the step count fell from 2376
-to 1170 and the CPU time from 24 s to 16 s. Looser vntol, abstol and chgtol
+error, and the configuration sets reltol = 1e-3 with the Gear method. On a
+hand run of the first 40 ns of benches/regulation.sp at typ (schematic) the
+step count fell from 2376 to 1170 and the CPU time from 24 s to 16 s. Looser vntol, abstol and chgtol
 were tried as well and dropped (see the note on time steps too small).
