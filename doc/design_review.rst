@@ -58,11 +58,13 @@ until it exists.
      - StrongARM kickback through unequal tap and reference impedances
        leaves about 26 mV of differential error at the decision.
      - Blocks DC error rows and moves every threshold
-     - Each comparator has its own rppd reference branch equal to its tap's
-       Thevenin resistance, a 150 fF cap_cmim on both inputs, and a 2 pF
-       decoupled reference node in the core.
-     - Trip bench at typical (rows trip_lo, trip_hi, trip_lo1, trip_lo2).
-       Other corners pending.
+     - The reference inputs hang on a replica of the ladder with both ends
+       at a 2 pF decoupled reference node, so each sees its tap's network,
+       with a 150 fF cap_cmim on every input. Separate branches equal to
+       each tap's Thevenin resistance, as first planned, still left 13 to
+       18 mV (doc/notes/kickback_trip_error.rst).
+     - Trip bench at typical (rows trip_lo, trip_hi, trip_lo1, trip_lo2,
+       +1.7 to +3.5 mV in signoff run, schematic). Other corners pending.
    * - 6
      - At fast_cold and light load the one-sided orbit reaches hi's trip
        point.

@@ -2,8 +2,9 @@
 Trip points 13 to 18 mV low from kick
 =======================================
 
-The first regulation runs at typical held vout 16 to 28 mV below 0.9 V, and the
-trip bench at typical placed every comparator's trip point 13 to 18 mV low, with the same
+The first regulation runs (``signoff sim signoff/maedro.toml regulation
+--corner typ``, schematic) held vout 16 to 28 mV below 0.9 V, and the trip
+bench at typical placed every comparator's trip point 13 to 18 mV low, with the same
 sign for hi (tap on inp) as for lo (tap on inn). An offset of the comparator
 itself would change sign between the two.
 

@@ -23,5 +23,7 @@ Fix
 
 The configuration keeps ngspice's default vntol, abstol and chgtol, with the
 Gear method and reltol = 1e-3, and the trip bench loads the comparator outputs
-with cparasitic. The same 600 ns piece of the trip bench that stopped at 18 ns
-then ran through.
+with cparasitic. A hand run of the first 600 ns of benches/trip.sp at typ
+(schematic, ideal vin) that had stopped at 18 ns then ran through, and the
+whole trip bench ran in ``signoff sim signoff/maedro.toml trip --corner typ``
+and in the full ``signoff run``.
