@@ -4,11 +4,13 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check demo model clean
+.PHONY: all rtl test check demo model layout clean
 
 all: rtl
 
 include rtl/build.mk
+include flow/timing.mk
+include benches/crossed/crossed.mk
 
 # ---------------------------------------------------------------------------
 # Unit tests of the model, the measurements and the controller link
@@ -17,13 +19,22 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------------------
-# Sign-off: every configuration, whole, then the open items
+# Sign-off: every configuration, whole and at the same time, then the open
+# items
 # ---------------------------------------------------------------------------
-check: rtl rtl-lint test
-	@status=0; \
+check: rtl rtl-lint test timing layout
+	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "=== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "=== signoff/pending"; \
 	cat signoff/pending; \
@@ -37,6 +48,22 @@ demo: rtl
 
 model:
 	$(PYTHON) model/loop.py report
+
+# ---------------------------------------------------------------------------
+# Sense core layout: Magic draws it, KLayout adds the EXTBlock marker, and
+# the extracted netlist gets its rppd bodies merged
+# ---------------------------------------------------------------------------
+layout: build/layout/sense_core.gds build/extracted/sense_core_merged.spice
+
+build/layout/sense_core.gds: layout/sense_core.tcl layout/fixup.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/sense_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/fixup.py $@
+
+build/extracted/sense_core_merged.spice: build/layout/sense_core.gds layout/merge_bodies.py spice/sense_core.spice spice/ladder.spice spice/comparator.spice
+	signoff extract signoff/sense_core.toml sense_core
+	$(PYTHON) layout/merge_bodies.py build/extracted/sense_core.spice $@
 
 clean:
 	rm -rf build

@@ -31,4 +31,8 @@ Bload  vout   0   I = 2e-3*min(max(v(vout)/0.3, 0), 1)
 .meas tran supply_avg     avg i(vsup) from=50n to=150n
 .meas tran input_current_ua param='-supply_avg*1e6'
 
+* vout held near ground by the load, so the switches see the whole of vin
+.meas tran vout_avg       avg v(vout)  from=50n to=150n
+.meas tran vout_mean_mv   param='vout_avg*1e3'
+
 .end

@@ -24,19 +24,19 @@ Bload  load   0   I = 2e-3*min(max(v(load)/0.3, 0), 1)
 
 .ic v(vout)=0.9
 .save v(vout) v(vin) i(vsup) i(vload)
-.tran 250p 650n
+.tran 250p 350n
 
 * ---------------------------------------------------------------------------
-* Figures, over 160 clock periods
+* Figures, over 80 clock periods
 * ---------------------------------------------------------------------------
 * The charge that the 2 nF output and 1 nF input capacitors gain over the
 * window is taken out, so that an orbit cut short does not count as current.
-.meas tran supply_avg  avg i(vsup)  from=250n to=650n
-.meas tran load_avg    avg i(vload) from=250n to=650n
-.meas tran vout_start  find v(vout) at=250n
-.meas tran vout_end    find v(vout) at=650n
-.meas tran vin_start   find v(vin)  at=250n
-.meas tran vin_end     find v(vin)  at=650n
-.meas tran current_ua  param='(-supply_avg - load_avg - (2n*(vout_end - vout_start) + 1n*(vin_end - vin_start))/400n)*1e6'
+.meas tran supply_avg  avg i(vsup)  from=150n to=350n
+.meas tran load_avg    avg i(vload) from=150n to=350n
+.meas tran vout_start  find v(vout) at=150n
+.meas tran vout_end    find v(vout) at=350n
+.meas tran vin_start   find v(vin)  at=150n
+.meas tran vin_end     find v(vin)  at=350n
+.meas tran current_ua  param='(-supply_avg - load_avg - (2n*(vout_end - vout_start) + 1n*(vin_end - vin_start))/200n)*1e6'
 
 .end

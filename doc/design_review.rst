@@ -114,3 +114,42 @@ until it exists.
      - Model wake table (doc/loop_model.rst, section 5);
        tests/test_controller_cosim.py against the model's controller;
        wake-up rows at typical. Other corners pending.
+   * - 12
+     - Second review of the plan. The falling-edge capture leaves the
+       controller 0.35 ns for its next-state logic after a 0.9 ns decision.
+       Yosys onto the kit's cells, timed at the slow Liberty (1.08 V,
+       125 C) with a 5% derate, gave a worst setup slack of -6.2 ns on the
+       unbuffered netlist of the landed RTL.
+     - Blocks the controller's setup row
+     - The decisions are captured on the next rising edge of clk_g, with the
+       rules folded into flags of the registered state, so that each
+       decision only enters the last gates of the move selects. This adds
+       1.25 ns to the loop latency (doc/controller_timing.rst), which the
+       rules of findings 16 to 18 take up.
+     - ``make timing``: +0.031 ns setup at slow, +0.091 ns hold at fast,
+       with ABC's and the resizer's buffering and no wires. The OpenROAD
+       flow run is pending.
+   * - 13
+     - Second review of the plan. Power-down current measured with vout near
+       0.3 V would hide switch leakage that grows with vin - vout.
+     - Would erode the 30 uA row
+     - Already handled. The powerdown bench starts at 0 V and the load holds
+       vout there, with a mean of 0.28 mV over the window at fast_hot, so
+       the switches see the whole of vin.
+     - Powerdown bench (row powerdown_current, figure vout_mean_mv).
+   * - 14
+     - Second review of the plan. Counting fast shifts as code changes of
+       three or more misses a remove-6 at code 0 or 1, where the code
+       saturates.
+     - Would hide a ripple-row failure at light load
+     - fast_shifts counts the captures with hi, lo1 or lo2 high in the 1, 8
+       and 16 mA windows, whatever the code does (benches/fast_shifts.inc).
+     - Known-answer case tests/cases/fast_shift_count.sp with three hi
+       captures at rest (tests/test_fast_shifts.py); regulation bench.
+   * - 15
+     - Second review of the plan. A signed model error passes the agreement
+       row however far the model is too optimistic.
+     - Would void the model_agreement row
+     - The model bench will print the absolute difference of the two
+       undershoots.
+     - Not built yet (model bench pending).

@@ -41,13 +41,22 @@ Event                               Time after t_k
 comparators sample vout             0
 hi, lo, lo1 and lo2 latched         t_decide = 0.7 ns
 P segment follows lo                t_decide + switch delay (0.74 to 0.83 ns)
-controller edge (clk_n rising)      1.25 ns
-register switches move              1.25 + 0.35 ns + switch delay (1.64 to 1.73 ns)
+controller captures the decisions   t_capture = 2.5 ns (next rising edge of clk_g)
+register switches move              2.5 + 0.35 ns + switch delay (2.89 to 2.98 ns)
 ==================================  ============================================
 
-The 0.35 ns stands for the flop's clock-to-output and the on[] wiring. The switch
-delays are the measured ones of section 2, taken as the turn-on delay when
-switches are added and the turn-off delay when they are removed.
+The controller captures on the rising edge of clk_g that follows the sample,
+because the comparators may take up to 0.9 ns to decide and a capture on the
+falling edge (1.25 ns) leaves no time for the next-state logic. At that edge the
+decisions latched from the previous sample are captured first, and the new
+sample is taken after. A capture happens only on an edge that the clock gate
+passes. The 0.35 ns stands for the flop's clock-to-output and the on[] wiring.
+The switch delays are the measured ones of section 2, taken as the turn-on delay
+when switches are added and the turn-off delay when they are removed.
+
+``Design.t_capture`` holds the capture delay. A value below 2.5 ns places the
+capture that long after every passed sample, so ``--t-capture 1.25`` gives the
+falling-edge capture of the first controller for comparison.
 
 The comparators are ideal thresholds, each with its own offset at vout (0 by
 default). The tap n units from the bottom of the 100-unit ladder trips at
@@ -62,65 +71,94 @@ their last decisions. When en rises, the drivers are enabled after the turn-on
 delay, and the P segment follows the held lo until the first new decision. The
 clock gate passes the first clk rising edge for which en was high 0.1 ns
 earlier. The controller's synchroniser holds the registers in reset for two
-clk_n edges, so the third clk_n edge is the first that moves the code.
+capture edges, so the third passed edge is the first that moves the code, with
+the decisions of the second sample.
 
 1.3 Controller
 --------------
 
-``next_state(state, inputs, params)`` applies one clk_n edge with the latched
+``next_state(state, inputs, params)`` applies one capture edge with the latched
 decisions and returns the new state. It is a pure function so that the cocotb
 bench can compare the RTL with it edge by edge. On each edge out of reset the
 first rule of the table below that applies sets the move.
 
-=========  ============================================  ===============================
+=========  ============================================  ====================================
 Rule       Condition                                     Move
-=========  ============================================  ===============================
-reset      rst_n low (asynchronous)                      code 0, wake 1, lo1_armed 1,
-                                                         div 0, ramp 0, guard 0
-sync       first two clk_n edges after rst_n rises       none, registers held in reset
-ramp       wake, lo high, hi low                         ramp counts modulo M, +1 when
+=========  ============================================  ====================================
+reset      rst_n low (asynchronous)                      code 0, wake 1, lo1_armed 1, div 0,
+                                                         ramp 0, guard 0, quiet 0, held 0
+sync       first two capture edges after rst_n rises     none, registers held in reset
+ramp       wake, lo1 high, hi low                        ramp counts modulo M, +1 when
                                                          ramp was M − 1
-wake end   wake, lo1 low or hi high                      wake 0, −6, guard 1, no other move
-a          hi, fdr_en, guard low                         −6
-b          lo2, fdr_en, guard low                        +6
-c          lo1, fdr_en, lo1_armed                        +3, lo1_armed 0
-d          div = N_I − 1                                 +1 if lo, else −1
-=========  ============================================  ===============================
+wake end   wake, lo1 low or hi high                      wake 0, −6, guard 2, quiet 2,
+                                                         no other move
+a          hi, fdr_en                                    code to min(⌊code/2⌋, code − 3),
+                                                         guard 2, quiet 2
+b          lo2, fdr_en, guard 0                          +6, guard 2, quiet 2, held 1
+c          lo1, fdr_en, lo1_armed                        +3, lo1_armed 0, quiet 2, held 1
+d          div = N_I − 1, quiet 0                        +1 if lo and held is 0,
+                                                         −1 if lo is low
+=========  ============================================  ====================================
 
-On every edge div counts modulo N_I (in the ramp too), guard is set only when
-rule a or b acted, and lo1_armed returns to 1 whenever lo is low. The code
-saturates at 0 and 24. The wake end above is the early exit of section 5.2,
-which ``Params.early_exit`` selects and ``rtl/controller.sv`` implements. With
-``early_exit`` false the wake instead ends on lo low or hi high and hands that
-sample to rules a to d, as first planned.
+On every edge div counts modulo N_I (in the ramp too, and when rule d is held
+off). guard is set to 2 after rule a, rule b or the wake end and otherwise
+counts down to 0. It holds off rule b only, so rule a can act on consecutive
+captures. quiet is set to 2 after rules a, b and c and the wake end, and
+otherwise counts down to 0. held stays 1 while lo is high after rule b or c and
+clears on the first capture with lo low. lo1_armed returns to 1 whenever lo is
+low. The code saturates at 0 and 24.
+
+Rule a keeps half the code, rounded down, but removes at least three switches,
+so 24 becomes 12, 13 becomes 6, 6 becomes 3 and any code up to 3 becomes 0. In
+the thermometer register this is on_next[i] = on[2i + 1] & on[i + 3] for
+i = 0 to 11, with on_next[23:12] cleared.
+
+The three counters answer the extra clock of latency. A fast move reaches vout
+about 2.9 ns after its sample, so the next two samples still show the error it
+corrects. quiet keeps rule d from acting on them, the two-capture guard keeps
+rule b from adding six switches twice for one droop, and held keeps rule d from
+adding switches through the rest of a droop that rule b or c has already met.
+Rule a is not held by the guard so that a release soon after a rise, when the
+code still stands far above its equilibrium, is cut again before the first cut
+has reached vout (section 3.3).
+
+The model holds the rules in ``Params`` (``hi_move``, ``guard``, ``quiet``,
+``hi_guard``, ``windup``, ``early_exit``), and ``Design`` carries the chosen
+values. ``Params`` itself defaults to the first controller's rules (−6 on hi,
+held by a one-capture guard, no quiet, no held). The wake end above is the early
+exit of section 5.2. With ``early_exit`` false the wake instead ends on lo low
+or hi high and hands that sample to rules a to d, as first planned.
 
 1.4 Measures
 ------------
 
 The figures are defined as follows.
 
-==================  ==========================================================
-Figure              Definition
-==================  ==========================================================
-ripple p-p          max − min of vout between the first and last sample at
-                    which lo rises, after 1 µs of settling, over 1 µs. Worst
-                    of the two starting codes around the load's equilibrium.
-mean error          time mean of vout over the same whole orbits, minus 0.9 V
-peak above          orbit maximum − 0.9 V (the lo trip point)
-trough below        0.9 V − orbit minimum
-fast moves          count of 3- and 6-switch moves (rules a, b and c)
-wake time           from en rising to the last time vout is outside 0.9 V ± 25 mV.
-                    vout must then stay inside for at least 100 ns.
-wake peak           maximum of vout during the wake run
-undershoot          0.9 V − minimum of vout from the 1 → 16 mA edge to the release
-overshoot           maximum of vout after the 16 → 1 mA edge − 0.9 V
-==================  ==========================================================
+====================  ==========================================================
+Figure                Definition
+====================  ==========================================================
+ripple p-p            max − min of vout between the first and last sample at
+                      which lo rises, after 1 µs of settling, over 1 µs. Worst
+                      of the two starting codes around the load's equilibrium.
+mean error            time mean of vout over the same whole orbits, minus 0.9 V
+peak above            orbit maximum − 0.9 V (the lo trip point)
+trough below          0.9 V − orbit minimum
+fast moves            count of 3- and 6-switch moves (rules a, b and c)
+ripple after steps    max − min of vout from 1 µs to 1.5 µs after a load step
+                      (1 mA to 2, 4 ... 16 mA and 16 mA to 1, 4, 8 and 12 mA),
+                      worst over the steps and six step times 0.9 ns apart
+wake time             from en rising to the last time vout is outside 0.9 V ± 25 mV.
+                      vout must then stay inside for at least 100 ns.
+wake peak             maximum of vout during the wake run
+undershoot            0.9 V − minimum of vout from the 1 → 16 mA edge to the release
+overshoot             maximum of vout after the 16 → 1 mA edge − 0.9 V
+====================  ==========================================================
 
 Each figure is the worst over its sweep. A wake is run with en rising at eight
 phases of the clock (every 0.3125 ns). A load step is run at eight start times
 3.3 ns apart, which places it at different points of the orbit. An en glitch is
 run at five start times from 2.5 ns before to 2.5 ns after the highest orbit peak
-of the preceding 100 ns.
+of the preceding 100 ns. The load sequences of section 8 have their own sweeps.
 
 2. Switch table
 ===============
@@ -172,73 +210,225 @@ on, so they are a lower bound for the drive from the controller.
 3. Chosen parameters
 ====================
 
-The loop parameters below were chosen with ``python3 model/loop.py choose``.
+The loop parameters and rules below were chosen with the model at the capture
+timing of section 1.1.
 
-=================  ========  ============================================
-Parameter          Value     Trip point or note
-=================  ========  ============================================
-P                  2 units   P segment of the power stage
-N_I                2         one register move every second clock
-M                  8         one wake-ramp switch every 8 clocks
-t_hi               n = 77    0.9351 V, 35.1 mV above 0.9 V
-t_0                n = 80    0.9000 V
-t_1                n = 83    0.8675 V, dV1 = 32.5 mV
-t_2                n = 85    0.8471 V, dV2 = 52.9 mV
-wake exit          early     section 5.2, lo1 low or hi high, then −6
-=================  ========  ============================================
+=================  ================  ===============================================
+Parameter          Value             Trip point or note
+=================  ================  ===============================================
+P                  2 units           P segment of the power stage
+N_I                2                 one register move every second clock
+M                  8                 one wake-ramp switch every 8 clocks
+t_hi               n = 77            0.9351 V, 35.1 mV above 0.9 V
+t_0                n = 80            0.9000 V
+t_1                n = 83            0.8675 V, dV1 = 32.5 mV
+t_2                n = 85            0.8471 V, dV2 = 52.9 mV
+wake exit          early             section 5.2, lo1 low or hi high, then −6
+rule a             half, at least 3  code to min(⌊code/2⌋, code − 3), every capture
+quiet              2                 captures without rule d after a fast move
+guard              2                 captures without rule b after a −6 or a halving
+held               on                no rule d add until lo falls after rule b or c
+=================  ================  ===============================================
 
 3.1 P and N_I
 -------------
 
 P and N_I were swept over P = 1, 2 and N_I = 1 to 4 at every load from 1 to
 16 mA in 1 mA steps, with fdr_en low so that the orbit itself is seen. The
-worst steady ripple of each pair is listed below (``choose``, from the model).
+worst steady ripple of each pair is listed below (``python3 model/loop.py
+choose``, from the model, 7 min 41 s on one core).
 
 ==  ===  ==============================  ===================================
 P   N_I  Worst ripple, kit corners (mV)  Worst ripple, with 5:1 spread (mV)
 ==  ===  ==============================  ===================================
-1   1    92.0                            92.0
-1   2    55.2                            55.2
-1   3    29.2                            33.0
-1   4    34.8                            38.0
-2   1    53.0                            63.3
-2   2    26.9                            31.4
-2   3    33.7                            38.6
-2   4    36.9                            41.6
+1   1    131.9                           131.9
+1   2    88.6                            129.2
+1   3    41.7                            51.4
+1   4    34.2                            60.8
+2   1    83.3                            83.3
+2   2    32.7                            35.0
+2   3    30.3                            36.1
+2   4    35.4                            48.7
 ==  ===  ==============================  ===================================
 
-P = 1 with N_I = 1 or 2 and P = 2 with N_I = 1 give orbits beyond the 40 mV
-limit, the case of the design review's finding 1. P = 2 with N_I = 2 gives the
-smallest worst ripple (26.9 mV at fast_cold and 11 mA), so the P segment keeps
-its two units and N_I is 2. Slower register moves (N_I = 3 or 4) give larger
-orbits again.
+The later capture enlarges every orbit. P = 2 with N_I = 2 gives 32.7 mV at
+fast_cold and 10 mA, above the 25 mV budget of the architecture plan but inside
+the 40 mV limit of the specification. ``choose`` picks N_I = 3 for a worst
+ripple 2.4 mV lower, but that orbit peaks 22.1 mV above and 18.1 mV below 0.9 V
+at fast_cold, which would move hi to n = 76 and lo1 to n = 84 and so change the
+ladder. N_I = 2 is kept with the taps of the first design, and P keeps its two
+units. N_I = 1 gives orbits with fast moves at typ and at the fast corners
+(table of section 3.3).
 
-3.2 Thresholds
---------------
+3.2 Thresholds and comparator offset
+------------------------------------
 
 hi must clear the orbit's peak above the lo trip point by 3√2 σ of comparator
-offset (σ = 3 mV at vout) plus 2 mV of kickback residue, which is 14.7 mV. lo1
-must clear the orbit's trough by the same margin (the design review, finding 6).
-With P = 2 and N_I = 2 the kit corners' orbits peak 18.8 mV above 0.9 V
-(fast_cold, 1 mA, where the orbit is one-sided) and reach 13.9 mV below it
-(fast_cold, 8 mA). hi therefore needs at least 33.5 mV, which n = 77 gives with
-35.1 mV, and lo1 needs at least 28.6 mV, which n = 83 gives with 32.5 mV. The
-next units (n = 78 at 23.1 mV and n = 82 at 22.0 mV) do not clear the margin.
+offset plus 2 mV of kickback residue, and lo1 must clear the orbit's trough by
+the same amount (the design review, finding 6). With σ = 3 mV at vout, as
+budgeted, this is 14.7 mV. The comparator's measured offset is σ = 3.7 mV at the
+tap, which is 4.6 mV at vout and needs 21.5 mV.
 
-At the 5:1 spread the orbit peaks 21.4 mV above and 18.4 mV below 0.9 V
-(wide_fast). There hi at n = 77 is 1.0 mV short of the full margin (2.8 σ
-instead of 3 σ), and lo1 at n = 83 is 0.6 mV short. n = 76 and n = 84 would
-clear it, but n = 76 raises the release overshoot at slow_hot from 68.0 to
-73.1 mV (``step --corner slow_hot --tap-hi 76``), and n = 84 raises the wake peak
-at slow_cold and 1 mA from 0.911 to 0.936 V
-(``wake --corner slow_cold --load-ma 1 --tap-1 84``). The kit corners are
-given precedence.
+With fdr_en low and loads from 1 to 16 mA the kit corners' orbits peak 18.0 mV
+above 0.9 V (fast_cold, 1 mA, where the orbit is one-sided) and reach 15.0 mV
+below it (fast_cold, 10 mA, ``orbit --corner fast_cold --load-ma 10 --no-fdr``).
+hi at n = 77 (35.1 mV) then clears by 17.1 mV and lo1 at n = 83 (32.5 mV) by
+17.5 mV, so both meet the budgeted margin and both fall short of the measured
+one. The table below gives the clearance at 1, 8 and 16 mA and the largest σ at
+vout that it allows, (clearance − 2 mV) / 3√2 (``python3 model/loop.py report``,
+from the model).
+
+.. table: margins
+
+=========  =========  ===============  =================  ========================  =================  ==================  =========================
+Corner     Load (mA)  Peak above (mV)  hi clearance (mV)  Sigma allowed by hi (mV)  Trough below (mV)  lo1 clearance (mV)  Sigma allowed by lo1 (mV)
+=========  =========  ===============  =================  ========================  =================  ==================  =========================
+typ        1          6.3              28.8               6.31                      1.6                30.9                6.81
+typ        8          3.6              31.4               6.94                      5.8                26.7                5.83
+typ        16         5.2              29.9               6.57                      4.9                27.6                6.04
+slow_cold  1          2.9              32.2               7.11                      1.5                31.0                6.84
+slow_cold  8          2.6              32.5               7.18                      2.2                30.3                6.67
+slow_cold  16         2.0              33.1               7.33                      2.9                29.7                6.52
+slow_hot   1          2.4              32.7               7.23                      1.3                31.2                6.89
+slow_hot   8          2.1              32.9               7.29                      1.9                30.6                6.74
+slow_hot   16         1.8              33.3               7.37                      2.3                30.2                6.66
+fast_cold  1          18.0             17.1               3.56                      1.8                30.7                6.77
+fast_cold  8          13.8             21.3               4.54                      12.5               20.0                4.25
+fast_cold  16         6.4              28.6               6.27                      12.9               19.6                4.15
+fast_hot   1          15.2             19.9               4.22                      1.8                30.7                6.78
+fast_hot   8          10.2             24.9               5.40                      10.4               22.1                4.74
+fast_hot   16         13.3             21.8               4.66                      13.7               18.8                3.97
+=========  =========  ===============  =================  ========================  =================  ==================  =========================
+
+The smallest clearance is that of hi at fast_cold and 1 mA, 17.1 mV, which
+allows σ = 3.56 mV at vout, or 2.85 mV at the tap. This is the comparator's
+offset budget for the taps of section 3. The measured σ of 3.7 mV at the tap is
+over it, and section 4 shows what such an offset does to the orbit. Meeting it
+needs either a comparator with less offset or the taps n = 76 and n = 84,
+which clear 29.4 mV and 27.9 mV and allow σ = 6.1 mV. The second choice is a
+ladder change and has not been run through the step and wake sweeps.
+
+At the 5:1 spread the orbit peaks 20.7 mV above and 17.5 mV below 0.9 V
+(wide_fast, section 4), so hi is 0.3 mV short of the budgeted margin there.
 
 lo2 is placed at least two units below lo1, so that the offsets of the two
-comparators cannot swap their order, and is the tap of those with the lowest
-worst undershoot at the kit corners. n = 85 gives dV2 = 52.9 mV and an undershoot
-of at most 69.6 mV over two step times (``choose``). n = 86 (62.8 mV) gives
-78.3 mV, and n = 88 (81.8 mV) already exceeds the 90 mV stretch target.
+comparators cannot swap their order. Of the taps that do, n = 85 (dV2 = 52.9 mV)
+gives the lowest worst undershoot at the kit corners, 78.9 mV at slow_hot. n =
+86 (62.8 mV) gives 87.8 mV, and n = 87 (72.4 mV) already exceeds the 90 mV
+stretch target with 96.5 mV (``step --corner C --tap-2 N`` at each kit corner,
+from the model).
+
+3.3 Controller rules
+--------------------
+
+The later capture lets a decision act one clock after the sample instead of
+half a clock, and the first rules then lock into large orbits after some load
+steps. At typ after a 1 to 16 mA step, hi fires at code 13 and removes six
+switches, the next allowed sample still sees vout above hi because the first
+move has acted for only 2 ns, and hi removes six more, leaving code 1 against
+an equilibrium of 7.6. vout then falls through lo1 and lo2, whose moves overfill
+the code again, and the loop repeats every 45 ns with 110 mV peak to peak.
+Between fast moves, rule d also keeps adding switches for a clock or two after
+vout has turned, because it acts on samples taken before the last move showed.
+
+Variants of the rules and N_I were compared at the kit corners, each behind a
+``Params`` field. The table below gives the 1 → 16 → 1 mA step, the worst of the
+steady orbits at 1, 8 and 16 mA and the orbits after steps (section 1.4, four
+step times), the runs among the latter that still make fast moves, the worst
+wake, and the largest overshoot of a release after 5 to 100 ns at 16 mA
+(section 8, 2.5 ns steps, four rise times) (``python3 model/loop.py rules
+--workers 2``, from the model, about 7 min with two processes). The rows from
+−4 to "half, at least 3" change rule a alone. Each row after them adds one
+change to the row above it, up to the chosen set.
+
+.. table: rules
+
+================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+Rules             Corner     Undershoot (mV)  Overshoot (mV)  Worst ripple (mV)  Runs with fast moves  Wake time (ns)  Wake peak (V)  Release after dwell (mV)  Dwell (ns)
+================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+first rules, -6   typ        62.6             60.9            74.6               1                     211             0.9131         116.5                     61
+first rules, -6   slow_cold  71.9             68.4            5.8                0                     358             0.9176         111.1                     24
+first rules, -6   slow_hot   77.0             72.7            6.6                0                     382             0.9186         103.2                     30
+first rules, -6   fast_cold  44.6             83.5            32.7               0                     never           0.9436         96.7                      195
+first rules, -6   fast_hot   49.1             70.4            27.0               0                     159             0.9285         102.7                     17
+-4                typ        62.6             73.5            12.6               0                     211             0.9131         137.2                     61
+-4                slow_cold  71.9             71.7            5.8                0                     358             0.9176         128.0                     24
+-4                slow_hot   77.0             83.2            4.5                0                     382             0.9186         118.1                     30
+-4                fast_cold  44.6             60.2            32.7               0                     193             0.9417         114.8                     14.5
+-4                fast_hot   48.6             70.4            27.0               0                     159             0.9285         118.7                     17
+-3                typ        62.6             78.9            12.6               0                     211             0.9131         157.1                     15.5
+-3                slow_cold  71.9             87.4            5.8                0                     358             0.9176         140.3                     24
+-3                slow_hot   77.0             92.6            4.5                0                     382             0.9186         130.7                     32.5
+-3                fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
+-3                fast_hot   48.6             73.4            27.0               0                     159             0.9285         131.4                     17
+half              typ        62.6             73.3            12.6               0                     211             0.9131         118.8                     25
+half              slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
+half              slow_hot   77.0             70.5            6.6                0                     382             0.9186         87.4                      30
+half              fast_cold  44.6             83.3            32.7               0                     283             0.9441         128.8                     85
+half              fast_hot   48.6             81.4            27.0               0                     159             0.9285         123.8                     17
+half, at least 3  typ        62.6             71.5            12.6               0                     211             0.9131         128.6                     62
+half, at least 3  slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
+half, at least 3  slow_hot   77.0             70.0            4.5                0                     382             0.9186         87.4                      30
+half, at least 3  fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
+half, at least 3  fast_hot   48.6             73.4            27.0               0                     159             0.9285         118.7                     17
++ quiet 2         typ        62.6             70.9            12.6               0                     228             0.9108         114.9                     21.5
++ quiet 2         slow_cold  73.6             69.5            5.8                0                     358             0.9104         93.9                      31.5
++ quiet 2         slow_hot   77.0             70.0            4.5                0                     385             0.9157         87.1                      25
++ quiet 2         fast_cold  44.6             78.4            32.7               0                     148             0.9262         102.6                     22
++ quiet 2         fast_hot   48.6             76.4            27.0               0                     182             0.9285         108.0                     19.5
++ hi unguarded    typ        62.6             66.3            12.6               0                     228             0.9108         97.5                      25
++ hi unguarded    slow_cold  73.6             64.2            5.8                0                     358             0.9104         83.3                      31.5
++ hi unguarded    slow_hot   77.0             63.7            6.6                0                     385             0.9157         79.5                      25
++ hi unguarded    fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
++ hi unguarded    fast_hot   48.6             73.4            27.0               0                     182             0.9285         97.2                      19.5
++ guard 2, held   typ        62.6             66.4            12.6               0                     228             0.9108         87.7                      12.5
++ guard 2, held   slow_cold  73.9             64.2            5.8                0                     358             0.9092         82.0                      35
++ guard 2, held   slow_hot   78.9             64.5            6.6                0                     388             0.9157         77.7                      42.5
++ guard 2, held   fast_cold  44.6             62.3            32.7               0                     148             0.9262         94.4                      22
++ guard 2, held   fast_hot   48.6             73.4            27.0               0                     167             0.9285         78.5                      87.5
+same, N_I = 1     typ        56.8             44.4            59.5               12                    never           0.9260         79.7                      119.5
+same, N_I = 1     slow_cold  70.8             63.4            34.4               0                     356             0.9177         72.0                      27.5
+same, N_I = 1     slow_hot   74.8             67.8            32.0               0                     388             0.9150         79.3                      27
+same, N_I = 1     fast_cold  40.0             71.9            73.8               8                     never           0.9329         102.1                     44.5
+same, N_I = 1     fast_hot   41.1             86.2            65.3               12                    288             0.9377         104.7                     42.5
+================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+
+The first rule, which removes six switches, locks into an orbit with fast
+moves after a step at typ (74.6 mV peak to peak) and, at fast_cold, after a wake,
+which then never settles. Removing four or three switches, or half the code,
+ends the lock-in but lets the release overshoot grow (92.6 mV at slow_hot with
+−3, 83.3 mV at fast_cold with half), because a code near 24 at the slow corners
+or a small code at the fast corners then takes more moves to clear. Keeping half
+the code but removing at least three switches takes the better of the two at
+both ends and keeps every step overshoot within 73.4 mV. It still rings with
+fast moves for more than 80 ns after a rise at fast_cold, though, and its
+fast_cold wake peaks at 0.944 V. Holding rule d off for two captures after a
+fast move (quiet 2) removes that ringing, and the wake peak falls to 0.929 V.
+
+The release after a short dwell stays above 100 mV at typ, fast_cold and
+fast_hot with these rules, because rule a then waits a capture behind the guard
+while the code still stands far above its equilibrium. Letting rule a act on
+every capture brings the worst release to 97.5 mV and every step overshoot to
+74.8 mV or below without any lock-in. A guard of two captures on rule b and
+held on rule d then stop the rise from overfilling the code, which brings the
+release at typ to 87.7 mV and at fast_hot to 78.5 mV and costs 1.9 mV of
+undershoot at slow_hot. That last set is the one chosen. N_I = 1 gives orbits
+with fast moves at typ and at the fast corners even with these rules, so N_I
+stays 2.
+
+3.4 Latency
+-----------
+
+With the first rules the later capture adds 5 to 7 mV of undershoot and up to 28
+mV of overshoot (fast_cold, from 55.8 mV to 83.5 mV, ``step --corner fast_cold
+--hi-move down6 --quiet 0 --hi-guard 1 --guard 1 --windup 1`` with and without
+``--t-capture 1.25``). The chosen rules win most of it back. Their worst step
+overshoot is 73.4 mV (fast_hot) against 83.5 mV with the first rules at the same
+capture and 68.0 mV with the falling-edge capture. At fast_cold the overshoot
+falls to 62.3 mV, while typ and fast_hot end 5.5 mV and 3.0 mV above the first
+rules at the same capture (section 6). The undershoot is set by rules b and c
+and keeps its loss (78.9 mV at slow_hot against 69.7 mV with the falling-edge
+capture).
 
 4. Steady orbit
 ===============
@@ -253,65 +443,89 @@ section 2). It can be repeated for one case by, for example,
 =========  =========  ===============  ===============  ===============  =================  ==========
 Corner     Load (mA)  Ripple p-p (mV)  Mean error (mV)  Peak above (mV)  Trough below (mV)  Fast moves
 =========  =========  ===============  ===============  ===============  =================  ==========
-typ        1          8.4              2.1              6.8              1.6                0
-typ        8          11.5             0.0              5.4              6.2                0
-typ        16         12.1             0.1              6.5              5.6                0
-slow_cold  1          4.6              0.5              3.1              1.5                0
-slow_cold  8          5.4              -0.1             2.9              2.5                0
-slow_cold  16         4.3              0.2              2.2              2.1                0
-slow_hot   1          4.0              0.4              2.5              1.4                0
-slow_hot   8          4.9              0.2              2.7              2.2                0
-slow_hot   16         3.9              0.2              2.1              1.8                0
-fast_cold  1          20.5             6.8              18.8             1.8                0
-fast_cold  8          24.6             -0.3             10.7             13.9               0
-fast_cold  16         21.8             -0.5             9.5              12.3               0
-fast_hot   1          17.6             7.2              15.9             1.7                0
-fast_hot   8          23.2             -1.3             10.7             12.5               0
-fast_hot   16         18.8             0.8              9.4              9.3                0
-wide_fast  1          23.1             9.9              21.4             1.8                0
-wide_fast  8          30.2             1.4              16.1             14.2               0
-wide_fast  16         23.7             0.8              12.1             11.6               0
-wide_slow  1          3.6              0.1              2.1              1.5                0
-wide_slow  8          4.2              -0.1             2.3              2.0                0
-wide_slow  16         2.5              0.4              1.6              0.8                0
+typ        1          8.0              1.9              6.3              1.6                0
+typ        8          9.4              -0.7             3.6              5.8                0
+typ        16         10.1             0.7              5.2              4.9                0
+slow_cold  1          4.4              0.5              2.9              1.5                0
+slow_cold  8          4.8              0.4              2.6              2.2                0
+slow_cold  16         4.8              -0.0             2.0              2.9                0
+slow_hot   1          3.7              0.5              2.4              1.3                0
+slow_hot   8          4.0              0.2              2.1              1.9                0
+slow_hot   16         4.1              -0.2             1.8              2.3                0
+fast_cold  1          19.8             6.3              18.0             1.8                0
+fast_cold  8          26.3             -0.0             13.8             12.5               0
+fast_cold  16         19.4             -1.4             6.4              12.9               0
+fast_hot   1          16.9             6.9              15.2             1.8                0
+fast_hot   8          20.6             -1.3             10.2             10.4               0
+fast_hot   16         27.0             0.5              13.3             13.7               0
+wide_fast  1          22.4             9.5              20.7             1.7                0
+wide_fast  8          27.0             2.6              14.0             13.0               0
+wide_fast  16         35.0             0.3              17.5             17.5               0
+wide_slow  1          3.4              0.2              2.0              1.4                0
+wide_slow  8          3.8              0.2              2.0              1.9                0
+wide_slow  16         2.0              0.4              1.4              0.6                0
 =========  =========  ===============  ===============  ===============  =================  ==========
 
 No 3- or 6-switch move occurs in any of these orbits. The largest ripple at a kit
-corner is 24.6 mV (fast_cold, 8 mA), within the 40 mV limit of the
-specification and the 25 mV budget of the architecture plan (section 5). Between
-these loads the budget is exceeded slightly: fast_cold at 11 mA gives 27.0 mV
-(``orbit --corner fast_cold --load-ma 11``). At typ the ripple is at most
-12.1 mV, inside the 20 mV stretch target.
+corner is 27.0 mV (fast_hot, 16 mA), within the 40 mV limit of the
+specification. At typ the ripple is at most 10.1 mV, inside the 20 mV stretch
+target.
 
 At 1 mA the fast corners' orbit is one-sided. vout drifts down to the lo trip
 point, and one clock of the P segment, sometimes joined by one register switch,
-lifts it by 9 to 19 mV. The mean then sits 6.8 mV (fast_cold) to 7.2 mV
+lifts it by up to 18 mV. The mean then sits 6.3 mV (fast_cold) to 6.9 mV
 (fast_hot) above 0.9 V.
+
+A load step can lead the loop into a larger orbit than the one reached from the
+equilibrium code. The next table gives the worst orbit 1 µs after each of twelve
+load steps at six step times (``report``, from the model).
+
+.. table: orbit after steps
+
+=========  =====================  ===========  ====================  ====
+Corner     Worst ripple p-p (mV)  Worst after  Runs with fast moves  Runs
+=========  =====================  ===========  ====================  ====
+typ        12.6                   1 to 6 mA    0                     72
+slow_cold  5.8                    1 to 2 mA    0                     72
+slow_hot   6.6                    16 to 4 mA   0                     72
+fast_cold  32.7                   1 to 10 mA   0                     72
+fast_hot   27.0                   1 to 16 mA   0                     72
+wide_fast  35.0                   1 to 16 mA   0                     72
+wide_slow  5.6                    1 to 2 mA    0                     72
+=========  =====================  ===========  ====================  ====
+
+None of the 72 runs at any corner makes a fast move once the step has settled.
+The worst kit-corner ripple is 32.7 mV (fast_cold, after a step from 1 to
+10 mA), within the 40 mV limit and above the 25 mV plan budget.
 
 .. figure:: plots/loop_orbit.png
 
    Steady orbits over 100 ns around their highest peak, with the hi, lo and lo1
    trip points (``report``, from the model).
 
-To check the margin of section 3.2, the orbits were run again with hi moved down
-and lo1 moved up by the full 14.7 mV. The table below counts the fast moves
-(``report``, from the model).
+To check the margins of section 3.2, the orbits were run again with hi moved
+down and lo1 moved up by the full margin, 14.7 mV for σ = 3 mV and 21.5 mV for
+σ = 4.6 mV at vout. The table below counts the fast moves over the two orbits
+of 1 µs (``report``, from the model).
 
 .. table: orbit stress
 
-=========  ==================  ==================  ===================
-Corner     Fast moves at 1 mA  Fast moves at 8 mA  Fast moves at 16 mA
-=========  ==================  ==================  ===================
-typ        0                   0                   0
-slow_cold  0                   0                   0
-slow_hot   0                   0                   0
-fast_cold  0                   0                   0
-fast_hot   0                   0                   0
-wide_fast  24                  0                   0
-wide_slow  0                   0                   0
-=========  ==================  ==================  ===================
+=========  ==========  ==========  ===========  ============  ============  =============
+Corner     3 mV, 1 mA  3 mV, 8 mA  3 mV, 16 mA  4.6 mV, 1 mA  4.6 mV, 8 mA  4.6 mV, 16 mA
+=========  ==========  ==========  ===========  ============  ============  =============
+typ        0           0           0            0             0             0
+slow_cold  0           0           0            0             0             0
+slow_hot   0           0           0            0             0             0
+fast_cold  0           0           0            94            117           50
+fast_hot   0           0           0            69            0             36
+wide_fast  0           0           0            266           100           52
+wide_slow  0           0           0            0             0             0
+=========  ==========  ==========  ===========  ============  ============  =============
 
-Only wide_fast at 1 mA fires hi in that case, as section 3.2 predicts.
+At the budgeted offset no kit corner fires hi or lo1 from its orbit. At the
+measured offset fast_cold and fast_hot do, tens to over a hundred times per
+microsecond, and the ripple row's condition of no 3- or 6-switch move would
+fail there.
 
 5. Wake-up
 ==========
@@ -322,8 +536,8 @@ Only wide_fast at 1 mA fires hi in that case, as section 3.2 predicts.
 With the rules as first planned, the wake ramp ends on the first sample
 with lo low or hi high. At the fast corners the ramp reaches 0.9 V with about
 five units plus the P segment conducting, so vout rises at about 15 mV/ns when
-it crosses lo. hi removes six switches only after the next sample plus 1.7 ns,
-and the peak exceeds 0.95 V. The table below gives the worst case over 1, 2 and
+it crosses lo. hi removes switches only after the next sample plus 2.9 ns, and
+the peak exceeds 0.95 V. The table below gives the worst case over 1, 2 and
 16 mA, starts from 0 V and 0.3 V and eight clock phases (``report`` with
 ``early_exit`` false, from the model).
 
@@ -332,31 +546,29 @@ and the peak exceeds 0.95 V. The table below gives the worst case over 1, 2 and
 =========  ===============  ==============  ===============
 Corner     Worst time (ns)  Worst peak (V)  Worst peak at
 =========  ===============  ==============  ===============
-typ        212              0.9508          1 mA from 0.0 V
-slow_cold  339              0.9416          1 mA from 0.3 V
-slow_hot   365              0.9407          1 mA from 0.0 V
-fast_cold  158              0.9578          2 mA from 0.0 V
-fast_hot   163              0.9579          1 mA from 0.0 V
-wide_fast  130              0.9611          2 mA from 0.0 V
-wide_slow  401              0.9420          1 mA from 0.0 V
+typ        218              0.9599          1 mA from 0.0 V
+slow_cold  338              0.9453          1 mA from 0.0 V
+slow_hot   363              0.9473          1 mA from 0.0 V
+fast_cold  172              0.9665          1 mA from 0.0 V
+fast_hot   172              0.9600          2 mA from 0.0 V
+wide_fast  193              0.9808          1 mA from 0.0 V
+wide_slow  399              0.9442          2 mA from 0.0 V
 =========  ===============  ==============  ===============
 
 The ramp cannot be slowed enough within M ≤ 8. The number of units conducting
-when vout reaches 0.9 V falls only as 1/√M, and M = 8 still peaks at 0.958 V at
-fast_cold. A charge balance (1.6 nC delivered at about 5.5 mA a unit) shows
-that M would have to be about 60 for the ramp to arrive with at most two units
-above the load, and slow_hot at 16 mA would then need more than 2 µs to reach
-its code.
+when vout reaches 0.9 V falls only as 1/√M. A charge balance (1.6 nC delivered
+at about 5.5 mA a unit) shows that M would have to be about 60 for the ramp to
+arrive with at most two units above the load, and slow_hot at 16 mA would then
+need more than 2 µs to reach its code.
 
 5.2 Early wake exit
 -------------------
 
-The smallest change that was found to meet the targets is an earlier exit from
-the ramp, which the controller now implements:
+The controller ends the ramp earlier:
 
-  If wake = 1 and (hi = 1 or lo1 = 0): wake <= 0, code -= 6 (saturating at 0)
-  and guard <= 1. No other move is made on this edge. The exit acts whatever
-  fdr_en is.
+  If wake = 1 and (hi = 1 or lo1 = 0): wake <= 0, code -= 6 (saturating at 0),
+  guard <= 2 and quiet <= 2. No other move is made on this edge. The exit acts
+  whatever fdr_en is.
 
 The exit fires while vout is still dV1 below the target, so the six switches
 have left before vout reaches 0.9 V, and the P segment with the one-switch
@@ -367,32 +579,29 @@ with ``next_state`` and ``early_exit`` set, edge by edge.
 
 Two other exits were tried in the model while the rule was chosen and are not
 kept as options: an exit on lo low that halves the code, and an exit on lo2 low
-that removes six switches. Both still peaked above 0.95 V at the fast corners,
-the first because the halving comes as late as hi, and the second because the
-normal rules add switches again (lo1 adds three) while vout is between lo2 and
-lo.
+that removes six switches. Both still peaked above 0.95 V at the fast corners.
 
-M was then swept with the proposed exit, at the kit corners with 1, 2 and
-16 mA, starts from 0 V and 0.3 V and two clock phases. The worst figures are
-listed below (``choose``, from the model).
+M was swept again with the rules of section 1.3 at the kit corners, with 1, 2
+and 16 mA, starts from 0 V and 0.3 V and eight clock phases. The worst figures
+are listed below (from the model, worst of ``wake --corner C --load-ma I --start-v V --m M`` over the kit corners, loads and starts).
 
-==  ====================  ===================
-M   Worst wake time (ns)  Worst wake peak (V)
-==  ====================  ===================
-1   318                   1.0705
-2   186                   0.9737
-3   192                   0.9480
-4   223                   0.9414
-5   262                   0.9365
-6   306                   0.9388
-7   348                   0.9412
-8   380                   0.9262
-==  ====================  ===================
+==  ====================  ===================  ================
+M   Worst wake time (ns)  Worst wake peak (V)  Worst peak at
+==  ====================  ===================  ================
+1   265                   1.0442               fast_cold
+2   202                   0.9834               fast_hot
+3   198                   0.9647               fast_cold
+4   222                   0.9469               fast_hot
+5   258                   0.9380               slow_cold
+6   311                   0.9408               fast_cold
+7   357                   0.9250               fast_hot
+8   388                   0.9285               fast_hot
+==  ====================  ===================  ================
 
-M = 8 gives the lowest peak, with the wake time still well inside 700 ns. The
-peak does not fall steadily with M, because the clock on which the exit lands
-depends on where the ramp's steps fall against the lo1 crossing. M = 8 is also
-the largest M the controller allows, so there is no slower setting in reserve.
+M = 8 keeps the peak at 0.929 V with the wake time well inside 1 µs. M = 7
+gives a peak 3.5 mV lower, which does not justify a change of the controller's
+parameter. The peak does not fall steadily with M, because the clock on which
+the exit lands depends on where the ramp's steps fall against the lo1 crossing.
 
 5.3 Results
 -----------
@@ -406,27 +615,27 @@ example, ``python3 model/loop.py wake --corner fast_cold --load-ma 2 --start-v 0
 =========  =========  ==================  =================  ====================  ===================
 Corner     Load (mA)  Time from 0 V (ns)  Peak from 0 V (V)  Time from 0.3 V (ns)  Peak from 0.3 V (V)
 =========  =========  ==================  =================  ====================  ===================
-typ        1          132                 0.9068             109                   0.9069
-typ        2          136                 0.9068             116                   0.9069
-typ        16         212                 0.9126             227                   0.9112
-slow_cold  1          190                 0.9108             161                   0.9156
-slow_cold  2          198                 0.9143             172                   0.9061
-slow_cold  16         359                 0.9100             358                   0.9101
-slow_hot   1          199                 0.9156             169                   0.9186
-slow_hot   2          207                 0.9183             181                   0.9116
-slow_hot   16         380                 0.9066             379                   0.9067
-fast_cold  1          88                  0.9195             71                    0.9187
-fast_cold  2          89                  0.9150             74                    0.9151
-fast_cold  16         143                 0.9215             136                   0.9203
-fast_hot   1          94                  0.9159             76                    0.9158
-fast_hot   2          96                  0.9122             80                    0.9122
-fast_hot   16         161                 0.9137             172                   0.9262
-wide_fast  1          81                  0.9214             66                    0.9213
-wide_fast  2          83                  0.9168             69                    0.9167
-wide_fast  16         117                 0.9121             114                   0.9187
-wide_slow  1          250                 0.9254             181                   0.9179
-wide_slow  2          221                 0.9116             194                   0.9123
-wide_slow  16         415                 0.9125             415                   0.9125
+typ        1          131                 0.9088             108                   0.9067
+typ        2          135                 0.9062             114                   0.9062
+typ        16         228                 0.9108             209                   0.9090
+slow_cold  1          189                 0.9086             160                   0.9092
+slow_cold  2          196                 0.9056             171                   0.9091
+slow_cold  16         356                 0.9020             358                   0.9020
+slow_hot   1          198                 0.9157             168                   0.9056
+slow_hot   2          206                 0.9098             179                   0.9065
+slow_hot   16         388                 0.8949             388                   0.8949
+fast_cold  1          87                  0.9224             70                    0.9180
+fast_cold  2          94                  0.9262             72                    0.9138
+fast_cold  16         148                 0.9065             141                   0.9114
+fast_hot   1          104                 0.9285             76                    0.9174
+fast_hot   2          102                 0.9264             79                    0.9108
+fast_hot   16         158                 0.9134             167                   0.9134
+wide_fast  1          98                  0.9323             86                    0.9336
+wide_fast  2          82                  0.9156             68                    0.9153
+wide_fast  16         137                 0.9175             129                   0.9195
+wide_slow  1          211                 0.9162             179                   0.9117
+wide_slow  2          220                 0.9073             192                   0.9095
+wide_slow  16         423                 0.8945             422                   0.8945
 =========  =========  ==================  =================  ====================  ===================
 
 .. figure:: plots/loop_wake.png
@@ -435,22 +644,22 @@ wide_slow  16         415                 0.9125             415                
    and the worst fast_cold case with the rules as specified (``report``, from
    the model).
 
-Every case settles within 415 ns and peaks at 0.926 V or below, inside the
-targets of 700 ns and 0.935 V. With fdr_en low the wake is slower to settle but
-still inside the targets, as the next table shows (``report``, four phases).
+Every kit-corner case settles within 388 ns and peaks at 0.929 V or below,
+inside the 1 µs and 0.95 V limits. With fdr_en low the wake is slower to settle
+but still inside the limits, as the next table shows (``report``, four phases).
 
 .. table: wake without fdr
 
 =========  ===============  ==============
 Corner     Worst time (ns)  Worst peak (V)
 =========  ===============  ==============
-typ        227              0.9126
-slow_cold  359              0.9156
-slow_hot   389              0.9186
-fast_cold  167              0.9259
-fast_hot   186              0.9303
-wide_fast  117              0.9214
-wide_slow  424              0.9254
+typ        228              0.9108
+slow_cold  365              0.9098
+slow_hot   396              0.9157
+fast_cold  157              0.9262
+fast_hot   188              0.9285
+wide_fast  141              0.9336
+wide_slow  430              0.9162
 =========  ===============  ==============
 
 6. Load step
@@ -466,23 +675,23 @@ second pair).
 =========  ===============  ==============  ===========================  ==========================
 Corner     Undershoot (mV)  Overshoot (mV)  Undershoot without FDR (mV)  Overshoot without FDR (mV)
 =========  ===============  ==============  ===========================  ==========================
-typ        57.9             54.3            95.0                         127.9
-slow_cold  65.2             63.0            154.7                        129.7
-slow_hot   69.7             68.0            167.2                        137.5
-fast_cold  39.8             55.8            47.7                         80.9
-fast_hot   43.1             58.2            56.8                         90.0
-wide_fast  39.8             55.1            43.5                         74.1
-wide_slow  75.2             67.9            187.9                        142.1
+typ        62.6             66.4            101.4                        140.2
+slow_cold  73.9             64.2            159.7                        134.0
+slow_hot   78.9             64.5            173.6                        138.9
+fast_cold  44.6             62.3            52.3                         118.9
+fast_hot   48.6             73.4            61.8                         126.5
+wide_fast  41.3             59.0            43.1                         126.2
+wide_slow  85.7             65.2            194.1                        138.0
 =========  ===============  ==============  ===========================  ==========================
 
-With fdr_en high the undershoot is at most 69.7 mV at a kit corner, inside the
-90 mV stretch target. The overshoot is at most 68.0 mV, inside the 80 mV target.
-At fast_cold, where three switches already match the whole step, the undershoot
-stays near dV1, lo1 fires at most once per excursion, and the loop returns to
-its one-switch orbit, so the oscillation of the design review's finding 2 does
-not appear. Without the fast moves the slow corners fall to
-167 mV below 0.9 V and the release overshoots by up to 138 mV. These two
-figures are records and carry no limit.
+With fdr_en high the undershoot is at most 78.9 mV at a kit corner (slow_hot),
+inside the 90 mV stretch target, and 9.2 mV more than with the falling-edge
+capture and the first rules. The overshoot is at most 73.4 mV (fast_hot), inside the 80 mV target
+of the plan. At fast_cold, where three switches already match the
+whole step, the undershoot stays near dV1 and lo1 fires at most once per
+excursion. Without the fast moves the slow corners fall to 174 mV below 0.9 V
+and the release overshoots by up to 140 mV. These two figures are records and
+carry no limit.
 
 .. figure:: plots/loop_step.png
 
@@ -501,14 +710,14 @@ of five start times (``report``, from the model). One case can be repeated by
 =========  =========  ======  ========  ===========  =============
 Corner     Load (mA)  fdr_en  Peak (V)  Minimum (V)  Recovery (ns)
 =========  =========  ======  ========  ===========  =============
-fast_cold  1          1       0.9188    0.898        0
-fast_cold  1          0       0.9188    0.898        0
-slow_hot   16         1       0.9080    0.296        377
-slow_hot   16         0       0.9086    0.296        390
-wide_fast  1          1       0.9219    0.898        0
-wide_fast  1          0       0.9219    0.898        0
-wide_slow  16         1       0.9072    0.265        423
-wide_slow  16         0       0.9072    0.265        423
+fast_cold  1          1       0.9182    0.898        0
+fast_cold  1          0       0.9182    0.898        0
+slow_hot   16         1       0.9018    0.301        420
+slow_hot   16         0       0.9071    0.301        396
+wide_fast  1          1       0.9207    0.898        0
+wide_fast  1          0       0.9207    0.898        0
+wide_slow  16         1       0.9014    0.267        421
+wide_slow  16         0       0.9056    0.267        429
 =========  =========  ======  ========  ===========  =============
 
 vout never exceeds the orbit peak, so the overvoltage of the design review's
@@ -516,11 +725,94 @@ finding 4 does not occur. At fast_cold and 1 mA vout falls only to 0.898 V, the
 first sample after reset already has lo1 low, and the exit ends the wake at
 once. At slow_hot and 16 mA the ramp restarts from code 0 at one switch every
 8 clocks, and vout falls to the load's 0.3 V knee before the code catches up. It
-returns within ±25 mV of 0.9 V 377 ns after en rises. This dip is a consequence
+returns within ±25 mV of 0.9 V 420 ns after en rises. This dip is a consequence
 of presetting every switch off on enable, and no row of the specification limits
 it.
 
-8. Limits of the model
+8. Load sequences
+=================
+
+The step of section 6 holds each load for 1 µs. A release that follows a rise
+after a few tens of nanoseconds is worse, because the code then still stands
+above its 16 mA equilibrium, to which the fast moves of the undershoot
+overfilled it.
+Two sequences are swept on the timeline of the load-step testbench (vout
+precharged to 0.9 V, en rising at 5 ns, 1 mA until the first edge, 1 ns edges):
+
+- release: 1 → 16 mA, a dwell of 2.5 to 200 ns in 2.5 ns steps, then 16 → 1 mA,
+  with the rise at eight times 3.3 ns apart from 150 ns. The worst dwell is then
+  refined in 0.5 ns steps over ±2 ns.
+- return: 1 → 16 mA, a dwell of 25, 100 or 300 ns, down to 1 or 11 mA for 5 to
+  200 ns in 5 ns steps, then back to 16 mA, with the rise at four times 3.3 ns
+  apart. The worst second dwell is refined in 0.5 ns steps over ±4 ns.
+
+The overshoot and undershoot are taken from vout after the first rise. The
+tables below give the worst case of each corner with fdr_en high and low
+(``python3 model/loop.py dwell --corner kit --workers 2``, from the model,
+8 min 25 s with two processes; ``--corner slow_hot`` runs one corner).
+
+.. table: dwell release
+
+=========  ======  ==============  ===================  ============  ==========
+Corner     fdr_en  Overshoot (mV)  Dwell at 16 mA (ns)  Rise at (ns)  Fast moves
+=========  ======  ==============  ===================  ============  ==========
+typ        1       87.8            12.5                 169.8         48
+typ        0       214.8           50                   166.5         0
+slow_cold  1       82.0            35                   150           50
+slow_cold  0       165.4           102.5                163.2         0
+slow_hot   1       78.8            37.5                 169.8         47
+slow_hot   0       164.8           112.5                173.1         0
+fast_cold  1       94.4            22                   159.9         45
+fast_cold  0       165.2           22.5                 153.3         0
+fast_hot   1       79.9            187.5                169.8         36
+fast_hot   0       184.5           27.5                 153.3         0
+=========  ======  ==============  ===================  ============  ==========
+
+.. table: dwell return
+
+=========  ======  ===============  ===================  ================  ====================  ============  ==========
+Corner     fdr_en  Undershoot (mV)  Dwell at 16 mA (ns)  Middle load (mA)  Dwell at middle (ns)  Rise at (ns)  Fast moves
+=========  ======  ===============  ===================  ================  ====================  ============  ==========
+typ        1       63.5             25                   1                 135                   159.9         42
+typ        0       102.4            25                   1                 90                    156.6         0
+slow_cold  1       79.4             25                   1                 145                   150           45
+slow_cold  0       166.6            25                   1                 135                   150           0
+slow_hot   1       85.8             25                   1                 140                   150           42
+slow_hot   0       180.7            300                  1                 165                   153.3         0
+fast_cold  1       48.1             25                   1                 40                    159.9         18
+fast_cold  0       55.1             300                  1                 130                   150           0
+fast_hot   1       52.2             25                   1                 35                    153.3         14
+fast_hot   0       63.5             25                   11                35                    156.6         0
+=========  ======  ===============  ===================  ================  ====================  ============  ==========
+
+With fdr_en high the worst release overshoot is 94.4 mV, at fast_cold after a 22
+ns dwell, and 87.8 mV at typ after 12.5 ns and 82.0 mV at slow_cold after 35 ns.
+These are inside the 120 mV limit of the specification but above the 80 mV
+budget of the plan. In the same sweep the falling-edge capture with the first
+rules gave 106.0 mV at typ and 83.5 mV at fast_cold (``--t-capture 1.25
+--hi-move down6 --quiet 0 --hi-guard 1 --guard 1 --windup 1``), and the first
+rules at the new capture 116.8 mV at typ. The hi move on every capture, the
+two-capture guard on lo2 and held bring the release down. No rule of section 3.3 brings it inside 80 mV at every
+corner. The fast_hot figure (79.9 mV after 187.5 ns) is a settled release at an
+unfavourable orbit phase. The return sequence is less severe. Its worst
+undershoot is 85.8 mV at slow_hot (25 ns at 16 mA, 140 ns at 1 mA, then 16 mA
+again), inside the 90 mV stretch target by 4.2 mV. The fast-move counts include
+rule a acting at code 0 while vout stays above hi, which moves no switch.
+Without the fast moves the release reaches 214.8 mV (typ) and the return 180.7
+mV (slow_hot). These two figures are records.
+
+The command also prints each worst case as the load profile of the load-step
+testbench, for example for fast_cold with fdr_en high:
+
+::
+
+  Vprof prof 0 PWL(0n 1 159.9n 1 160.9n 16 181.9n 16 182.9n 1)
+
+The rise time within the sweep sets the phase of the orbit at the edges. The
+schematic's orbit has its own phase, so a testbench run of these profiles should
+also move the whole profile by a few nanoseconds.
+
+9. Limits of the model
 ======================
 
 The model leaves the following effects out. None of its figures has been
@@ -536,8 +828,8 @@ compared with the transistors yet.
   delays.
 - Comparator offsets are set per run (section 4), not drawn at random.
 
-9. Commands
-===========
+10. Commands
+============
 
 The model is driven by the following commands. The orbit, wake, step and glitch
 commands print their figures as ``name = value`` lines.
@@ -550,12 +842,16 @@ Command                                                            Action
 ``python3 model/loop.py wake --corner C --load-ma I --start-v V``  wake over eight clock phases
 ``python3 model/loop.py step --corner C [--no-fdr]``               1 → 16 → 1 mA step
 ``python3 model/loop.py glitch --corner C --load-ma I``            20 ns low pulse on en
-``python3 model/loop.py choose``                                   sweep of section 3
+``python3 model/loop.py dwell --corner C|kit [--workers N]``       load sequences of section 8
+``python3 model/loop.py rules [--workers N]``                      rule comparison of section 3.3
+``python3 model/loop.py choose``                                   sweep of section 3.1
 ``python3 model/loop.py report [--out FILE]``                      tables of this note and doc/plots/loop_*.png
 ``python3 -m pytest tests/test_loop.py``                           unit tests of the model and its measures
 =================================================================  ================================================
 
 ``--as-specified`` runs any of them with the rules as specified (no early exit).
-``--p``, ``--n-i``, ``--m``, ``--tap-hi``, ``--tap-1`` and ``--tap-2`` override
-the chosen parameters. The corners are typ, slow_cold, slow_hot, fast_cold and
-fast_hot, plus the synthetic wide_fast and wide_slow.
+``--p``, ``--n-i``, ``--m``, ``--tap-hi``, ``--tap-1``, ``--tap-2``,
+``--hi-move`` (down6, down4, down3, half, half_min3), ``--guard``, ``--quiet``
+and ``--t-capture`` override the chosen parameters. The corners are typ,
+slow_cold, slow_hot, fast_cold and fast_hot, plus the synthetic wide_fast and
+wide_slow. ``report`` takes 3 min 16 s on one core.

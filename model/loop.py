@@ -30,9 +30,9 @@ C_OUT_F       = 2.0e-9       # cap_cmim at cap_typ, scaled by the corner's cap_c
 R_IN_OHM      = 0.1
 V_KNEE        = 0.3          # load falls linearly to zero below this
 BAND_V        = 0.025
-SIGMA_V       = 0.003        # comparator offset, one sigma at vout
+SIGMA_V       = 0.003        # comparator offset, one sigma at vout, as budgeted
+SIGMA_MEAS_V  = 0.0046       # as measured, 3.7 mV at the tap
 KICKBACK_V    = 0.002
-MARGIN_V      = 3 * math.sqrt(2) * SIGMA_V + KICKBACK_V
 LADDER_CAP_F  = 0.2e-12      # ladder and comparator inputs on vout, estimate
 
 # Synthetic 5:1 spread, scaled from a kit corner against slow_hot or fast_cold.
@@ -44,6 +44,19 @@ KIT_CORNERS = tuple(switch_table.CORNERS)
 ALL_CORNERS = KIT_CORNERS + tuple(SYNTHETIC)
 
 
+def margin(sigma):
+    """Threshold clearance for 3 sigma of the difference of two comparators plus kickback."""
+    return 3 * math.sqrt(2) * sigma + KICKBACK_V
+
+
+def allowed_sigma(clearance):
+    return (clearance - KICKBACK_V) / (3 * math.sqrt(2))
+
+
+MARGIN_V      = margin(SIGMA_V)
+MARGIN_MEAS_V = margin(SIGMA_MEAS_V)
+
+
 def trip(units):
     """vout at which a tap `units` from the bottom of the ladder equals vref."""
     if not 0 < units <= LADDER_UNITS:
@@ -52,19 +65,33 @@ def trip(units):
 
 
 # ---------------------------------------------------------------------------
-# Controller, one rising edge of clk_n
+# Controller, one capture edge
 # ---------------------------------------------------------------------------
+HI_MOVES = ("down6", "down4", "down3", "half", "half_min3")
+
+
 @dataclass(frozen=True)
 class Params:
     n_i:        int  = 2
     m:          int  = 2
     early_exit: bool = False
+    hi_move:    str  = "down6"
+    guard:      int  = 1
+    quiet:      int  = 0
+    hi_guard:   bool = True      # the guard also holds rule a
+    windup:     bool = True      # rule d may add while a fast up-move's excursion lasts
 
     def __post_init__(self):
         if not 1 <= self.n_i <= 4:
             raise ValueError("n_i must be 1 to 4")
         if not 1 <= self.m <= 8:
             raise ValueError("m must be 1 to 8")
+        if self.hi_move not in HI_MOVES:
+            raise ValueError(f"hi_move must be one of {HI_MOVES}")
+        if not 0 <= self.guard <= 3:
+            raise ValueError("guard must be 0 to 3")
+        if not 0 <= self.quiet <= 3:
+            raise ValueError("quiet must be 0 to 3")
 
 
 @dataclass(frozen=True)
@@ -85,6 +112,8 @@ class State:
     div:       int = 0
     ramp:      int = 0
     guard:     int = 0
+    quiet:     int = 0
+    held:      int = 0
     sync1:     int = 0
     sync2:     int = 0
     rule:      str = ""      # rule that acted on this edge, for counting only
@@ -98,8 +127,18 @@ def saturate(code):
     return max(0, min(CODES, code))
 
 
+def hi_target(code, hi_move):
+    """Code after rule a. "half" keeps floor(code / 2), so it removes at least one,
+    and "half_min3" removes at least three as well."""
+    if hi_move == "half":
+        return code // 2
+    if hi_move == "half_min3":
+        return saturate(min(code // 2, code - 3))
+    return saturate(code - int(hi_move[-1]))
+
+
 def next_state(state, inputs, params):
-    """State after one rising edge of clk_n with the latched decisions.
+    """State after one capture edge of the controller with the latched decisions.
 
     With params.early_exit the wake ramp ends on the first sample with lo1 low
     or hi high, and that sample removes 6 switches whatever fdr_en is.
@@ -127,13 +166,14 @@ def next_state(state, inputs, params):
     # normal rules, first that applies
     else:
         wake = 0
-        if hi and fdr and not state.guard:
-            code, rule = saturate(code - 6), "a"
+        if hi and fdr and not (params.hi_guard and state.guard):
+            code, rule = hi_target(code, params.hi_move), "a"
         elif lo2 and fdr and not state.guard:
             code, rule = saturate(code + 6), "b"
         elif lo1 and fdr and state.lo1_armed:
             code, rule = saturate(code + 3), "c"
-        elif state.div == params.n_i - 1:
+        elif state.div == params.n_i - 1 and not state.quiet and not (
+                lo and state.held and not params.windup):
             code, rule = saturate(code + (1 if lo else -1)), "d"
 
     if not lo:
@@ -145,7 +185,10 @@ def next_state(state, inputs, params):
 
     return State(code=code, wake=wake, lo1_armed=lo1_armed,
                  div=(state.div + 1) % params.n_i, ramp=ramp,
-                 guard=int(rule in ("a", "b", "exit")), sync1=1, sync2=1, rule=rule)
+                 guard=params.guard if rule in ("a", "b", "exit") else max(0, state.guard - 1),
+                 quiet=params.quiet if rule in ("a", "b", "c", "exit") else max(0, state.quiet - 1),
+                 held=int(bool(lo) and (state.held or rule in ("b", "c"))),
+                 sync1=1, sync2=1, rule=rule)
 
 
 # ---------------------------------------------------------------------------
@@ -160,12 +203,18 @@ class Design:
     tap_1:      int   = 83
     tap_2:      int   = 85
     early_exit: bool  = True
+    hi_move:    str   = "half_min3"
+    guard:      int   = 2
+    quiet:      int   = 2
+    hi_guard:   bool  = False
+    windup:     bool  = False
     offset_hi:  float = 0.0
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
     offset_lo2: float = 0.0
     t_decide:   float = 0.7      # ns, comparator decision to latch output
-    t_logic:    float = 0.35     # ns, clk_n edge to the driver input
+    t_capture:  float = 2.5      # ns, sample to controller capture edge
+    t_logic:    float = 0.35     # ns, capture edge to the driver input
     t_gate:     float = 0.1      # ns, clock gate setup before the clk edge
 
     def __post_init__(self):
@@ -173,13 +222,21 @@ class Design:
             raise ValueError("p_units must be 0, 1 or 2")
         if not self.tap_hi < TAP_0 < self.tap_1 < self.tap_2:
             raise ValueError("taps must satisfy tap_hi < 80 < tap_1 < tap_2")
-        if not 0 < self.t_decide < PERIOD_NS / 2:
-            raise ValueError("decision must land before the capture edge")
-        Params(n_i=self.n_i, m=self.m)
+        if not 0 < self.t_decide < self.t_capture <= PERIOD_NS:
+            raise ValueError("capture must follow the decision and come by the next clk edge")
+
+        # rule fields checked by Params
+        self.controller
 
     @property
     def controller(self):
-        return Params(n_i=self.n_i, m=self.m, early_exit=self.early_exit)
+        return Params(n_i=self.n_i, m=self.m, early_exit=self.early_exit,
+                      hi_move=self.hi_move, guard=self.guard, quiet=self.quiet,
+                      hi_guard=self.hi_guard, windup=self.windup)
+
+    @property
+    def next_edge_capture(self):
+        return math.isclose(self.t_capture, PERIOD_NS)
 
 
 def running_state(code):
@@ -360,7 +417,7 @@ class Trace:
     times:  list = field(default_factory=list)     # ns
     volts:  list = field(default_factory=list)
     cycles: list = field(default_factory=list)     # (t_k, vout, hi, lo, lo1, lo2)
-    edges:  list = field(default_factory=list)     # (t, code, rule) at clk_n
+    edges:  list = field(default_factory=list)     # (t, code, rule) at each capture
     units:  list = field(default_factory=list)     # (t, switches conducting)
 
     def fast_moves(self, start=0.0, stop=math.inf):
@@ -422,11 +479,21 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
     code_applied = state.code if en_start else 0
     p_on, driver = 0, en_start
     decisions = Inputs(lo=latch_lo)
+    sampled = False
     generation = 0
     conducting = None
 
     def slope(time, volts, n):
         return (plant.switch_current(n, volts) - load.at(time, volts)) * volts_per_amp_ns
+
+    def capture(time):
+        nonlocal state
+        before = state.code
+        state = next_state(state, replace(decisions, rst_n=en_at(time), fdr_en=fdr_en), params)
+        trace.edges.append((time, state.code, state.rule))
+        if state.code != before:
+            delay = design.t_logic + (t_on if state.code > before else t_off)
+            push(time + delay, ORDER_OTHER, "code", (generation, state.code))
 
     while events:
         time, _, _, kind, value = heapq.heappop(events)
@@ -455,11 +522,15 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
         # clk rising, passed by the gate when en was high at its setup time
         if kind == "clock":
             if en_at(time - design.t_gate):
+                if design.next_edge_capture and (sampled or not state.sync2):
+                    capture(time)
                 sample = Inputs(hi=int(v > trip_hi), lo=int(v < trip_lo),
                                 lo1=int(v < trip_lo1), lo2=int(v < trip_lo2), fdr_en=fdr_en)
+                sampled = True
                 trace.cycles.append((time, v, sample.hi, sample.lo, sample.lo1, sample.lo2))
                 push(time + design.t_decide, ORDER_OTHER, "latch", sample)
-                push(time + PERIOD_NS / 2, ORDER_OTHER, "capture")
+                if not design.next_edge_capture:
+                    push(time + design.t_capture, ORDER_OTHER, "capture")
 
         # SR latches, and the P segment straight from lo
         elif kind == "latch":
@@ -469,14 +540,9 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
         elif kind == "p_segment":
             p_on = value
 
-        # clk_n rising
+        # capture on a clk_g fall, the old timing
         elif kind == "capture":
-            before = state.code
-            state = next_state(state, replace(decisions, rst_n=en_at(time), fdr_en=fdr_en), params)
-            trace.edges.append((time, state.code, state.rule))
-            if state.code != before:
-                delay = design.t_logic + (t_on if state.code > before else t_off)
-                push(time + delay, ORDER_OTHER, "code", (generation, state.code))
+            capture(time)
 
         elif kind == "code":
             if value[0] == generation:
@@ -604,6 +670,37 @@ def orbit(plant, design, amps, fdr_en=1, keep=False):
     return result
 
 
+SETTLED_STEPS_MA = tuple((1, high) for high in range(2, 17, 2)) + tuple(
+    (16, low) for low in (1, 4, 8, 12))
+SETTLED_PHASES   = 6
+SETTLED_PRE_NS   = 200.0
+
+
+def orbit_after_steps(plant, design, fdr_en=1, steps_ma=SETTLED_STEPS_MA,
+                      phases=SETTLED_PHASES):
+    """Orbit that the loop settles into after a load step, worst over steps and phases.
+
+    orbit() starts at the equilibrium code and can miss a larger orbit that a
+    step leads into, so the step is taken first and the orbit measured from
+    SETTLE_NS after it.
+    """
+    runs = {}
+    for low, high in steps_ma:
+        code = saturate(round(equilibrium_code(plant, low * 1e-3)))
+        for phase in range(phases):
+            t_step = SETTLED_PRE_NS + 0.9 * phase
+            load = Load.steps(low * 1e-3, [(t_step, high * 1e-3)])
+            trace = simulate(plant, design, load, t_step + SETTLE_NS + ORBIT_NS / 2,
+                             state=running_state(code), fdr_en=fdr_en)
+            tail = [x for t, x in zip(trace.times, trace.volts) if t >= t_step + SETTLE_NS]
+            runs[(low, high, phase)] = {"ripple_pp": max(tail) - min(tail),
+                                        "fast_moves": trace.fast_moves(t_step + SETTLE_NS)}
+    where, ripple = worst(runs, "ripple_pp")
+    return {"ripple_pp": ripple, "step": where[:2],
+            "fast_moves": worst(runs, "fast_moves")[1],
+            "trapped": sum(1 for r in runs.values() if r["fast_moves"])}
+
+
 def wake(plant, design, amps, v_start, phases=PHASES, fdr_en=1, keep=False):
     """Wake from power-down with en rising at `phases` points of the clock, worst case."""
     runs = {}
@@ -668,6 +765,90 @@ def glitch(plant, design, amps, fdr_en=1, offsets=GLITCH_OFFSETS):
     return {"glitch_peak": worst(runs, "glitch_peak")[1],
             "glitch_min": worst(runs, "glitch_min", min)[1],
             "glitch_recovery": worst(runs, "glitch_recovery")[1]}
+
+
+# ---------------------------------------------------------------------------
+# Load sequences on the load-step bench's timeline
+# ---------------------------------------------------------------------------
+BENCH_EN_NS      = 5.0
+BENCH_RISE_NS    = 150.0
+SEQUENCE_TAIL_NS = 300.0
+DWELLS_NS        = tuple(2.5 * k for k in range(1, 81))
+DWELL_PHASES     = 8
+RISE_PHASES      = 4
+FIRST_DWELLS_NS  = (25.0, 100.0, 300.0)
+MIDDLE_LOADS_MA  = (1, 11)
+SECOND_DWELLS_NS = tuple(5.0 * k for k in range(1, 41))
+FINE_STEP_NS     = 0.5
+
+
+def sequence(plant, design, edges_ma, fdr_en=1, keep=False):
+    """Bench start (vout precharged at 0.9 V, en at 5 ns, 1 mA), then the load
+    steps of edges_ma, (start of the 1 ns edge in ns, new load in mA)."""
+    steps = [(t, ma * 1e-3) for t, ma in edges_ma]
+    start, stop = steps[0][0], steps[-1][0] + SEQUENCE_TAIL_NS
+    trace = simulate(plant, design, Load.steps(1e-3, steps), stop, v_start=TARGET_V,
+                     en_start=0, en_edges=(BENCH_EN_NS,), fdr_en=fdr_en)
+    window = _window(trace.times, trace.volts, start, stop)
+    result = {"undershoot": TARGET_V - min(x for _, x in window),
+              "overshoot": max(x for _, x in window) - TARGET_V,
+              "fast_moves": trace.fast_moves(start)}
+    if keep:
+        result["trace"] = trace
+    return result
+
+
+def pwl(edges_ma, edge=1.0):
+    """Load profile in mA as an ngspice PWL, from 1 mA at the bench's start."""
+    points, level = [(0.0, 1)], 1
+    for t, ma in edges_ma:
+        points += [(t, level), (t + edge, ma)]
+        level = ma
+    return "PWL(" + " ".join(f"{t:g}n {ma:g}" for t, ma in points) + ")"
+
+
+def release_edges(dwell, phase):
+    rise = BENCH_RISE_NS + phase * STEP_SPACING_NS
+    return [(rise, 16), (rise + dwell, 1)]
+
+
+def return_edges(first, middle, second, phase):
+    rise = BENCH_RISE_NS + phase * STEP_SPACING_NS
+    return [(rise, 16), (rise + first, middle), (rise + first + second, 16)]
+
+
+def worst_release(plant, design, fdr_en=1, dwells=DWELLS_NS, phases=DWELL_PHASES):
+    """Largest overshoot over the 16 mA dwell before the release and the rise phase."""
+    runs = {(dwell, phase): sequence(plant, design, release_edges(dwell, phase), fdr_en)
+            for dwell in dwells for phase in range(phases)}
+    (dwell, phase), _ = worst(runs, "overshoot")
+    fine = [dwell + FINE_STEP_NS * k for k in range(-4, 5) if dwell + FINE_STEP_NS * k > 0]
+    for candidate in fine:
+        if (candidate, phase) not in runs:
+            runs[(candidate, phase)] = sequence(plant, design, release_edges(candidate, phase),
+                                                fdr_en)
+    (dwell, phase), value = worst(runs, "overshoot")
+    return {"overshoot": value, "dwell": dwell, "phase": phase,
+            "fast_moves": runs[(dwell, phase)]["fast_moves"],
+            "edges": release_edges(dwell, phase)}
+
+
+def worst_return(plant, design, fdr_en=1, firsts=FIRST_DWELLS_NS, middles=MIDDLE_LOADS_MA,
+                 seconds=SECOND_DWELLS_NS, phases=RISE_PHASES):
+    """Largest undershoot of 1 -> 16 -> middle -> 16 mA over both dwells and the phase."""
+    runs = {}
+    for key in ((a, b, c, j) for a in firsts for b in middles for c in seconds
+                for j in range(phases)):
+        runs[key] = sequence(plant, design, return_edges(*key), fdr_en)
+    first, middle, second, phase = worst(runs, "undershoot")[0]
+    for candidate in (second + FINE_STEP_NS * k for k in range(-8, 9)):
+        key = (first, middle, candidate, phase)
+        if candidate > 0 and key not in runs:
+            runs[key] = sequence(plant, design, return_edges(*key), fdr_en)
+    key, value = worst(runs, "undershoot")
+    return {"undershoot": value, "first": key[0], "middle": key[1], "second": key[2],
+            "phase": key[3], "fast_moves": runs[key]["fast_moves"],
+            "edges": return_edges(*key)}
 
 
 # ---------------------------------------------------------------------------
@@ -805,13 +986,38 @@ def report_tables(rows, design, plots=None):
     section("table: orbit", ("Corner", "Load (mA)", "Ripple p-p (mV)", "Mean error (mV)",
                              "Peak above (mV)", "Trough below (mV)", "Fast moves"), body)
 
-    stressed = replace(design, offset_hi=-MARGIN_V, offset_lo1=MARGIN_V)
     body = []
     for name, plant in plants.items():
-        moves = [orbit(plant, stressed, load * 1e-3)["fast_moves"] for load in ORBIT_LOADS_MA]
-        body.append((name, *moves))
-    section("table: orbit stress", ("Corner", *(f"Fast moves at {n} mA" for n in ORBIT_LOADS_MA)),
-            body)
+        f = orbit_after_steps(plant, design)
+        body.append((name, fmt(f["ripple_pp"]), f"{f['step'][0]} to {f['step'][1]} mA",
+                     f["trapped"], len(SETTLED_STEPS_MA) * SETTLED_PHASES))
+    section("table: orbit after steps", ("Corner", "Worst ripple p-p (mV)", "Worst after",
+                                         "Runs with fast moves", "Runs"), body)
+
+    body = []
+    for name, plant in plants.items():
+        if name not in KIT_CORNERS:
+            continue
+        for load in ORBIT_LOADS_MA:
+            f = orbit(plant, design, load * 1e-3, fdr_en=0)
+            hi_clear = trip(design.tap_hi) - TARGET_V - f["peak_above"]
+            lo1_clear = TARGET_V - trip(design.tap_1) - f["trough_below"]
+            body.append((name, load, fmt(f["peak_above"]), fmt(hi_clear),
+                         fmt(allowed_sigma(hi_clear), 2), fmt(f["trough_below"]),
+                         fmt(lo1_clear), fmt(allowed_sigma(lo1_clear), 2)))
+    section("table: margins", ("Corner", "Load (mA)", "Peak above (mV)", "hi clearance (mV)",
+                               "Sigma allowed by hi (mV)", "Trough below (mV)",
+                               "lo1 clearance (mV)", "Sigma allowed by lo1 (mV)"), body)
+
+    body = []
+    for name, plant in plants.items():
+        cells = [name]
+        for sigma in (SIGMA_V, SIGMA_MEAS_V):
+            stressed = replace(design, offset_hi=-margin(sigma), offset_lo1=margin(sigma))
+            cells += [orbit(plant, stressed, load * 1e-3)["fast_moves"] for load in ORBIT_LOADS_MA]
+        body.append(cells)
+    section("table: orbit stress", ("Corner", *(f"{s} mV, {n} mA" for s in (3, 4.6)
+                                                for n in ORBIT_LOADS_MA)), body)
 
     body, wake_traces = [], {}
     for name, plant in plants.items():
@@ -949,6 +1155,88 @@ def draw_plots(folder, design, orbits, wakes, specified, steps):
     plt.close(figure)
 
 
+FIRST_RULES = {"hi_move": "down6", "guard": 1, "quiet": 0, "hi_guard": True, "windup": True}
+RULE_VARIANTS = {
+    "first rules, -6":     FIRST_RULES,
+    "-4":                  dict(FIRST_RULES, hi_move="down4"),
+    "-3":                  dict(FIRST_RULES, hi_move="down3"),
+    "half":                dict(FIRST_RULES, hi_move="half"),
+    "half, at least 3":    dict(FIRST_RULES, hi_move="half_min3"),
+    "+ quiet 2":           dict(FIRST_RULES, hi_move="half_min3", quiet=2),
+    "+ hi unguarded":      dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False),
+    "+ guard 2, held":     dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False,
+                                guard=2, windup=False),
+    "same, N_I = 1":       dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False,
+                                guard=2, windup=False, n_i=1),
+}
+RULE_DWELLS_NS = tuple(2.5 * k for k in range(2, 41)) + (50.0, 85.0, 120.0, 195.0)
+
+
+def rule_case(job):
+    name, fields, corner, rows = job
+    design = replace(Design(), **fields)
+    plant = make_plant(corner, rows)
+    step = load_step(plant, design)
+    ripple = max(orbit(plant, design, load * 1e-3)["ripple_pp"] for load in ORBIT_LOADS_MA)
+    settled = orbit_after_steps(plant, design, phases=4)
+    wakes = {(load, start): wake(plant, design, load * 1e-3, start)
+             for load in WAKE_LOADS_MA for start in WAKE_STARTS_V}
+    release = worst_release(plant, design, dwells=RULE_DWELLS_NS, phases=4)
+    return (name, corner, fmt(step["undershoot"]), fmt(step["overshoot"]),
+            fmt(max(ripple, settled["ripple_pp"])), settled["trapped"],
+            fmt(worst(wakes, "wake_time")[1], 0, 1.0), f"{worst(wakes, 'wake_peak')[1]:.4f}",
+            fmt(release["overshoot"]), f"{release['dwell']:g}")
+
+
+def rule_table(rows, corners=KIT_CORNERS, workers=1):
+    jobs = [(name, fields, corner, rows) for name, fields in RULE_VARIANTS.items()
+            for corner in corners]
+    if workers > 1:
+        from multiprocessing import Pool
+        with Pool(workers) as pool:
+            body = pool.map(rule_case, jobs)
+    else:
+        body = [rule_case(job) for job in jobs]
+    return ".. table: rules\n\n" + rst_table(
+        ("Rules", "Corner", "Undershoot (mV)", "Overshoot (mV)", "Worst ripple (mV)",
+         "Runs with fast moves", "Wake time (ns)", "Wake peak (V)",
+         "Release after dwell (mV)", "Dwell (ns)"), body)
+
+
+def dwell_case(job):
+    corner, design, fdr_en, rows = job
+    plant = make_plant(corner, rows)
+    return (corner, fdr_en, worst_release(plant, design, fdr_en),
+            worst_return(plant, design, fdr_en))
+
+
+def dwell_tables(rows, design, corners, workers=1):
+    jobs = [(corner, design, fdr_en, rows) for corner in corners for fdr_en in (1, 0)]
+    if workers > 1:
+        from multiprocessing import Pool
+        with Pool(workers) as pool:
+            cases = pool.map(dwell_case, jobs)
+    else:
+        cases = [dwell_case(job) for job in jobs]
+
+    release, back, profiles = [], [], []
+    for corner, fdr_en, high, low in cases:
+        release.append((corner, fdr_en, fmt(high["overshoot"]), f"{high['dwell']:g}",
+                        f"{high['edges'][0][0]:g}", high["fast_moves"]))
+        back.append((corner, fdr_en, fmt(low["undershoot"]), f"{low['first']:g}",
+                     low["middle"], f"{low['second']:g}", f"{low['edges'][0][0]:g}",
+                     low["fast_moves"]))
+        profiles.append(f"{corner} fdr_en={fdr_en} overshoot:  Vprof prof 0 {pwl(high['edges'])}")
+        profiles.append(f"{corner} fdr_en={fdr_en} undershoot: Vprof prof 0 {pwl(low['edges'])}")
+    text = ".. table: dwell release\n\n" + rst_table(
+        ("Corner", "fdr_en", "Overshoot (mV)", "Dwell at 16 mA (ns)", "Rise at (ns)",
+         "Fast moves"), release)
+    text += "\n.. table: dwell return\n\n" + rst_table(
+        ("Corner", "fdr_en", "Undershoot (mV)", "Dwell at 16 mA (ns)", "Middle load (mA)",
+         "Dwell at middle (ns)", "Rise at (ns)", "Fast moves"), back)
+    return text + "\n" + "\n".join(profiles) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -971,8 +1259,10 @@ def show(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Maedro loop model")
-    parser.add_argument("command", choices=("orbit", "wake", "step", "glitch", "choose", "report"))
-    parser.add_argument("--corner", default="typ", choices=ALL_CORNERS)
+    parser.add_argument("command", choices=("orbit", "wake", "step", "glitch", "dwell",
+                                            "rules", "choose", "report"))
+    parser.add_argument("--corner", default="typ", choices=ALL_CORNERS + ("kit",),
+                        help="kit runs every kit corner (dwell only)")
     parser.add_argument("--load-ma", type=float, default=8.0)
     parser.add_argument("--start-v", type=float, default=0.0)
     parser.add_argument("--no-fdr", action="store_true")
@@ -984,14 +1274,29 @@ def main(argv=None):
     parser.add_argument("--tap-hi", dest="tap_hi", type=int)
     parser.add_argument("--tap-1", dest="tap_1", type=int)
     parser.add_argument("--tap-2", dest="tap_2", type=int)
+    parser.add_argument("--hi-move", dest="hi_move", choices=HI_MOVES)
+    parser.add_argument("--guard", dest="guard", type=int)
+    parser.add_argument("--quiet", dest="quiet", type=int)
+    parser.add_argument("--hi-guard", dest="hi_guard", type=int, choices=(0, 1),
+                        help="1 lets the guard hold rule a as well as rule b")
+    parser.add_argument("--windup", dest="windup", type=int, choices=(0, 1),
+                        help="1 lets rule d add while a fast up-move's excursion lasts")
+    parser.add_argument("--t-capture", dest="t_capture", type=float,
+                        help="ns from the sample to the capture edge (1.25 is the clk_g fall)")
     parser.add_argument("--table", default=str(TABLE))
-    parser.add_argument("--out", help="report: file for the tables instead of stdout")
+    parser.add_argument("--out", help="report, dwell: file for the tables instead of stdout")
+    parser.add_argument("--workers", type=int, default=1, help="dwell, rules: processes")
     parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"),
                         help="report: folder for the PNGs")
     args = parser.parse_args(argv)
 
     fields = {name: getattr(args, name) for name in
-              ("p_units", "n_i", "m", "tap_hi", "tap_1", "tap_2") if getattr(args, name) is not None}
+              ("p_units", "n_i", "m", "tap_hi", "tap_1", "tap_2", "hi_move", "guard",
+               "quiet", "hi_guard", "windup", "t_capture")
+              if getattr(args, name) is not None}
+    for name in ("hi_guard", "windup"):
+        if name in fields:
+            fields[name] = bool(fields[name])
     if args.as_specified:
         fields["early_exit"] = False
     design = replace(Design(), **fields)
@@ -1003,14 +1308,22 @@ def main(argv=None):
         choose(rows)
         return 0
 
-    if args.command == "report":
-        text = report_tables(rows, design, plots=args.plots)
+    if args.command in ("report", "dwell", "rules"):
+        if args.command == "report":
+            text = report_tables(rows, design, plots=args.plots)
+        elif args.command == "rules":
+            text = rule_table(rows, workers=args.workers)
+        else:
+            corners = KIT_CORNERS if args.corner == "kit" else (args.corner,)
+            text = dwell_tables(rows, design, corners, args.workers)
         if args.out:
             Path(args.out).write_text(text)
         else:
             sys.stdout.write(text)
         return 0
 
+    if args.corner == "kit":
+        parser.error("--corner kit is for dwell only")
     plant = make_plant(args.corner, rows)
     if args.command == "orbit":
         show(orbit(plant, design, amps, fdr))

@@ -6,7 +6,7 @@ module controller #(
     parameter int N_I = 2,
     parameter int M   = 8
 ) (
-    input  logic        clk_n,
+    input  logic        clk,
     input  logic        rst_n,
     input  logic        fdr_en,
     input  logic        hi,
@@ -41,7 +41,7 @@ module controller #(
     logic reset_meta;
     logic reset_sync_n;
 
-    always_ff @(posedge clk_n or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta   <= 1'b0;
             reset_sync_n <= 1'b0;
@@ -60,9 +60,20 @@ module controller #(
     // already low sees no reset edge and still begins in the reset state.
     // The wake ends on the first sample with lo1 low or hi high. That edge
     // removes six switches whatever fdr_en is, and sets the guard.
+    // A fast move reaches vout about 2.9 ns after its sample, so the
+    // one-switch rule would still act on the stale error of the next two
+    // samples. quiet holds it off for those two captures. The guard holds
+    // lo2 off for two captures after a six-switch move or a halving, since
+    // the lagging tap can still read below lo2 one sample later, but hi
+    // acts on every capture, so that a release soon after a rise is cut
+    // again before the first cut has reached vout. After a fast up-move the
+    // one-switch rule adds nothing more until lo falls (held), so that the
+    // code does not wind up while vout recovers.
     logic                  wake_done;
     logic                  lo1_spent;
-    logic                  guard;
+    logic [1:0]            guard;
+    logic [1:0]            quiet;
+    logic                  held;
     logic [DIV_WIDTH-1:0]  div;
     logic [RAMP_WIDTH-1:0] ramp;
 
@@ -72,94 +83,133 @@ module controller #(
         MOVE_DOWN1,
         MOVE_UP3,
         MOVE_UP6,
-        MOVE_DOWN6
+        MOVE_DOWN6,
+        MOVE_HALF
     } move_t;
 
     move_t move;
-    logic  wake_ramp;
     logic  wake_exit;
     logic  six_move;
-    logic  lo1_move;
+    logic  fast_move;
 
-    assign wake_ramp = !wake_done && lo1 && !hi;
-    assign wake_exit = !wake_done && !wake_ramp;
+    // Move for one set of decisions, from the registered state alone
+    function automatic move_t move_for(logic hi_in, logic lo_in, logic lo1_in, logic lo2_in);
+        if (!wake_done && lo1_in && !hi_in)
+            return (ramp == RAMP_LAST) ? MOVE_UP1 : MOVE_HOLD;
+        if (!wake_done)
+            return MOVE_DOWN6;
+        if (hi_in && fdr_en)
+            return MOVE_HALF;
+        if (lo2_in && fdr_en && guard == 2'd0)
+            return MOVE_UP6;
+        if (lo1_in && fdr_en && !lo1_spent)
+            return MOVE_UP3;
+        if (div == DIV_LAST && quiet == 2'd0 && !(lo_in && held))
+            return lo_in ? MOVE_UP1 : MOVE_DOWN1;
+        return MOVE_HOLD;
+    endfunction
 
-    always_comb begin
-        move     = MOVE_HOLD;
-        six_move = 1'b0;
-        lo1_move = 1'b0;
+    assign move      = move_for(hi, lo, lo1, lo2);
+    assign wake_exit = !wake_done && move == MOVE_DOWN6;
+    assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6 || move == MOVE_HALF;
+    assign fast_move = six_move || move == MOVE_UP3;
 
-        if (wake_ramp) begin
-            if (ramp == RAMP_LAST)
-                move = MOVE_UP1;
-        end else if (wake_exit) begin
-            move     = MOVE_DOWN6;
-            six_move = 1'b1;
-        end else if (hi && fdr_en && !guard) begin
-            move     = MOVE_DOWN6;
-            six_move = 1'b1;
-        end else if (lo2 && fdr_en && !guard) begin
-            move     = MOVE_UP6;
-            six_move = 1'b1;
-        end else if (lo1 && fdr_en && !lo1_spent) begin
-            move     = MOVE_UP3;
-            lo1_move = 1'b1;
-        end else if (div == DIV_LAST) begin
-            if (lo)
-                move = MOVE_UP1;
-            else
-                move = MOVE_DOWN1;
+    // -----------------------------------------------------------------------
+    // Next code
+    // -----------------------------------------------------------------------
+
+    // The decisions arrive late in the period, so the rules are folded into
+    // flags of the registered state, and each decision enters only the last
+    // gates of the select in front of the shift muxes.
+    logic ramping;
+    logic ramp_step;
+    logic half_allowed;
+    logic six_allowed;
+    logic three_allowed;
+    logic one_allowed;
+    logic up_allowed;
+
+    assign ramping       = !wake_done;
+    assign ramp_step     = ramp == RAMP_LAST;
+    assign half_allowed  = wake_done && fdr_en;
+    assign six_allowed   = wake_done && fdr_en && guard == 2'd0;
+    assign three_allowed = wake_done && fdr_en && !lo1_spent;
+    assign one_allowed   = wake_done && div == DIV_LAST && quiet == 2'd0;
+    assign up_allowed    = one_allowed && !held;
+
+    logic six_taken;
+    logic fast_taken;
+    logic sel_half;
+    logic sel_up6;
+    logic sel_down6;
+    logic sel_up3;
+    logic sel_up1;
+    logic sel_down1;
+
+    assign six_taken  = (half_allowed && hi) || (six_allowed && lo2);
+    assign fast_taken = six_taken || (three_allowed && lo1);
+    assign sel_half   = half_allowed && hi;
+    assign sel_up6    = six_allowed && !hi && lo2;
+    assign sel_down6  = ramping && (hi || !lo1);
+    assign sel_up3    = three_allowed && lo1 && !six_taken;
+    assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (up_allowed && lo && !fast_taken);
+    assign sel_down1  = one_allowed && !lo && !fast_taken;
+    // hi takes the code to min(code / 2, code - 3), which bit i of the
+    // thermometer code gives as on[2i + 1] & on[i + 3]
+    logic [23:0] half;
+    logic [23:0] on_next;
+
+    for (genvar i = 0; i < 24; i++) begin : gen_half
+        if (i < 12) begin : gen_low
+            assign half[i] = on[2*i + 1] & on[i + 3];
+        end else begin : gen_high
+            assign half[i] = 1'b0;
         end
     end
 
-    // -----------------------------------------------------------------------
-    // Shift muxes
-    // -----------------------------------------------------------------------
+    // A thermometer bit can only rise on an up-move and only fall on a
+    // down-move, so a bit keeps its value unless a move of its own sense
+    // is selected, and no hold select is needed.
+    logic [23:0] rise;
+    logic [23:0] fall;
 
-    logic [23:0] shift_up1;
-    logic [23:0] shift_down1;
-    logic [23:0] shift_up3;
-    logic [23:0] shift_up6;
-    logic [23:0] shift_down6;
-    logic [23:0] on_next;
-
-    assign shift_up1   = {on[22:0], 1'b1};
-    assign shift_down1 = {1'b0, on[23:1]};
-    assign shift_up3   = {on[20:0], 3'b111};
-    assign shift_up6   = {on[17:0], 6'b111111};
-    assign shift_down6 = {6'b000000, on[23:6]};
-
-    always_comb begin
-        case (move)
-            MOVE_UP1:   on_next = shift_up1;
-            MOVE_DOWN1: on_next = shift_down1;
-            MOVE_UP3:   on_next = shift_up3;
-            MOVE_UP6:   on_next = shift_up6;
-            MOVE_DOWN6: on_next = shift_down6;
-            default:    on_next = on;
-        endcase
-    end
+    assign rise    = ({24{sel_up1}}   & {on[22:0], 1'b1})
+                   | ({24{sel_up3}}   & {on[20:0], 3'b111})
+                   | ({24{sel_up6}}   & {on[17:0], 6'b111111});
+    assign fall    = ({24{sel_down1}} & ~{1'b0, on[23:1]})
+                   | ({24{sel_down6}} & ~{6'b000000, on[23:6]})
+                   | ({24{sel_half}}  & ~half);
+    assign on_next = (on & ~fall) | (~on & rise);
 
     // -----------------------------------------------------------------------
     // State registers
     // -----------------------------------------------------------------------
 
-    always_ff @(posedge clk_n or negedge reset_sync_n) begin
+    // The decisions are captured on the rising clk edge that starts the next
+    // comparison. The SR latches hold the previous decision until the new one
+    // resolves, which leaves the whole period for the move logic and keeps
+    // hold clear by the comparator's shortest decision time.
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             on        <= '0;
             wake_done <= 1'b0;
             lo1_spent <= 1'b0;
-            guard     <= 1'b0;
+            guard     <= '0;
+            quiet     <= '0;
+            held      <= 1'b0;
             div       <= '0;
             ramp      <= '0;
         end else begin
             on        <= on_next;
             wake_done <= wake_done || wake_exit;
-            lo1_spent <= lo && (lo1_spent || lo1_move);
-            guard     <= six_move;
+            lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
+            guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
+            quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
+            held      <= lo && (held || move == MOVE_UP3 || move == MOVE_UP6);
             div       <= (div == DIV_LAST) ? '0 : div + 1'b1;
 
-            if (wake_ramp)
+            if (!wake_done && lo1 && !hi)
                 ramp <= (ramp == RAMP_LAST) ? '0 : ramp + 1'b1;
         end
     end

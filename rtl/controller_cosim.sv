@@ -22,16 +22,11 @@ module controller_cosim #(
 
     assign {clk_g, en, fdr_en, hi, lo, lo1, lo2} = pins;
 
-    // clock inverter
-    logic clk_n;
-
-    assign clk_n = !clk_g;
-
     controller #(
         .N_I (N_I),
         .M   (M)
     ) core (
-        .clk_n  (clk_n),
+        .clk    (clk_g),
         .rst_n  (en),
         .fdr_en (fdr_en),
         .hi     (hi),

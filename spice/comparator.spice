@@ -43,15 +43,4 @@ XM19 m2   lpb vin  vin sg13_lv_pmos w=1.5u l=0.13u ng=1   $ qbi carries only XM1
 XM20 qbi  q   m2   vin sg13_lv_pmos w=1.5u l=0.13u ng=1   $ matched to XM19
 XM21 qbi  lpb vss  vss sg13_lv_nmos w=2.5u l=0.13u ng=1   $ pulls qbi down fast on a set
 XM22 qbi  q   vss  vss sg13_lv_nmos w=2.5u l=0.13u ng=1   $ holds qbi low through precharge
-
-* wire loads
-XCW1  lp   vss cparasitic c=2f
-XCW2  ln   vss cparasitic c=2f
-XCW3  sp   vss cparasitic c=1.5f
-XCW4  sn   vss cparasitic c=1.5f
-XCW5  tail vss cparasitic c=1.5f
-XCW6  lpb  vss cparasitic c=1f
-XCW7  lnb  vss cparasitic c=1.5f
-XCW8  qbi  vss cparasitic c=1.5f
-XCW9  clk  vss cparasitic c=3f
 .ends comparator

@@ -56,11 +56,4 @@ XF1  f1   bot  vss ladder_five
 
 * power-down switch
 XMSW bot en vss vss sg13_lv_nmos w=24u l=0.13u ng=4   $ 39 ohm at slow_hot, 0.7 mV at vout
-
-* tap wiring
-XCW1 t_hi vss cparasitic c=5f
-XCW2 t_0  vss cparasitic c=5f
-XCW3 t_1  vss cparasitic c=5f
-XCW4 t_2  vss cparasitic c=5f
-XCW5 bot  vss cparasitic c=3f
 .ends ladder

@@ -44,12 +44,6 @@ XF4  f4   f3   vss ladder_five
 XF3  f3   f2   vss ladder_five
 XF2  f2   f1   vss ladder_five
 XF1  f1   vref vss ladder_five
-
-* tap wiring, as on the ladder
-XCW1 r_hi vss cparasitic c=5f
-XCW2 r_0  vss cparasitic c=5f
-XCW3 r_1  vss cparasitic c=5f
-XCW4 r_2  vss cparasitic c=5f
 .ends reference_ladder
 
 .subckt sense_core vout vref clk_g en vin vss hi lo lo1 lo2
@@ -57,7 +51,7 @@ XCW4 r_2  vss cparasitic c=5f
 * divider and its replica
 XLAD  vout en t_hi t_0 t_1 t_2 vss ladder
 XREP  vref r_hi r_0 r_1 r_2 vss reference_ladder
-XCREF vref vss cap_cmim w=36.5u l=36.5u        $ 2 pF, the replica's stiff end
+XCREF vref vss cap_cmim w=73u l=73u            $ 8 pF, holds vref within the kick of four inputs
 
 * matched input capacitors
 XCTH t_hi vss cap_cmim w=10u l=10u             $ 150 fF, tap time constant under 0.3 ns

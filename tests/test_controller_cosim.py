@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from loop import RESET, Inputs, Params, next_state  # noqa: E402
+from loop import RESET, Design, Inputs, next_state  # noqa: E402
 
 DECK = Path("tests/cases/controller_cosim_smoke.sp")
 LIBRARY = Path("build/rtl/controller_cosim.so")
@@ -21,16 +22,16 @@ PARAMETERS = Path("build/rtl/controller_parameters.spice")
 
 VDD = 1.2
 PERIOD_NS = 2.5
-EDGE0_NS = 1.775
-EN_RISE_NS = (5.0, EDGE0_NS + 123 * PERIOD_NS + 0.725)
+EDGE0_NS = 3.025
+EN_RISE_NS = (6.25, EDGE0_NS + 123 * PERIOD_NS + 0.725)
 EN_LOW_LAST = (1, 123)
 LAST_EDGE = 164
 EXIT_LO1_EDGE = 69
 EXIT_HI_EDGE = 159
 TOLERANCE_NS = 0.1
 
-# adc_bridge fall delay, d_cosim delay and half the dac_bridge rise
-LATENCY_NS = 0.142 + 0.200 + 0.151 / 2
+# adc_bridge rise delay, d_cosim delay and half the dac_bridge rise
+LATENCY_NS = 0.149 + 0.200 + 0.151 / 2
 
 JUMP_EDGES = {
     "exit_lo1_jump":    69,
@@ -55,7 +56,7 @@ JUMP_EDGES = {
 
 def model_states(samples, n_i, m):
     """Model state after every capture edge, from the inputs seen at that edge."""
-    params = Params(n_i=n_i, m=m, early_exit=True)
+    params = replace(Design().controller, n_i=n_i, m=m)
     state, states = RESET, []
 
     for sample in samples:
@@ -211,8 +212,9 @@ def test_bit_order(smoke):
     assert measure(smoke, "on0_ramp") == pytest.approx(VDD, abs=0.01)
     on23_ramp = VDD if codes[68] == 24 else 0.0
     assert measure(smoke, "on23_ramp") == pytest.approx(on23_ramp, abs=0.01)
-    assert codes[89] == 24
-    assert measure(smoke, "on23_full") == pytest.approx(VDD, abs=0.01)
+    assert codes[89] == 22
+    assert measure(smoke, "on21_full") == pytest.approx(VDD, abs=0.01)
+    assert measure(smoke, "on23_full") == pytest.approx(0.0, abs=0.01)
 
 
 def test_reset_is_asynchronous(smoke):
@@ -222,7 +224,11 @@ def test_reset_is_asynchronous(smoke):
 
 
 def test_model_known_answers(smoke):
-    # hand-worked sequence for N_I = 2, M = 8 on the same inputs
+    # the rules for N_I = 2, M = 8 on the same inputs. The guard holds lo2 on
+    # edge 88 after the six-move of edge 86, and after the fast moves the
+    # one-switch rule adds nothing until lo falls, so the code stops at 22.
+    # The first hi edge takes 22 to min(22 // 2, 22 - 3) = 11 and the
+    # second, which the guard does not hold, to min(5, 8) = 5.
     codes = model_codes(smoke["trace"], 2, 8)
     assert codes[:12] == [0] * 11 + [1]
     assert codes[19] == 2
@@ -235,16 +241,16 @@ def test_model_known_answers(smoke):
         "lo1_rearm_jump":   3,
         "lo2_jump":         6,
         "lo2_guard_jump":   3,
-        "hi_jump":          -6,
-        "hi_guard_jump":    -1,
+        "hi_jump":          -11,
+        "hi_guard_jump":    -6,
         "fdr_off_lo2_jump": 0,
         "fdr_off_lo2_next": 1,
         "fdr_off_hi_jump":  -1,
         "fdr_off_hi_next":  0,
         "exit_hi_jump":     -4,
     }
-    assert codes[89] == 24
-    assert codes[120] == 13
+    assert codes[89] == 22
+    assert codes[120] == 3
     assert codes[121] == 0
     assert codes[158] == 4
-    assert codes[164] == 2
+    assert codes[164] == 1

@@ -379,13 +379,152 @@ def test_saturation_at_both_ends():
     assert codes == [0, 0, 0]
 
 
+@pytest.mark.parametrize("hi_move, code, after", [
+    ("down6", 20, 14), ("down4", 20, 16), ("down3", 20, 17), ("half", 20, 10),
+    ("half", 7, 3), ("half", 1, 0), ("down4", 3, 0), ("down3", 2, 0),
+    ("half_min3", 24, 12), ("half_min3", 13, 6), ("half_min3", 6, 3), ("half_min3", 5, 2),
+    ("half_min3", 4, 1), ("half_min3", 2, 0),
+])
+def test_hi_move_variants(hi_move, code, after):
+    params = Params(n_i=2, m=1, hi_move=hi_move)
+    state = next_state(released(code, wake=0), Inputs(hi=1), params)
+    assert (state.code, state.rule, state.guard) == (after, "a", 1)
+
+
+def test_hi_move_half_keeps_guard_and_priority():
+    params = Params(n_i=1, m=1, hi_move="half")
+    both = Inputs(hi=1, lo=0, lo2=1)
+    _, codes = run(released(24, wake=0), [both] * 4, params)
+    # halved, guarded so rule d removes one, halved again, rule d
+    assert codes == [12, 11, 5, 4]
+
+
+@pytest.mark.parametrize("hi_guard, expected", [(True, [12, 12, 6, 6]), (False, [12, 6, 3, 0])])
+def test_guard_holds_hi_only_when_asked(hi_guard, expected):
+    # quiet keeps rule d out, so only rule a moves
+    params = Params(n_i=1, m=1, hi_move="half_min3", quiet=3, hi_guard=hi_guard)
+    _, codes = run(released(24, wake=0), [Inputs(hi=1, lo2=1)] * 4, params)
+    assert codes == expected
+
+
+@pytest.mark.parametrize("windup, expected", [(True, [8, 9, 10, 9, 10]),
+                                                (False, [8, 8, 8, 7, 8])])
+def test_held_stops_rule_d_adding_until_lo_falls(windup, expected):
+    params = Params(n_i=1, m=1, quiet=0, windup=windup)
+    samples = [Inputs(lo=1, lo1=1), LO, LO, HIGH, LO]
+    _, codes = run(released(5, wake=0), samples, params)
+    assert codes == expected
+
+
+@pytest.mark.parametrize("guard, expected", [(1, [8, 11, 17, 18]), (2, [8, 11, 11, 17])])
+def test_guard_length_holds_lo2(guard, expected):
+    params = Params(n_i=4, m=1, guard=guard)
+    _, codes = run(released(2, wake=0), [Inputs(lo=1, lo1=1, lo2=1)] * 4, params)
+    assert codes == expected
+
+
+def test_half_min3_matches_its_thermometer_form():
+    # on_next[i] = on[2i+1] & on[i+3] for i < 12, the form the shift register uses
+    for code in range(loop.CODES + 1):
+        on = [int(j < code) for j in range(loop.CODES)]
+        bit = lambda j: on[j] if j < loop.CODES else 0  # noqa: E731
+        after = sum(bit(2 * i + 1) & bit(i + 3) for i in range(12))
+        assert after == loop.hi_target(code, "half_min3"), code
+
+
+@pytest.mark.parametrize("quiet, expected", [(0, [8, 9, 10, 11, 12]), (2, [8, 8, 8, 9, 10])])
+def test_quiet_skips_rule_d_after_a_fast_move(quiet, expected):
+    params = Params(n_i=1, m=1, quiet=quiet)
+    samples = [Inputs(lo=1, lo1=1)] + [LO] * 4
+    _, codes = run(released(5, wake=0), samples, params)
+    assert codes == expected
+
+
+def test_quiet_restarts_on_each_fast_move_and_div_keeps_counting():
+    params = Params(n_i=2, m=1, quiet=2)
+    dip = Inputs(lo=1, lo1=1)
+    deep = Inputs(lo=1, lo1=1, lo2=1)
+    samples = [dip, LO, deep, LO, LO, LO, LO]
+    state, codes = run(released(5, wake=0), samples, params)
+    # +3, quiet, +6 restarts quiet, quiet, quiet ends, d at div 1, div 0 holds
+    assert codes == [8, 8, 14, 14, 14, 15, 15]
+    assert state.quiet == 0
+
+
+def test_quiet_follows_the_wake_exit():
+    params = Params(n_i=1, m=1, early_exit=True, quiet=2)
+    ramp = [Inputs(lo=1, lo1=1)] * 8
+    _, codes = run(released(), ramp + [Inputs(lo=1, lo1=0)] + [LO] * 3, params)
+    assert codes[8:] == [2, 2, 2, 3]
+
+
 def test_parameters_out_of_range_raise():
     with pytest.raises(ValueError):
         Params(n_i=5)
     with pytest.raises(ValueError):
         Params(m=0)
     with pytest.raises(ValueError):
+        Params(hi_move="down5")
+    with pytest.raises(ValueError):
+        Params(quiet=4)
+    with pytest.raises(ValueError):
         loop.Design(tap_hi=81)
+    with pytest.raises(ValueError):
+        loop.Design(t_capture=0.5)
+    with pytest.raises(ValueError):
+        loop.Design(t_capture=3.75)
+
+
+# ---------------------------------------------------------------------------
+# Capture timing
+# ---------------------------------------------------------------------------
+def climb(t_capture):
+    """fast_cold from 0.85 V with 16 mA: lo high on every sample, one switch a capture."""
+    plant = loop.make_plant("fast_cold", loop.read_table())
+    design = replace(loop.Design(), n_i=1, t_capture=t_capture)
+    trace = loop.simulate(plant, design, loop.Load.constant(16e-3), 8.0, v_start=0.85,
+                          state=loop.running_state(0), fdr_en=0)
+    return plant.table.delay_on, trace
+
+
+def test_capture_on_the_next_rising_edge():
+    t_on, trace = climb(2.5)
+    # the sample at 0 moves the code at the edge at 2.5, none moves at 0
+    assert [(t, code) for t, code, _ in trace.edges] == [(2.5, 1), (5.0, 2), (7.5, 3)]
+    assert [t for t, _ in trace.units[1:3]] == pytest.approx([0.7 + t_on, 2.85 + t_on])
+    assert [n for _, n in trace.units[1:3]] == [2, 3]
+
+
+def test_capture_on_the_falling_edge_as_landed():
+    t_on, trace = climb(1.25)
+    assert [(t, code) for t, code, _ in trace.edges] == [(1.25, 1), (3.75, 2), (6.25, 3)]
+    assert [t for t, _ in trace.units[1:3]] == pytest.approx([0.7 + t_on, 1.6 + t_on])
+
+
+@pytest.mark.parametrize("t_capture, edges", [
+    (2.5,  [5.0, 7.5, 10.0, 12.5]),
+    (1.25, [6.25, 8.75, 11.25, 13.75]),
+])
+def test_capture_only_on_gated_edges(t_capture, edges):
+    # en rises at 3 ns, so the gate passes the edges from 5 ns on and the
+    # synchroniser lets the third capture move the code
+    plant = loop.make_plant("fast_cold", loop.read_table())
+    design = replace(loop.Design(), m=1, t_capture=t_capture)
+    trace = loop.simulate(plant, design, loop.Load.constant(1e-3), 14.0, v_start=0.0,
+                          en_start=0, en_edges=(3.0,))
+    assert [t for t, _, _ in trace.edges] == pytest.approx(edges)
+    assert [code for _, code, _ in trace.edges] == [0, 0, 1, 2]
+
+
+def test_capture_skips_the_edges_while_en_is_low():
+    plant = loop.make_plant("typ", loop.read_table())
+    trace = loop.simulate(plant, loop.Design(), loop.Load.constant(8e-3), 60.0,
+                          state=loop.running_state(4), en_edges=(20.2, 40.2))
+    gated = [t for t, _, rule in trace.edges if 20.2 < t < 40.2 + 0.1]
+    assert gated == []
+    assert [rule for t, _, rule in trace.edges if 20.1 <= t <= 20.3] == ["reset"]
+    after = [(t, code) for t, code, rule in trace.edges if t > 40.2]
+    assert after[:2] == [(42.5, 0), (45.0, 0)]
 
 
 # ---------------------------------------------------------------------------
@@ -406,3 +545,35 @@ def test_taps_clear_the_margin():
     assert loop.MARGIN_V == pytest.approx(0.01473, abs=1e-5)
     assert math.isclose(loop.hi_tap(0.0188), 77)
     assert loop.lo1_tap(0.0139) == 83
+
+
+# ---------------------------------------------------------------------------
+# Load sequences
+# ---------------------------------------------------------------------------
+def test_pwl_of_a_release_after_a_dwell():
+    edges = loop.release_edges(25.0, 0)
+    assert edges == [(150.0, 16), (175.0, 1)]
+    assert loop.pwl(edges) == "PWL(0n 1 150n 1 151n 16 175n 16 176n 1)"
+
+
+def test_return_edges_place_both_dwells():
+    edges = loop.return_edges(100.0, 11, 12.5, 2)
+    assert edges == [pytest.approx((156.6, 16)), pytest.approx((256.6, 11)),
+                     pytest.approx((269.1, 16))]
+
+
+def test_sequence_overshoot_grows_with_a_short_dwell():
+    # slow_hot with the first rules: a 25 ns dwell releases while the code is
+    # still near 24, so the overshoot exceeds that of a settled release
+    plant = loop.make_plant("slow_hot", loop.read_table())
+    design = replace(loop.Design(), hi_move="down6", quiet=0)
+    short = loop.sequence(plant, design, loop.release_edges(25.0, 0))
+    settled = loop.sequence(plant, design, loop.release_edges(600.0, 0))
+    assert short["overshoot"] > settled["overshoot"] + 0.015
+    assert 0.040 < settled["overshoot"] < 0.120
+
+
+def test_offset_margin_and_its_inverse():
+    assert loop.margin(0.0046) == pytest.approx(0.02152, abs=1e-5)
+    assert loop.allowed_sigma(loop.margin(0.003)) == pytest.approx(0.003)
+    assert loop.allowed_sigma(0.0171) == pytest.approx(0.00356, abs=1e-5)

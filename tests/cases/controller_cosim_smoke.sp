@@ -8,14 +8,14 @@ controller d_cosim smoke test
 
 .param vdd      = 1.2
 .param period   = 2.5n
-.param edge0    = 1.775n
+.param edge0    = 3.025n
 .func  after(n) {edge0 + n*period + 1n}
 
 * ---------------------------------------------------------------------------
 * Clock
 * ---------------------------------------------------------------------------
 
-* Falling edge n (capture) sits at edge0 + n*period.
+* Rising edge n + 1 of clk_g, the capture edge n, sits at edge0 + n*period.
 Vclk   clk_source 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 Rclk   clk_source clk_g 200
 Cclk   clk_g 0 5f
@@ -25,14 +25,14 @@ Cclk   clk_g 0 5f
 * ---------------------------------------------------------------------------
 
 Ven    en_source 0 PWL(0 0
-+                   4.975n 0        5.025n {vdd}
-+                 302.950n {vdd}  303.000n 0
-+                 309.975n 0      310.025n {vdd})
++                   6.225n 0        6.275n {vdd}
++                 304.200n {vdd}  304.250n 0
++                 311.225n 0      311.275n {vdd})
 Ren    en_source en 1k
 Cen    en 0 5f
 
 Vfdr   fdr_en_source 0 PWL(0 {vdd}
-+                 270.250n {vdd}  270.300n 0)
++                 271.500n {vdd}  271.550n 0)
 Rfdr   fdr_en_source fdr_en 1k
 Cfdr   fdr_en 0 5f
 
@@ -40,14 +40,15 @@ Cfdr   fdr_en 0 5f
 * Comparator decisions
 * ---------------------------------------------------------------------------
 
-* Each change lands 0.8 ns after a rising clk_g edge, as from the SR latches.
+* Each change lands 0.8 ns after a rising clk_g edge, as from the SR latches,
+* and is captured on the next rising edge.
 * Sequence by capture edge:
 *   4-68     wake ramp, lo2 clears on the way
 *   69       lo1 clears, the wake ends with six off
 *   70       lo2 and lo1 under the guard
 *   74-85    lo1 spent, then re-armed by lo
 *   86-89    lo2 together with lo1, up to saturation
-*   91-105   lo low, hi on 92-93, then the code falls
+*   91-105   lo low, hi on 92-93 (two halvings), then the code falls
 *   108-164  fdr_en low
 *   110-117  the same lo2 and hi pattern
 *   121-123  en low
@@ -164,17 +165,18 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 + + v(on16) + v(on17) + v(on18) + v(on19) + v(on20) + v(on21) + v(on22) + v(on23))/{vdd}
 
 * wake ramp and decay
-* The decay is timed after the hi edge. With any N_I and M the code is then
-* 17 or 18, and only the one-switch rule acts until edge 106.
+* The decay is timed after the two hi edges, which halve the code to 11 and
+* then to 5. Only the one-switch rule acts from then until edge 106.
 .meas tran first_on    TRIG v(en) VAL={vdd*0.5} RISE=1 TARG v(code) VAL=0.5 RISE=1
 .meas tran ramp_step   TRIG v(code) VAL=1.5 RISE=1 TARG v(code) VAL=2.5 RISE=1
-.meas tran decay_step  TRIG v(code) VAL=16.5 FALL=1 TD={after(92)}
-+                      TARG v(code) VAL=15.5 FALL=1 TD={after(92)}
+.meas tran decay_step  TRIG v(code) VAL=4.5 FALL=1 TD={after(93)}
++                      TARG v(code) VAL=3.5 FALL=1 TD={after(93)}
 
 * bit order
 .meas tran on0_ramp    FIND v(on0)  AT={after(68)}
 .meas tran on23_ramp   FIND v(on23) AT={after(68)}
 .meas tran on23_full   FIND v(on23) AT={after(89)}
+.meas tran on21_full   FIND v(on21) AT={after(89)}
 
 * moves at chosen edges
 .meas tran code68      FIND v(code) AT={after(68)}
@@ -225,7 +227,7 @@ tran 25p 415n 0 25p
 * per-edge trace, inputs at the capture edge and code 1 ns later
 let edge = 0
 while edge <= 164
-  let t_capture = 1.775e-9 + 2.5e-9*edge
+  let t_capture = 3.025e-9 + 2.5e-9*edge
   let t_settled = t_capture + 1e-9
   meas tran trace_en   FIND v(en)     AT=$&t_capture
   meas tran trace_fdr  FIND v(fdr_en) AT=$&t_capture

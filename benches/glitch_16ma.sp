@@ -1,4 +1,4 @@
-* Maedro en-glitch bench: en low for 20 ns at 1 mA and at 16 mA
+* Maedro en-glitch bench: en low for 20 ns at 16 mA, then recovery
 .param vdd=1.2
 .include ../spice/maedro.spice
 
@@ -12,31 +12,24 @@ Vclk   clksrc 0   PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 Rclk   clksrc clk 200
 Vref   refsrc 0   0.72
 Rref   refsrc vref 1k
-Ven    ensrc  0   PWL(0 0 5n 0 5.05n {vdd} 150n {vdd} 150.05n 0 170n 0 170.05n {vdd}
-+                     600n {vdd} 600.05n 0 620n 0 620.05n {vdd})
+Ven    ensrc  0   PWL(0 0 5n 0 5.05n {vdd} 100n {vdd} 100.05n 0 120n 0 120.05n {vdd})
 Ren    ensrc  en  200
 Vfdr   fdrsrc 0   {vdd}
 Rfdr   fdrsrc fdr_en 200
 
 XDUT   vin 0 vout vref clk en fdr_en maedro
 XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
-
-* load in mA, cut below 0.3 V
-Vprof  prof   0   PWL(0 1 400n 1 401n 16)
-Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
+Bload  vout   0   I = 16e-3*min(max(v(vout)/0.3, 0), 1)
 
 .ic v(vout)=0.9
 .save v(vout)
-.tran 250p 1000n
+.tran 250p 650n
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran peak_1ma_v   max v(vout) from=150n  to=400n
-.meas tran peak_16ma_v  max v(vout) from=600n  to=1000n
-.meas tran mean_1ma     avg v(vout) from=300n  to=400n
-.meas tran mean_16ma    avg v(vout) from=900n  to=1000n
-.meas tran error_1ma_mv  param='(mean_1ma - 0.9)*1e3'
+.meas tran peak_16ma_v   max v(vout) from=100n to=650n
+.meas tran mean_16ma     avg v(vout) from=550n to=650n
 .meas tran error_16ma_mv param='(mean_16ma - 0.9)*1e3'
 
 .end

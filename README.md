@@ -5,9 +5,11 @@ lane rail from a 1.08 to 1.32 V input at loads of 1 to 16 mA, over -40 to 125 C,
 and collapses the rail when the lane is idle. A 400 MHz clocked loop compares
 four taps of the output with a 0.72 V reference and drives 24 unary PMOS
 switches from a shift-register controller. Beyond the droop thresholds the
-controller moves 3 or 6 switches a clock instead of 1 (fast droop response),
-and a two-unit proportional segment follows the target comparator within the
-clock to damp the limit cycle.
+controller adds 3 or 6 switches a clock instead of 1, and above the target it
+halves the code (fast droop response). A two-unit proportional segment follows
+the target comparator within the clock to damp the limit cycle. The sense
+core (ladder, reference replica, input capacitors and the four comparators)
+is drawn in Magic and simulated from its extraction.
 
 ## 1. Block diagram
 
@@ -20,7 +22,7 @@ The loop is shown below.
                                                  with SR latches         |    shift register 1/3/6,                                   |
                                                                          |    wake ramp                                               +--> vout
                                                                          +--> lo --> P segment (2 switch cells) ----------------------+
- clk 400 MHz --> clock gate --> clk_g (comparators evaluate on the rise, controller captures on the fall)
+ clk 400 MHz --> clock gate --> clk_g (comparators evaluate on the rise, controller captures the last decisions on the next rise)
  en ----------> clock gate, ladder switch, controller reset, driver disable and gate pull-ups
 ```
 
@@ -32,8 +34,9 @@ The loop is shown below.
 | switch_cell | spice/switch_cell.spice | 18 um PMOS switch, inverter driver, en cut-off and gate pull-up |
 | power_stage | spice/power_stage.spice | 24 switch cells and the two-cell P segment                   |
 | clock_gate  | spice/clock_gate.spice  | latch-based clock gate and output buffer                     |
-| controller  | rtl/controller.sv       | thermometer shift register, N_I = 2, M = 8, early wake exit  |
+| controller  | rtl/controller.sv       | thermometer shift register, N_I = 2, M = 8, early wake exit, rules of doc/controller_timing.rst |
 | maedro      | spice/maedro.spice      | top level, controller through d_cosim and Verilator          |
+| layout      | layout/sense_core.tcl   | Magic script of the sense core, built into build/ by make    |
 
 The loop model (model/loop.py) chose the proportional segment, N_I, M and the
 taps (doc/loop_model.rst). The design review findings and the run that covers
