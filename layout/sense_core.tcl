@@ -72,11 +72,10 @@ proc mos {type w l nf gate_up} {
         topc $gate_up botc [expr {1 - $gate_up}] viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 }
 
-# Wire one MOS row: gates one way, every source and drain stripe the other
-# Nets listed in over take a via straight onto a metal2 strap across the row
-# Nets in direct rise on metal3 from their own stripe, through a short
-# metal2 jog away from the row's axis (west for the first, east for the second)
-proc mos_row {devices y gate_up channel_sd channel_gate x {over {}} {direct {}}} {
+# Wire one MOS row: gates one way, every source and drain stripe the other.
+# Stripes of a net in over take a via straight up to its metal2 strap across
+# the row.
+proc mos_row {devices y gate_up channel_sd channel_gate x {over {}}} {
     set gap 0.5
     foreach device $devices {
         lassign $device type w l nf drain gate source
@@ -96,14 +95,6 @@ proc mos_row {devices y gate_up channel_sd channel_gate x {over {}} {direct {}}}
             if {$net in $over} {
                 via 1 $xs $::track(over,$net)
                 lappend ::reach(over,$net) $xs
-            } elseif {$net in $direct} {
-                set yd [expr {$y - 1.3}]
-                set xd [expr {$net eq [lindex $direct 0] ? $xs - 0.5 : $xs + 0.5}]
-                via 1 $xs $yd
-                rect m2 [expr {min($xs, $xd) - 0.16}] [expr {$yd - 0.16}] \
-                        [expr {max($xs, $xd) + 0.16}] [expr {$yd + 0.16}]
-                via 2 $xd $yd
-                set ::direct($net) [list $xd $yd]
             } else {
                 riser $channel_sd $net $xs [expr {$y + $sign * 0.1}] 0.13
             }
@@ -181,10 +172,10 @@ proc tap_strip {kind x1 x2 y} {
 # Comparator
 # ---------------------------------------------------------------------------
 # Each row lists: type w l nf drain gate source. The input pair is split
-# into ABBA blocks of five fingers that share the tail track, and the latch
-# NMOS sit right after it, under the precharge and latch PMOS. Devices on
-# the n side list source before drain, so that their stripes mirror the p
-# side's.
+# into ABBA blocks of five fingers. The latch NMOS and the inverters that
+# read lp and ln sit on one axis, and the PMOS row is centred on it. Devices
+# of the n side list source before drain, so that their stripes mirror those
+# of the p side.
 set nmos_row {
     {nmos 2   0.13 2 tail clk vss}
     {nmos 2   0.2  5 sp   inp tail}
@@ -217,16 +208,17 @@ set pmos_row {
     {pmos 1.5 0.13 1 qbi  q   m2}
 }
 
-# Track order, bottom to top. The pair and latch nets take the tracks
-# nearest their devices, each track of a differential pair has neighbours
-# that mirror its partner's, and empty slots keep the fast nets off their
-# neighbours.
-set nsd_nets   {rail q qbi lpb lnb - - vss}
+# Track order, starting next to the devices for ngate, pgate and psd and
+# at the cell edge for nsd. Supply tracks run next to their rows and the
+# edge rails carry the taps. sp, tail and sn are straps over the NMOS row.
+# lp and ln swap places between the two gate channels to even out their
+# coupling to clk, and empty slots keep the latch nets off their neighbours.
+set nsd_nets   {rail q qbi lpb lnb - lp - ln - vss}
 set over_nets  {sp tail sn}
 set ngate_nets {lp - ln - clk inp inn lpb lnb q qbi}
 set pgate_nets {ln - lp - clk lpb lnb q qbi}
-set link_pitch 1.5
 set psd_nets   {vin - lp - ln - sp - sn - lpb lnb q m1 m2 qbi nrail}
+set link_pitch 1.5
 
 proc device_width {device gate_up} {
     lassign $device type w l nf
@@ -241,7 +233,6 @@ proc comparator {} {
     array unset reach
     set channels {}
     set placed {}
-    array unset ::direct
     cellname create comparator
     load comparator
 
@@ -258,11 +249,10 @@ proc comparator {} {
     channel psd [expr {$y_pmos + 2.4}] $step $::psd_nets
     set left 2.4
 
-    channel over [expr {$y_nmos - 0.75}] 0.75 $::over_nets
-    set right_n [mos_row $::nmos_row $y_nmos 1 nsd ngate $left $::over_nets {lp ln}]
+    channel over [expr {$y_nmos - 0.6}] 0.6 $::over_nets
+    set right_n [mos_row $::nmos_row $y_nmos 1 nsd ngate $left $::over_nets]
 
-    # The PMOS row starts so that its latch PMOS sit over the latch NMOS,
-    # which keeps every lp, ln, sp and sn wire within a few um.
+    # latch axis, midway between the latch NMOS
     foreach device $placed {
         switch -- [lrange $device 0 2] {
             {lp ln sp} { set x_west [lindex $device 3] }
@@ -286,17 +276,11 @@ proc comparator {} {
     set right_p [mos_row $::pmos_row $y_pmos 0 psd pgate [snap $x_start]]
     set right [expr {max($right_n, $right_p) + 0.4}]
 
-    # Links between channels, each near the devices of its net. They are
-    # spread at least 1 um apart, clear of the inp and inn entries.
+    # Links between channels, each near the middle of its net, link_pitch
+    # apart and clear of the inp and inn entries
     set links {lpb lp sp q sn ln lnb qbi clk}
     set wanted {}
-    set fixed {}
     foreach net $links {
-        if {[info exists ::direct($net)]} {
-            set link($net) [lindex $::direct($net) 0]
-            lappend fixed $link($net)
-            continue
-        }
         set xs {}
         foreach name $channels {
             if {[info exists reach($name,$net)]} { set xs [concat $xs $reach($name,$net)] }
@@ -308,9 +292,6 @@ proc comparator {} {
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net x
         set x [snap [expr {max($x, $x_link)}]]
-        foreach taken $fixed {
-            if {abs($x - $taken) < $::link_pitch} { set x [snap [expr {$taken + $::link_pitch}]] }
-        }
         set link($net) $x
         set x_link [expr {$x + $::link_pitch}]
     }
@@ -326,7 +307,6 @@ proc comparator {} {
                 lappend reach($name,$net) $x
             }
         }
-        if {[info exists ::direct($net)]} { lappend ys [lindex $::direct($net) 1] }
         set ys [lsort -real $ys]
         # q runs on down to the bottom edge, where the top cell labels it
         set low [expr {$net eq "q" ? 0.0 : [lindex $ys 0]}]
@@ -335,9 +315,8 @@ proc comparator {} {
     }
     set width [snap [expr {max($right, $x_max + 1.2)}]]
 
-    # The rails at the cell edges hold the taps and join abutted copies.
-    # Devices reach their own supply tracks next to the rows, which keeps
-    # the long supply risers away from the latch nodes.
+    # Supply tracks next to the rows join the edge rails at both ends, so
+    # that no long supply riser runs beside a latch node
     foreach {name near far} {nsd vss rail psd vin nrail} {
         foreach x [list 2.8 [expr {$width - 0.4}]] {
             via 2 $x $track($name,$near)
@@ -513,8 +492,10 @@ foreach net {t_hi r_hi t_0 r_0 t_1 r_1 t_2 r_2} {
 }
 set x_caps_end [expr {$x - 12.4 + 5.6}]
 
-# shared bottom plate, tied down to the vss rail between the caps and
-# up to the shields at the west edge of the reference caps
+# Shared bottom plate, tied down to the vss rail between the caps and up
+# to the shields at the west edge of the reference caps. The tie to the
+# rail is a strap, so that the plate stays under the 30 um slit width
+# below the tap caps however tall the comparator row is.
 set y_plate [expr {$y_row - 2.0 * $reference_half}]
 rect m5 $x_cap $y_plate $x_caps_end $y_row
 rect m5 [expr {$x_caps_first - 1.5}] [expr {$y_rail - 0.5}] [expr {$x_caps_first + 2.0}] $y_plate

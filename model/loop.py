@@ -187,7 +187,7 @@ def next_state(state, inputs, params):
                  div=(state.div + 1) % params.n_i, ramp=ramp,
                  guard=params.guard if rule in ("a", "b", "exit") else max(0, state.guard - 1),
                  quiet=params.quiet if rule in ("a", "b", "c", "exit") else max(0, state.quiet - 1),
-                 held=int(bool(lo) and (state.held or rule in ("b", "c"))),
+                 held=int(bool(lo1) and (state.held or rule in ("b", "c"))),
                  sync1=1, sync2=1, rule=rule)
 
 

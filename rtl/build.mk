@@ -44,5 +44,6 @@ rtl-lint:
 	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) rtl/controller.sv
 	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) \
 		--top-module controller_cosim $(RTL_SOURCES)
+	iverilog -g2012 -o /dev/null -P controller.N_I=$(CONTROLLER_N_I) -P controller.M=$(CONTROLLER_M) rtl/controller.sv
 	yosys -q -p "read_slang rtl/controller.sv -G N_I=$(CONTROLLER_N_I) -G M=$(CONTROLLER_M); \
 		synth -top controller; check -assert"

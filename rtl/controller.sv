@@ -67,8 +67,9 @@ module controller #(
     // the lagging tap can still read below lo2 one sample later, but hi
     // acts on every capture, so that a release soon after a rise is cut
     // again before the first cut has reached vout. After a fast up-move the
-    // one-switch rule adds nothing more until lo falls (held), so that the
-    // code does not wind up while vout recovers.
+    // one-switch rule adds nothing more until lo1 falls (held), so that the
+    // code does not wind up while vout recovers. Holding it until lo fell
+    // stalled vout between lo2 and lo at slow_hot and 16 mA.
     logic                  wake_done;
     logic                  lo1_spent;
     logic [1:0]            guard;
@@ -94,8 +95,11 @@ module controller #(
 
     // Move for one set of decisions, from the registered state alone
     function automatic move_t move_for(logic hi_in, logic lo_in, logic lo1_in, logic lo2_in);
-        if (!wake_done && lo1_in && !hi_in)
-            return (ramp == RAMP_LAST) ? MOVE_UP1 : MOVE_HOLD;
+        if (!wake_done && lo1_in && !hi_in) begin
+            if (ramp == RAMP_LAST)
+                return MOVE_UP1;
+            return MOVE_HOLD;
+        end
         if (!wake_done)
             return MOVE_DOWN6;
         if (hi_in && fdr_en)
@@ -104,8 +108,11 @@ module controller #(
             return MOVE_UP6;
         if (lo1_in && fdr_en && !lo1_spent)
             return MOVE_UP3;
-        if (div == DIV_LAST && quiet == 2'd0 && !(lo_in && held))
-            return lo_in ? MOVE_UP1 : MOVE_DOWN1;
+        if (div == DIV_LAST && quiet == 2'd0 && !(lo_in && held)) begin
+            if (lo_in)
+                return MOVE_UP1;
+            return MOVE_DOWN1;
+        end
         return MOVE_HOLD;
     endfunction
 
@@ -206,7 +213,7 @@ module controller #(
             lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
             guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
-            held      <= lo && (held || move == MOVE_UP3 || move == MOVE_UP6);
+            held      <= lo1 && (held || move == MOVE_UP3 || move == MOVE_UP6);
             div       <= (div == DIV_LAST) ? '0 : div + 1'b1;
 
             if (!wake_done && lo1 && !hi)

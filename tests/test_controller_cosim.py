@@ -212,9 +212,9 @@ def test_bit_order(smoke):
     assert measure(smoke, "on0_ramp") == pytest.approx(VDD, abs=0.01)
     on23_ramp = VDD if codes[68] == 24 else 0.0
     assert measure(smoke, "on23_ramp") == pytest.approx(on23_ramp, abs=0.01)
-    assert codes[89] == 22
+    assert codes[89] == 24
     assert measure(smoke, "on21_full") == pytest.approx(VDD, abs=0.01)
-    assert measure(smoke, "on23_full") == pytest.approx(0.0, abs=0.01)
+    assert measure(smoke, "on23_full") == pytest.approx(VDD, abs=0.01)
 
 
 def test_reset_is_asynchronous(smoke):
@@ -225,10 +225,9 @@ def test_reset_is_asynchronous(smoke):
 
 def test_model_known_answers(smoke):
     # the rules for N_I = 2, M = 8 on the same inputs. The guard holds lo2 on
-    # edge 88 after the six-move of edge 86, and after the fast moves the
-    # one-switch rule adds nothing until lo falls, so the code stops at 22.
-    # The first hi edge takes 22 to min(22 // 2, 22 - 3) = 11 and the
-    # second, which the guard does not hold, to min(5, 8) = 5.
+    # edge 88 after the six-move of edge 86, and lo2 on edge 89 saturates
+    # the code at 24. The first hi edge takes 24 to min(24 // 2, 24 - 3) = 12
+    # and the second, which the guard does not hold, to min(6, 9) = 6.
     codes = model_codes(smoke["trace"], 2, 8)
     assert codes[:12] == [0] * 11 + [1]
     assert codes[19] == 2
@@ -241,7 +240,7 @@ def test_model_known_answers(smoke):
         "lo1_rearm_jump":   3,
         "lo2_jump":         6,
         "lo2_guard_jump":   3,
-        "hi_jump":          -11,
+        "hi_jump":          -12,
         "hi_guard_jump":    -6,
         "fdr_off_lo2_jump": 0,
         "fdr_off_lo2_next": 1,
@@ -249,8 +248,8 @@ def test_model_known_answers(smoke):
         "fdr_off_hi_next":  0,
         "exit_hi_jump":     -4,
     }
-    assert codes[89] == 22
-    assert codes[120] == 3
+    assert codes[89] == 24
+    assert codes[120] == 4
     assert codes[121] == 0
     assert codes[158] == 4
     assert codes[164] == 1

@@ -407,11 +407,14 @@ def test_guard_holds_hi_only_when_asked(hi_guard, expected):
     assert codes == expected
 
 
-@pytest.mark.parametrize("windup, expected", [(True, [8, 9, 10, 9, 10]),
-                                                (False, [8, 8, 8, 7, 8])])
-def test_held_stops_rule_d_adding_until_lo_falls(windup, expected):
+@pytest.mark.parametrize("windup, expected", [(True, [8, 9, 10, 11, 12]),
+                                                (False, [8, 8, 8, 8, 9])])
+def test_held_stops_rule_d_adding_until_lo1_falls(windup, expected):
+    # rule c sets held; the capture that sees lo1 low clears it, so the
+    # one after adds again
     params = Params(n_i=1, m=1, quiet=0, windup=windup)
-    samples = [Inputs(lo=1, lo1=1), LO, LO, HIGH, LO]
+    below_lo1 = Inputs(lo=1, lo1=1)
+    samples = [below_lo1, below_lo1, below_lo1, LO, LO]
     _, codes = run(released(5, wake=0), samples, params)
     assert codes == expected
 

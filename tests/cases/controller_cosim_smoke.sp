@@ -165,8 +165,8 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 + + v(on16) + v(on17) + v(on18) + v(on19) + v(on20) + v(on21) + v(on22) + v(on23))/{vdd}
 
 * wake ramp and decay
-* The decay is timed after the two hi edges, which halve the code to 11 and
-* then to 5. Only the one-switch rule acts from then until edge 106.
+* The decay is timed after the two hi edges, which halve the code to 12 and
+* then to 6. Only the one-switch rule acts from then until edge 106.
 .meas tran first_on    TRIG v(en) VAL={vdd*0.5} RISE=1 TARG v(code) VAL=0.5 RISE=1
 .meas tran ramp_step   TRIG v(code) VAL=1.5 RISE=1 TARG v(code) VAL=2.5 RISE=1
 .meas tran decay_step  TRIG v(code) VAL=4.5 FALL=1 TD={after(93)}
