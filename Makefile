@@ -55,14 +55,21 @@ model:
 # ---------------------------------------------------------------------------
 layout: build/layout/sense_core.gds build/extracted/sense_core_merged.spice
 
+# Magic exits 0 after an error in the script, so the GDS is removed first
+# and its absence, or an error line in the log, stops the build.
 build/layout/sense_core.gds: layout/sense_core.tcl layout/fixup.py
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/sense_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@if [ ! -f $@ ] || grep -q "^Error" build/layout/magic.log; then \
+	  grep "^Error" build/layout/magic.log; echo "Magic did not write $@"; rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/fixup.py $@
 
-build/extracted/sense_core_merged.spice: build/layout/sense_core.gds layout/merge_bodies.py spice/sense_core.spice spice/ladder.spice spice/comparator.spice
-	signoff extract signoff/sense_core.toml sense_core
+build/extracted/sense_core_merged.spice: build/layout/sense_core.gds layout/merge_bodies.py layout/extract.toml \
+		spice/sense_core.spice spice/ladder.spice spice/comparator.spice
+	rm -f build/extracted/sense_core.spice $@
+	signoff extract layout/extract.toml sense_core
 	$(PYTHON) layout/merge_bodies.py build/extracted/sense_core.spice $@
 
 clean:

@@ -47,8 +47,8 @@ c          lo1, fdr_en, lo1 armed                        +3, lo1 spent, quiet 2,
 d          div = N_I − 1, quiet 0                        +1 if lo and not held, −1 if lo low
 =========  ============================================  ======================================
 
-The guard and quiet each last two captures. held and lo1 spent
-clear whenever lo is low. The code saturates at 0 and 24.
+The guard and quiet each last two captures. held clears whenever lo1 is low,
+and lo1 spent whenever lo is low. The code saturates at 0 and 24.
 
 A move reaches vout about 2.9 ns after its sample (section 4), so the next
 sample still sees the error that the move is correcting. The rules differ
@@ -61,7 +61,10 @@ showed (doc/loop_model.rst).
 - The one-switch rule kept adding while vout recovered from a fast up-move,
   and a release soon after a rise then started from a code well above the
   load. quiet holds rule d for two captures after a fast move, and held stops
-  its +1 until lo falls.
+  its +1 until vout is back above lo1. Holding it until lo fell instead
+  stalled vout between lo2 and lo at slow_hot and 16 mA, where the fast
+  moves left the code a unit short, and the loop then cycled through lo2 and
+  hi with 54 mV of ripple (regulation bench, schematic).
 - A release 20 to 30 ns after a rise needs a second cut before the first has
   reached vout. The guard therefore holds only lo2, and hi acts on every
   capture.
@@ -96,8 +99,8 @@ The slacks below come from ``make timing`` on the present RTL.
 =======  ===============  ==============  ===================================
 Corner   Setup slack, ns  Hold slack, ns  Worst setup path
 =======  ===============  ==============  ===================================
-slow     +0.031           +0.191          a decision to an on[] flop, 6 cells
-fast     +0.932           +0.091          a decision to an on[] flop
+slow     +0.008           +0.174          a decision to an on[] flop, 6 cells
+fast     +0.926           +0.082          a decision to an on[] flop
 =======  ===============  ==============  ===================================
 
 The setup slack at slow is positive but thin, and it rests on the 0.9 ns

@@ -153,3 +153,63 @@ until it exists.
      - The model bench will print the absolute difference of the two
        undershoots.
      - Not built yet (model bench pending).
+   * - 16
+     - Found with the loop model after the capture moved. Removing six
+       switches on hi at the new latency locks the loop into a hi and lo2
+       orbit after some load steps, 75 to 111 mV peak to peak with fast moves
+       in steady state at typ, fast_cold and fast_hot.
+     - Blocks the ripple and fast-shift rows
+     - hi takes the code to min(code / 2, code − 3), and quiet holds the
+       one-switch rule for two captures after any fast move. This departs
+       from the plan's shift of six on hi, for the reason given.
+     - Loop model rule comparison (doc/loop_model.rst, section 3.3);
+       regulation bench fast_shifts at every corner.
+   * - 17
+     - Held-out load sequence and this review. A release 20 to 30 ns after
+       a rise to 16 mA, while the code still stands above its equilibrium,
+       overshot 94 mV on the landed design at slow_hot. After the capture
+       moved, it overshot 127 mV at typ on the schematic and 134 mV on the
+       extracted core (doc/notes/release_after_dwell.rst).
+     - Blocks the overshoot row
+     - hi acts on every capture, the guard holds lo2 for two captures after
+       a six-switch move or a halving, and the one-switch rule adds nothing
+       after a fast up-move until lo1 falls.
+     - Load-step bench with the loop model's worst dwells (rows undershoot
+       and overshoot at every corner); model dwell sweep
+       (doc/loop_model.rst, section 8).
+   * - 18
+     - Trip bench at the extreme corners. The kick of four reference inputs
+       moves the 2 pF reference node, and at fast_hot every trip point
+       stood 4.5 to 7.2 mV high (doc/notes/trip_vref_kick.rst).
+     - Missed the ±6 mV trip_hi row at fast_hot
+     - 8 pF of cap_cmim on the reference node.
+     - Trip rows at every corner, and trip_lo on the drawn core in
+       signoff/sense_core.toml.
+   * - 19
+     - Crossed corners beyond the locked five (ss at -40 C and 1.32 V, ff at
+       125 C and 1.08 V, passives against the transistors), one run of each
+       block's shortest bench (doc/crossed_corners.rst).
+     - Minor. At ff, 1.08 V, 125 C the comparator keeps a memory of its last
+       decision of about 0.6 mV, so a +1 mV input after −1 mV is missed.
+       Trip points hold within 2.2 mV there.
+     - None yet, listed in signoff/pending. Every other figure meets its
+       limit at every crossing.
+     - ``make -j2 crossed``, run by hand outside CI.
+   * - 20
+     - Review of the changed capture. The move function returned enum
+       constants through conditional expressions, which Icarus refuses
+       without a cast, so the reset test in Icarus could not compile.
+     - Blocks the controller_reset row once built
+     - Plain if and else in the move function, and ``make rtl-lint``
+       compiles the controller with Icarus.
+     - ``make rtl-lint`` in ``make check``.
+   * - 21
+     - Review of the changed capture. A decision later than the 0.9 ns
+       budget could split the move select across the on[] flops and leave a
+       torn thermometer code. Not shown as a fault, since it rests on the
+       comparator's regeneration at low overdrive.
+     - Margin. The setup slack at slow is +0.008 ns on the budget.
+     - The budget stays 0.9 ns at slow_cold, and the flow's constraints use
+       it.
+     - Comparator bench at slow_cold (row comparator_decision);
+       ``make timing``; the controller's flow run is pending.

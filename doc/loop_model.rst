@@ -104,9 +104,9 @@ On every edge div counts modulo N_I (in the ramp too, and when rule d is held
 off). guard is set to 2 after rule a, rule b or the wake end and otherwise
 counts down to 0. It holds off rule b only, so rule a can act on consecutive
 captures. quiet is set to 2 after rules a, b and c and the wake end, and
-otherwise counts down to 0. held stays 1 while lo is high after rule b or c and
-clears on the first capture with lo low. lo1_armed returns to 1 whenever lo is
-low. The code saturates at 0 and 24.
+otherwise counts down to 0. held stays 1 while lo1 is high after rule b or c
+and clears on the first capture with lo1 low. lo1_armed returns to 1 whenever
+lo is low. The code saturates at 0 and 24.
 
 Rule a keeps half the code, rounded down, but removes at least three switches,
 so 24 becomes 12, 13 becomes 6, 6 becomes 3 and any code up to 3 becomes 0. In
@@ -227,7 +227,7 @@ wake exit          early             section 5.2, lo1 low or hi high, then −6
 rule a             half, at least 3  code to min(⌊code/2⌋, code − 3), every capture
 quiet              2                 captures without rule d after a fast move
 guard              2                 captures without rule b after a −6 or a halving
-held               on                no rule d add until lo falls after rule b or c
+held               on                no rule d add until lo1 falls after rule b or c
 =================  ================  ===============================================
 
 3.1 P and N_I
@@ -412,7 +412,12 @@ every capture brings the worst release to 97.5 mV and every step overshoot to
 74.8 mV or below without any lock-in. A guard of two captures on rule b and
 held on rule d then stop the rise from overfilling the code, which brings the
 release at typ to 87.7 mV and at fast_hot to 78.5 mV and costs 1.9 mV of
-undershoot at slow_hot. That last set is the one chosen. N_I = 1 gives orbits
+undershoot at slow_hot. That last set is the one chosen, with one change
+found on the transistors. held first ended when lo fell, and at slow_hot and
+16 mA that stalled vout between lo2 and lo when the fast moves left the code a
+unit short, so the loop cycled through lo2 and hi with 54 mV of ripple
+(regulation bench, schematic). held now ends when lo1 falls. The tables of
+this note were made again with that rule. N_I = 1 gives orbits
 with fast moves at typ and at the fast corners even with these rules, so N_I
 stays 2.
 

@@ -72,10 +72,8 @@ proc mos {type w l nf gate_up} {
         topc $gate_up botc [expr {1 - $gate_up}] viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 }
 
-# Wire one MOS row: gates one way, every source and drain stripe the other.
-# Stripes of a net in over take a via straight up to its metal2 strap across
-# the row.
-proc mos_row {devices y gate_up channel_sd channel_gate x {over {}}} {
+# Wire one MOS row: gates one way, every source and drain stripe the other
+proc mos_row {devices y gate_up channel_sd channel_gate x} {
     set gap 0.5
     foreach device $devices {
         lassign $device type w l nf drain gate source
@@ -87,17 +85,11 @@ proc mos_row {devices y gate_up channel_sd channel_gate x {over {}}} {
         set half_width [expr {-[lindex $bbox 0]}]
         set xc [expr {$x + $half_width}]
         set bbox [place $cell $xc $y]
-        lappend ::placed [list $drain $gate $source $xc]
         set sign [expr {$gate_up ? -1 : 1}]
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$xc + ($k - $nf / 2.0) * ($l + 0.38)}]
             set net [expr {$k % 2 ? $source : $drain}]
-            if {$net in $over} {
-                via 1 $xs $::track(over,$net)
-                lappend ::reach(over,$net) $xs
-            } else {
-                riser $channel_sd $net $xs [expr {$y + $sign * 0.1}] 0.13
-            }
+            riser $channel_sd $net $xs [expr {$y + $sign * 0.1}] 0.13
         }
         if {$gate_up} {
             riser $channel_gate $gate $xc [expr {[lindex $bbox 3] - 0.15}] 0.13
@@ -109,22 +101,15 @@ proc mos_row {devices y gate_up channel_sd channel_gate x {over {}}} {
     return $x
 }
 
-# A channel holds one metal2 track a net, long enough for every riser on it.
-# A "-" leaves its slot empty.
+# A channel holds one metal2 track a net, long enough for every riser on it
 proc channel {name base step nets} {
     set i 0
     foreach net $nets {
-        if {$net ne "-"} {
-            set ::track($name,$net) [expr {$base + $step * $i}]
-            set ::reach($name,$net) {}
-        }
+        set ::track($name,$net) [expr {$base + $step * $i}]
+        set ::reach($name,$net) {}
         incr i
     }
     lappend ::channels $name
-}
-
-proc channel_top {base step nets} {
-    return [expr {$base + $step * ([llength $nets] - 1)}]
 }
 
 proc riser {channel net x y half_width} {
@@ -172,20 +157,17 @@ proc tap_strip {kind x1 x2 y} {
 # Comparator
 # ---------------------------------------------------------------------------
 # Each row lists: type w l nf drain gate source. The input pair is split
-# into ABBA blocks of five fingers. The latch NMOS and the inverters that
-# read lp and ln sit on one axis, and the PMOS row is centred on it. Devices
-# of the n side list source before drain, so that their stripes mirror those
-# of the p side.
+# into ABBA blocks of five fingers that share the tail track.
 set nmos_row {
     {nmos 2   0.13 2 tail clk vss}
     {nmos 2   0.2  5 sp   inp tail}
     {nmos 2   0.2  5 sn   inn tail}
-    {nmos 2   0.2  5 tail inn sn}
-    {nmos 2   0.2  5 tail inp sp}
-    {nmos 1.5 0.13 1 lpb  lp  vss}
+    {nmos 2   0.2  5 sn   inn tail}
+    {nmos 2   0.2  5 sp   inp tail}
     {nmos 3   0.3  1 lp   ln  sp}
-    {nmos 3   0.3  1 sn   lp  ln}
-    {nmos 1.5 0.13 1 vss  ln  lnb}
+    {nmos 3   0.3  1 ln   lp  sn}
+    {nmos 1.5 0.13 1 lpb  lp  vss}
+    {nmos 1.5 0.13 1 lnb  ln  vss}
     {nmos 1.5 0.13 2 q    lnb vss}
     {nmos 1.5 0.13 2 q    qbi vss}
     {nmos 2.5 0.13 1 qbi  lpb vss}
@@ -194,111 +176,48 @@ set nmos_row {
 set pmos_row {
     {pmos 0.5 0.13 1 sp   clk vin}
     {pmos 0.5 0.13 1 sp   clk sn}
-    {pmos 0.5 0.13 1 vin  clk sn}
-    {pmos 1   0.13 1 lpb  lp  vin}
+    {pmos 0.5 0.13 1 sn   clk vin}
     {pmos 0.5 0.13 1 lp   clk vin}
-    {pmos 1.5 0.13 1 lp   ln  vin}
     {pmos 0.5 0.13 1 lp   clk ln}
-    {pmos 1.5 0.13 1 vin  lp  ln}
-    {pmos 0.5 0.13 1 vin  clk ln}
-    {pmos 1   0.13 1 vin  ln  lnb}
+    {pmos 0.5 0.13 1 ln   clk vin}
+    {pmos 1.5 0.13 1 lp   ln  vin}
+    {pmos 1.5 0.13 1 ln   lp  vin}
+    {pmos 1   0.13 1 lpb  lp  vin}
+    {pmos 1   0.13 1 lnb  ln  vin}
     {pmos 3.5 0.13 2 m1   lnb vin}
     {pmos 3.5 0.13 2 q    qbi m1}
     {pmos 1.5 0.13 1 m2   lpb vin}
     {pmos 1.5 0.13 1 qbi  q   m2}
 }
 
-# Track order, starting next to the devices for ngate, pgate and psd and
-# at the cell edge for nsd. Supply tracks run next to their rows and the
-# edge rails carry the taps. sp, tail and sn are straps over the NMOS row.
-# lp and ln swap places between the two gate channels to even out their
-# coupling to clk, and empty slots keep the latch nets off their neighbours.
-set nsd_nets   {rail q qbi lpb lnb - lp - ln - vss}
-set over_nets  {sp tail sn}
-set ngate_nets {lp - ln - clk inp inn lpb lnb q qbi}
-set pgate_nets {ln - lp - clk lpb lnb q qbi}
-set psd_nets   {vin - lp - ln - sp - sn - lpb lnb q m1 m2 qbi nrail}
-set link_pitch 1.5
-
-proc device_width {device gate_up} {
-    lassign $device type w l nf
-    set bbox [place [mos $type $w $l $nf $gate_up] 0 0]
-    delete
-    return [expr {2.0 * -[lindex $bbox 0]}]
-}
-
 proc comparator {} {
-    global track reach channels cuts placed
+    global track reach channels cuts
     array unset track
     array unset reach
     set channels {}
-    set placed {}
     cellname create comparator
     load comparator
 
-    # channels and rows, bottom to top
-    set step 0.6
-    channel nsd 0.6 $step $::nsd_nets
-    set y_nmos [expr {[channel_top 0.6 $step $::nsd_nets] + 2.4}]
-    set y_ngate [expr {$y_nmos + 2.2}]
-    channel ngate $y_ngate $step $::ngate_nets
-    set y_pgate [expr {[channel_top $y_ngate $step $::ngate_nets] + 0.6 \
-        + $step * ([llength $::pgate_nets] - 1)}]
-    channel pgate $y_pgate -$step $::pgate_nets
-    set y_pmos [expr {$y_pgate + 2.6}]
-    channel psd [expr {$y_pmos + 2.4}] $step $::psd_nets
+    # Channels and rows, bottom to top. Each track of a differential pair
+    # has neighbours that mirror its partner's, and both span the same
+    # length (pair_tracks), so that the two carry equal wiring loads.
+    channel nsd    0.6  0.6 {vss q lpb lp sp tail sn ln lnb qbi}
+    set y_nmos 9.0
+    channel ngate  11.2 0.6 {lpb lp qbi inp clk inn q ln lnb}
+    channel pgate  20.2 -0.6 {lnb ln clk lp lpb qbi q}
+    set y_pmos 22.8
+    channel psd    25.6 0.6 {lpb lp sp m1 sn ln lnb q m2 qbi vin}
     set left 2.4
 
-    channel over [expr {$y_nmos - 0.6}] 0.6 $::over_nets
-    set right_n [mos_row $::nmos_row $y_nmos 1 nsd ngate $left $::over_nets]
-
-    # latch axis, midway between the latch NMOS
-    foreach device $placed {
-        switch -- [lrange $device 0 2] {
-            {lp ln sp} { set x_west [lindex $device 3] }
-            {sn lp ln} { set x_east [lindex $device 3] }
-        }
-    }
-    set axis [expr {($x_west + $x_east) / 2.0}]
-
-    # Both straps reach over the ln stripe as well as the lp one
-    foreach net {sp sn} {
-        lappend reach(over,$net) [expr {$x_east + 0.34}]
-    }
-
-    # PMOS row centred on the latch axis
-    set equaliser 0
-    while {[lrange [lindex $::pmos_row $equaliser] 4 6] ne {lp clk ln}} { incr equaliser }
-    set x_start [expr {$axis - [device_width [lindex $::pmos_row $equaliser] 0] / 2.0}]
-    foreach device [lrange $::pmos_row 0 [expr {$equaliser - 1}]] {
-        set x_start [expr {$x_start - [device_width $device 0] - 0.5}]
-    }
-    set right_p [mos_row $::pmos_row $y_pmos 0 psd pgate [snap $x_start]]
+    set right_n [mos_row $::nmos_row $y_nmos 1 nsd ngate $left]
+    set right_p [mos_row $::pmos_row $y_pmos 0 psd pgate $left]
     set right [expr {max($right_n, $right_p) + 0.4}]
 
-    # Links between channels, each near the middle of its net, link_pitch
-    # apart and clear of the inp and inn entries
+    # links between channels, east of the devices
     set links {lpb lp sp q sn ln lnb qbi clk}
-    set wanted {}
+    set i 0
     foreach net $links {
-        set xs {}
-        foreach name $channels {
-            if {[info exists reach($name,$net)]} { set xs [concat $xs $reach($name,$net)] }
-        }
-        set xs [lsort -real $xs]
-        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
-    }
-    set x_link 4.0
-    foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net x
-        set x [snap [expr {max($x, $x_link)}]]
-        set link($net) $x
-        set x_link [expr {$x + $::link_pitch}]
-    }
-    set x_max 0.0
-    foreach net $links {
-        set x $link($net)
-        set x_max [expr {max($x_max, $x)}]
+        set x [expr {$right + 1.0 * $i}]
         set ys {}
         foreach name $channels {
             if {[info exists track($name,$net)]} {
@@ -312,18 +231,9 @@ proc comparator {} {
         set low [expr {$net eq "q" ? 0.0 : [lindex $ys 0]}]
         rect m3 [expr {$x - $::half}] $low [expr {$x + $::half}] [lindex $ys end]
         set ::comparator_link($net) $x
+        incr i
     }
-    set width [snap [expr {max($right, $x_max + 1.2)}]]
-
-    # Supply tracks next to the rows join the edge rails at both ends, so
-    # that no long supply riser runs beside a latch node
-    foreach {name near far} {nsd vss rail psd vin nrail} {
-        foreach x [list 2.8 [expr {$width - 0.4}]] {
-            via 2 $x $track($name,$near)
-            via 2 $x $track($name,$far)
-            rect m3 [expr {$x - $::half}] $track($name,$far) [expr {$x + $::half}] $track($name,$near)
-        }
-    }
+    set width [snap [expr {$right + 1.0 * $i}]]
 
     # inputs enter from above on metal3
     foreach net {inp inn} x {0.8 1.6} {
@@ -332,21 +242,17 @@ proc comparator {} {
     }
 
     # rails and clock run the whole width, so abutted copies join
-    foreach {name net} {nsd vss nsd rail psd vin psd nrail ngate clk} {
+    foreach {name net} {nsd vss psd vin ngate clk} {
         lappend reach($name,$net) 0.16 [expr {$width - 0.16}]
     }
     pair_tracks {sp sn lp ln lpb lnb q qbi inp inn}
     draw_tracks m2 $::half
 
     # wells and taps
-    set y_tap [expr {$track(psd,nrail)}]
+    set y_tap [expr {$track(psd,vin)}]
     rect nwell 0 [expr {$y_pmos - 3.0}] $width [expr {$y_tap + 0.7}]
     tap_strip n 0.3 [expr {$width - 0.3}] $y_tap
-    tap_strip p 0.3 [expr {$width - 0.3}] $track(nsd,rail)
-    for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
-        via 1 $x $track(nsd,rail)
-        via 1 $x $y_tap
-    }
+    tap_strip p 0.3 [expr {$width - 0.3}] $track(nsd,vss)
     flush_cuts
 
     set ::comparator_size [list $width [expr {$y_tap + 0.8}]]
@@ -461,7 +367,7 @@ port_label vout m2 [expr {$x - 0.3}] [expr {$y - $::half}] [expr {$x + 0.3}] [ex
 # Capacitors and comparators, under the tap channel
 # ---------------------------------------------------------------------------
 set y_row [expr {$track(tap,[lindex $shields end]) - 3.0}]
-set y_rail [expr {$y_row - $comparator_height + $comparator_track(nsd,rail)}]
+set y_rail [expr {$y_row - $comparator_height + $comparator_track(nsd,vss)}]
 
 set reference_cap [magic::gencell_makecell sg13g2::cap_cmim w $reference_side l $reference_side]
 set tap_cap [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
@@ -492,13 +398,9 @@ foreach net {t_hi r_hi t_0 r_0 t_1 r_1 t_2 r_2} {
 }
 set x_caps_end [expr {$x - 12.4 + 5.6}]
 
-# Shared bottom plate, tied down to the vss rail between the caps and up
-# to the shields at the west edge of the reference caps. The tie to the
-# rail is a strap, so that the plate stays under the 30 um slit width
-# below the tap caps however tall the comparator row is.
-set y_plate [expr {$y_row - 2.0 * $reference_half}]
-rect m5 $x_cap $y_plate $x_caps_end $y_row
-rect m5 [expr {$x_caps_first - 1.5}] [expr {$y_rail - 0.5}] [expr {$x_caps_first + 2.0}] $y_plate
+# shared bottom plate, tied down to the vss rail between the caps and
+# up to the shields at the west edge of the reference caps
+rect m5 $x_cap [expr {min($y_rail - 0.5, $y_row - 2.0 * $reference_half)}] $x_caps_end $y_row
 stack $x_caps_first $y_rail 2 5
 set x_shield [expr {$x_cap + 0.5}]
 rect m5 [expr {$x_shield - 0.3}] $y_row [expr {$x_shield + 0.3}] $track(tap,[lindex $shields 0])
@@ -537,8 +439,8 @@ set x_end $x
 set y_base [expr {$y_row - $comparator_height}]
 port_label clk_g m2 [expr {$x_end - 0.3}] [expr {$y_base + $comparator_track(ngate,clk) - $::half}] \
     [expr {$x_end + 1.0}] [expr {$y_base + $comparator_track(ngate,clk) + $::half}]
-port_label vin m2 [expr {$x_end - 0.3}] [expr {$y_base + $comparator_track(psd,nrail) - $::half}] \
-    [expr {$x_end + 1.0}] [expr {$y_base + $comparator_track(psd,nrail) + $::half}]
+port_label vin m2 [expr {$x_end - 0.3}] [expr {$y_base + $comparator_track(psd,vin) - $::half}] \
+    [expr {$x_end + 1.0}] [expr {$y_base + $comparator_track(psd,vin) + $::half}]
 
 set x_channel_end 0.0
 foreach key [array names reach tap,*] {
