@@ -5,11 +5,16 @@ Maedro design review findings
 1. Findings
 ===========
 
-The findings below come from the design review of the plan, which worked by
+Findings 1 to 10 come from the design review of the plan, which worked by
 cycle-level arithmetic and ran no circuit simulation, and finding 11 from the
-loop model. Each is carried with its severity, the fix taken in the design and
-the run that covers it. A run marked pending is listed in signoff/pending
-until it exists.
+loop model. Findings 12 to 15 come from a second review of the plan, which
+also worked by reading, and each was then checked by the run named beside it.
+The capture change of finding 12 was reviewed once more by a reviewer who got
+only the specification and the changed design and worked cases in a cycle
+model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 come
+from the loop model, the benches and the crossed corners. Each is carried with
+its severity, the fix taken in the design and the run that covers it. A run
+marked pending is listed in signoff/pending until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +218,16 @@ until it exists.
        it.
      - Comparator bench at slow_cold (row comparator_decision);
        ``make timing``; the controller's flow run is pending.
+   * - 22
+     - Drawn sense core. Its extraction puts 30 to 35 fF of wiring on the
+       comparators' internal nets, and the lo comparator then takes 1.48 ns
+       at slow_cold to decide 1 mV at its tap, with a memory of its last
+       decision. With the extracted core the loop at slow_hot orbits at
+       58.7 mV with fast moves (doc/notes/extracted_comparator.rst).
+     - Blocks the rows set on the extracted core, and the 0.9 ns decision
+       budget that the controller's timing uses
+     - None yet. A compact redraw reached 1.08 to 1.17 ns but moved the trip
+       points past ±6 mV and was not kept. The loop benches run the
+       schematic core, and the item is listed in signoff/pending.
+     - Decision check on the extracted core (note); signoff/sense_core.toml
+       for DRC, LVS and the trip point of the drawn core.

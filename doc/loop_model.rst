@@ -381,16 +381,16 @@ half, at least 3  fast_hot   48.6             73.4            27.0              
 + hi unguarded    slow_hot   77.0             63.7            6.6                0                     385             0.9157         79.5                      25
 + hi unguarded    fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
 + hi unguarded    fast_hot   48.6             73.4            27.0               0                     182             0.9285         97.2                      19.5
-+ guard 2, held   typ        62.6             66.4            12.6               0                     228             0.9108         87.7                      12.5
-+ guard 2, held   slow_cold  73.9             64.2            5.8                0                     358             0.9092         82.0                      35
-+ guard 2, held   slow_hot   78.9             64.5            6.6                0                     388             0.9157         77.7                      42.5
-+ guard 2, held   fast_cold  44.6             62.3            32.7               0                     148             0.9262         94.4                      22
-+ guard 2, held   fast_hot   48.6             73.4            27.0               0                     167             0.9285         78.5                      87.5
-same, N_I = 1     typ        56.8             44.4            59.5               12                    never           0.9260         79.7                      119.5
-same, N_I = 1     slow_cold  70.8             63.4            34.4               0                     356             0.9177         72.0                      27.5
-same, N_I = 1     slow_hot   74.8             67.8            32.0               0                     388             0.9150         79.3                      27
-same, N_I = 1     fast_cold  40.0             71.9            73.8               8                     never           0.9329         102.1                     44.5
-same, N_I = 1     fast_hot   41.1             86.2            65.3               12                    288             0.9377         104.7                     42.5
++ guard 2, held   typ        62.6             66.4            12.6               0                     228             0.9108         92.0                      27.5
++ guard 2, held   slow_cold  73.9             63.2            5.8                0                     358             0.9104         83.1                      35
++ guard 2, held   slow_hot   78.9             63.7            6.6                0                     387             0.9157         78.7                      50
++ guard 2, held   fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
++ guard 2, held   fast_hot   48.6             74.1            27.0               0                     167             0.9285         94.9                      19.5
+same, N_I = 1     typ        56.8             52.3            59.8               12                    never           0.9260         88.5                      37
+same, N_I = 1     slow_cold  70.8             65.2            34.4               0                     356             0.9211         77.7                      45
+same, N_I = 1     slow_hot   74.8             60.7            32.0               0                     387             0.9184         78.6                      35
+same, N_I = 1     fast_cold  41.7             100.8           77.9               8                     never           0.9362         100.4                     77.5
+same, N_I = 1     fast_hot   41.1             86.2            78.5               12                    never           0.9382         106.6                     18
 ================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
 
 The first rule, which removes six switches, locks into an orbit with fast
@@ -410,9 +410,11 @@ fast_hot with these rules, because rule a then waits a capture behind the guard
 while the code still stands far above its equilibrium. Letting rule a act on
 every capture brings the worst release to 97.5 mV and every step overshoot to
 74.8 mV or below without any lock-in. A guard of two captures on rule b and
-held on rule d then stop the rise from overfilling the code, which brings the
-release at typ to 87.7 mV and at fast_hot to 78.5 mV and costs 1.9 mV of
-undershoot at slow_hot. That last set is the one chosen, with one change
+held on rule d then stop the rise from overfilling the code, which keeps the
+worst release at 94.9 mV (fast_hot) in this coarse sweep and costs 1.9 mV of
+undershoot at slow_hot. On the transistors, where the lo2 tap lags a rising
+vout, the two-capture guard is what brought the release at typ from 127 to
+97 mV (doc/notes/release_after_dwell.rst). That last set is the one chosen, with one change
 found on the transistors. held first ended when lo fell, and at slow_hot and
 16 mA that stalled vout between lo2 and lo when the fast moves left the code a
 unit short, so the loop cycled through lo2 and hi with 54 mV of ripple
@@ -428,10 +430,9 @@ With the first rules the later capture adds 5 to 7 mV of undershoot and up to 28
 mV of overshoot (fast_cold, from 55.8 mV to 83.5 mV, ``step --corner fast_cold
 --hi-move down6 --quiet 0 --hi-guard 1 --guard 1 --windup 1`` with and without
 ``--t-capture 1.25``). The chosen rules win most of it back. Their worst step
-overshoot is 73.4 mV (fast_hot) against 83.5 mV with the first rules at the same
-capture and 68.0 mV with the falling-edge capture. At fast_cold the overshoot
-falls to 62.3 mV, while typ and fast_hot end 5.5 mV and 3.0 mV above the first
-rules at the same capture (section 6). The undershoot is set by rules b and c
+overshoot is 74.8 mV (fast_cold) against 83.5 mV with the first rules at the same
+capture and 68.0 mV with the falling-edge capture (section 6). The undershoot
+is set by rules b and c
 and keeps its loss (78.9 mV at slow_hot against 69.7 mV with the falling-edge
 capture).
 
@@ -522,7 +523,7 @@ typ        0           0           0            0             0             0
 slow_cold  0           0           0            0             0             0
 slow_hot   0           0           0            0             0             0
 fast_cold  0           0           0            94            117           50
-fast_hot   0           0           0            69            0             36
+fast_hot   0           0           0            69            0             54
 wide_fast  0           0           0            266           100           52
 wide_slow  0           0           0            0             0             0
 =========  ==========  ==========  ===========  ============  ============  =============
@@ -606,7 +607,8 @@ M   Worst wake time (ns)  Worst wake peak (V)  Worst peak at
 M = 8 keeps the peak at 0.929 V with the wake time well inside 1 µs. M = 7
 gives a peak 3.5 mV lower, which does not justify a change of the controller's
 parameter. The peak does not fall steadily with M, because the clock on which
-the exit lands depends on where the ramp's steps fall against the lo1 crossing.
+the exit lands depends on where the ramp's steps fall against the lo1 crossing. This
+sweep was made while held still ended when lo fell, and was not run again.
 
 5.3 Results
 -----------
@@ -625,22 +627,22 @@ typ        2          135                 0.9062             114                
 typ        16         228                 0.9108             209                   0.9090
 slow_cold  1          189                 0.9086             160                   0.9092
 slow_cold  2          196                 0.9056             171                   0.9091
-slow_cold  16         356                 0.9020             358                   0.9020
+slow_cold  16         356                 0.9094             358                   0.9104
 slow_hot   1          198                 0.9157             168                   0.9056
 slow_hot   2          206                 0.9098             179                   0.9065
-slow_hot   16         388                 0.8949             388                   0.8949
+slow_hot   16         387                 0.9090             387                   0.9091
 fast_cold  1          87                  0.9224             70                    0.9180
 fast_cold  2          94                  0.9262             72                    0.9138
-fast_cold  16         148                 0.9065             141                   0.9114
+fast_cold  16         148                 0.9107             141                   0.9221
 fast_hot   1          104                 0.9285             76                    0.9174
 fast_hot   2          102                 0.9264             79                    0.9108
-fast_hot   16         158                 0.9134             167                   0.9134
+fast_hot   16         158                 0.9135             167                   0.9139
 wide_fast  1          98                  0.9323             86                    0.9336
 wide_fast  2          82                  0.9156             68                    0.9153
-wide_fast  16         137                 0.9175             129                   0.9195
+wide_fast  16         137                 0.9175             162                   0.9356
 wide_slow  1          211                 0.9162             179                   0.9117
 wide_slow  2          220                 0.9073             192                   0.9095
-wide_slow  16         423                 0.8945             422                   0.8945
+wide_slow  16         422                 0.9067             422                   0.9067
 =========  =========  ==================  =================  ====================  ===================
 
 .. figure:: plots/loop_wake.png
@@ -681,17 +683,17 @@ second pair).
 Corner     Undershoot (mV)  Overshoot (mV)  Undershoot without FDR (mV)  Overshoot without FDR (mV)
 =========  ===============  ==============  ===========================  ==========================
 typ        62.6             66.4            101.4                        140.2
-slow_cold  73.9             64.2            159.7                        134.0
-slow_hot   78.9             64.5            173.6                        138.9
-fast_cold  44.6             62.3            52.3                         118.9
-fast_hot   48.6             73.4            61.8                         126.5
-wide_fast  41.3             59.0            43.1                         126.2
+slow_cold  73.9             63.2            159.7                        134.0
+slow_hot   78.9             63.7            173.6                        138.9
+fast_cold  44.6             74.8            52.3                         118.9
+fast_hot   48.6             74.1            61.8                         126.5
+wide_fast  41.3             57.7            43.1                         126.2
 wide_slow  85.7             65.2            194.1                        138.0
 =========  ===============  ==============  ===========================  ==========================
 
 With fdr_en high the undershoot is at most 78.9 mV at a kit corner (slow_hot),
 inside the 90 mV stretch target, and 9.2 mV more than with the falling-edge
-capture and the first rules. The overshoot is at most 73.4 mV (fast_hot), inside the 80 mV target
+capture and the first rules. The overshoot is at most 74.8 mV (fast_cold), inside the 80 mV target
 of the plan. At fast_cold, where three switches already match the
 whole step, the undershoot stays near dV1 and lo1 fires at most once per
 excursion. Without the fast moves the slow corners fall to 174 mV below 0.9 V
@@ -717,11 +719,11 @@ Corner     Load (mA)  fdr_en  Peak (V)  Minimum (V)  Recovery (ns)
 =========  =========  ======  ========  ===========  =============
 fast_cold  1          1       0.9182    0.898        0
 fast_cold  1          0       0.9182    0.898        0
-slow_hot   16         1       0.9018    0.301        420
+slow_hot   16         1       0.9091    0.301        397
 slow_hot   16         0       0.9071    0.301        396
 wide_fast  1          1       0.9207    0.898        0
 wide_fast  1          0       0.9207    0.898        0
-wide_slow  16         1       0.9014    0.267        421
+wide_slow  16         1       0.9070    0.267        420
 wide_slow  16         0       0.9056    0.267        429
 =========  =========  ======  ========  ===========  =============
 
@@ -761,15 +763,15 @@ tables below give the worst case of each corner with fdr_en high and low
 =========  ======  ==============  ===================  ============  ==========
 Corner     fdr_en  Overshoot (mV)  Dwell at 16 mA (ns)  Rise at (ns)  Fast moves
 =========  ======  ==============  ===================  ============  ==========
-typ        1       87.8            12.5                 169.8         48
+typ        1       92.0            27.5                 150           51
 typ        0       214.8           50                   166.5         0
-slow_cold  1       82.0            35                   150           50
+slow_cold  1       83.5            35                   173.1         51
 slow_cold  0       165.4           102.5                163.2         0
-slow_hot   1       78.8            37.5                 169.8         47
+slow_hot   1       80.6            37.5                 169.8         49
 slow_hot   0       164.8           112.5                173.1         0
-fast_cold  1       94.4            22                   159.9         45
+fast_cold  1       109.4           18                   169.8         57
 fast_cold  0       165.2           22.5                 153.3         0
-fast_hot   1       79.9            187.5                169.8         36
+fast_hot   1       95.3            24.5                 163.2         47
 fast_hot   0       184.5           27.5                 153.3         0
 =========  ======  ==============  ===================  ============  ==========
 
@@ -778,40 +780,44 @@ fast_hot   0       184.5           27.5                 153.3         0
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
 Corner     fdr_en  Undershoot (mV)  Dwell at 16 mA (ns)  Middle load (mA)  Dwell at middle (ns)  Rise at (ns)  Fast moves
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
-typ        1       63.5             25                   1                 135                   159.9         42
+typ        1       63.5             25                   1                 75                    159.9         34
 typ        0       102.4            25                   1                 90                    156.6         0
-slow_cold  1       79.4             25                   1                 145                   150           45
+slow_cold  1       79.4             300                  1                 40                    159.9         27
 slow_cold  0       166.6            25                   1                 135                   150           0
 slow_hot   1       85.8             25                   1                 140                   150           42
 slow_hot   0       180.7            300                  1                 165                   153.3         0
-fast_cold  1       48.1             25                   1                 40                    159.9         18
+fast_cold  1       48.1             300                  1                 170                   156.6         32
 fast_cold  0       55.1             300                  1                 130                   150           0
-fast_hot   1       52.2             25                   1                 35                    153.3         14
+fast_hot   1       52.1             300                  1                 100                   156.6         13
 fast_hot   0       63.5             25                   11                35                    156.6         0
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
 
-With fdr_en high the worst release overshoot is 94.4 mV, at fast_cold after a 22
-ns dwell, and 87.8 mV at typ after 12.5 ns and 82.0 mV at slow_cold after 35 ns.
-These are inside the 120 mV limit of the specification but above the 80 mV
-budget of the plan. In the same sweep the falling-edge capture with the first
-rules gave 106.0 mV at typ and 83.5 mV at fast_cold (``--t-capture 1.25
+With fdr_en high the worst release overshoot is 109.4 mV, at fast_cold after an
+18 ns dwell, then 95.3 mV at fast_hot after 24.5 ns and 92.0 mV at typ after
+27.5 ns. These are inside the 120 mV limit of the specification but above the
+80 mV budget of the plan. In the same sweep the falling-edge capture with the
+first rules gave 106.0 mV at typ and 83.5 mV at fast_cold (``--t-capture 1.25
 --hi-move down6 --quiet 0 --hi-guard 1 --guard 1 --windup 1``), and the first
-rules at the new capture 116.8 mV at typ. The hi move on every capture, the
-two-capture guard on lo2 and held bring the release down. No rule of section 3.3 brings it inside 80 mV at every
-corner. The fast_hot figure (79.9 mV after 187.5 ns) is a settled release at an
-unfavourable orbit phase. The return sequence is less severe. Its worst
-undershoot is 85.8 mV at slow_hot (25 ns at 16 mA, 140 ns at 1 mA, then 16 mA
-again), inside the 90 mV stretch target by 4.2 mV. The fast-move counts include
-rule a acting at code 0 while vout stays above hi, which moves no switch.
-Without the fast moves the release reaches 214.8 mV (typ) and the return 180.7
-mV (slow_hot). These two figures are records.
+rules at the new capture 116.8 mV at typ. No rule of section 3.3 brings the
+release inside 80 mV at every corner. The return sequence is less severe. Its
+worst undershoot is 85.8 mV at slow_hot (25 ns at 16 mA, 140 ns at 1 mA, then
+16 mA again), inside the 90 mV stretch target by 4.2 mV. The fast-move counts
+include rule a acting at code 0 while vout stays above hi, which moves no
+switch. Without the fast moves the release reaches 214.8 mV (typ) and the
+return 180.7 mV (slow_hot). These two figures are records.
+
+The load-step testbench is one deck for every corner, so it carries two
+dwells of each kind from the first sweep of this section rather than each
+corner's own: releases 20 and 27.5 ns after a rise, and rises 17.5 and 27.5 ns
+after a release (benches/loadstep.sp). The final sweep puts the worst release
+dwell between 18 ns (fast_cold) and 37.5 ns (slow_hot).
 
 The command also prints each worst case as the load profile of the load-step
 testbench, for example for fast_cold with fdr_en high:
 
 ::
 
-  Vprof prof 0 PWL(0n 1 159.9n 1 160.9n 16 181.9n 16 182.9n 1)
+  Vprof prof 0 PWL(0n 1 169.8n 1 170.8n 16 187.8n 16 188.8n 1)
 
 The rise time within the sweep sets the phase of the orbit at the edges. The
 schematic's orbit has its own phase, so a testbench run of these profiles should
@@ -820,11 +826,18 @@ also move the whole profile by a few nanoseconds.
 9. Limits of the model
 ======================
 
-The model leaves the following effects out. None of its figures has been
-compared with the transistors yet.
+The model leaves the following effects out. Its figures have not been
+compared with the transistors by the model bench yet. On the load-step
+bench's own sequence, with the rules before the two-capture guard, the model
+read the release after a short dwell 33 mV lower than the schematic at typ
+(94 against 127 mV, doc/notes/release_after_dwell.rst).
 
 - The comparators are ideal thresholds with a fixed decision time, without
-  noise, metastability or a dependence of the decision time on overdrive.
+  noise, metastability, memory of the last decision or a dependence of the
+  decision time on overdrive.
+- The comparators see vout itself. The lag of each tap's filter (about 0.3 ns)
+  is left out, and it is what made lo2 read low one sample late on a fast
+  recovery.
 - The switch current comes from one cell, scaled by the code. The power stage's
   own table (wiring, shared wells) can be added under the code column.
 - A switch turns on or off in one step after its delay. The drivers' edge rate

@@ -93,10 +93,20 @@ typical only until the corners are closed.
 
 ## 3. Commands
 
-`make check` builds the controller library from source, lints the RTL, runs the
-unit tests, runs `signoff run` whole on every configuration in signoff/ and
-prints signoff/pending. `make demo` runs the regulation bench at typical and
-writes doc/plots/regulation_typ.png (vout and the switch code).
+`make check` builds the controller library from source, lints the RTL
+(Verilator, Icarus, Yosys), runs the unit tests, times the controller, draws
+and extracts the sense core, runs `signoff run` whole on every configuration
+in signoff/ at the same time, and prints signoff/pending. The other targets
+are listed below.
+
+| Target          | Action                                                                 |
+|-----------------|------------------------------------------------------------------------|
+| `make check`    | the sign-off above, which CI runs                                      |
+| `make demo`     | regulation run at typ with a plot of vout and the code                 |
+| `make layout`   | the sense core GDS in build/layout and its extracted netlist           |
+| `make timing`   | controller synthesis and setup and hold at slow and fast               |
+| `make model`    | tables and plots of the loop model                                     |
+| `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, by hand             |
 
 ```
 make check
@@ -111,13 +121,18 @@ The project needs the following tools.
 |-------------|------------------------------------------------------------------|
 | signoff     | the sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45  | every bench, with XSPICE d_cosim and vlnggen                     |
-| Verilator   | the controller library for d_cosim                               |
-| Yosys       | synthesis check of the controller (read_slang)                   |
+| Verilator   | the controller library for d_cosim, and lint                     |
+| Icarus      | compile check of the controller                                  |
+| Yosys       | synthesis of the controller (read_slang)                         |
+| OpenROAD    | the resizer and OpenSTA for `make timing`                        |
+| Magic       | the sense core layout                                            |
+| KLayout     | the EXTBlock marker and the layout plot ($PYTHON_EXE)             |
 | IHP SG13G2  | the PDK under $PDK_ROOT                                          |
 | Python 3    | the loop model, the unit tests and the demo (numpy, pytest, matplotlib) |
-| GNU make    | the two commands above                                           |
+| GNU make    | the targets above                                                |
 
-.ci/run installs the Python packages and calls `make check`.
+.ci/run checks that the tools are present, installs the Python packages and
+calls `make check`.
 
 ## 5. Run time
 
