@@ -24,7 +24,7 @@ Bload  load   0   I = 2e-3*min(max(v(load)/0.3, 0), 1)
 
 .ic v(vout)=0.9
 .save v(vout) v(vin) i(vsup) i(vload)
-.tran 250p 350n
+.tran 250p 360n
 
 * ---------------------------------------------------------------------------
 * Figures, over 80 clock periods

@@ -14,7 +14,7 @@ the decisions of the evaluation that started one period earlier, with the
 whole period for the move logic.
 
 The rules are folded into flags of the registered state (wake, ramp, guard,
-quiet, held, div, lo1 spent and fdr_en), so that each late decision enters
+quiet, div, lo1 spent and fdr_en), so that each late decision enters
 only the last gates of the six move selects. A thermometer bit can only rise
 on an up-move and only fall on a down-move, so a bit keeps its value unless a
 move of its own sense is selected. The next state of every register is the
@@ -42,13 +42,13 @@ ramp       wake, lo1 high, hi low                        +1 every M captures
 wake end   wake, lo1 low or hi high                      −6, guard, quiet 2, wake over
 a          hi, fdr_en                                    code to min(code / 2, code − 3),
                                                          guard, quiet 2
-b          lo2, fdr_en, no guard                         +6, guard, quiet 2, held
-c          lo1, fdr_en, lo1 armed                        +3, lo1 spent, quiet 2, held
-d          div = N_I − 1, quiet 0                        +1 if lo and not held, −1 if lo low
+b          lo2, fdr_en, no guard                         +6, guard, quiet 2
+c          lo1, fdr_en, lo1 armed                        +3, lo1 spent, quiet 2
+d          div = N_I − 1, quiet 0                        +1 if lo, −1 if lo low
 =========  ============================================  ======================================
 
-The guard and quiet each last two captures. held clears whenever lo1 is low,
-and lo1 spent whenever lo is low. The code saturates at 0 and 24.
+The guard and quiet each last two captures, and lo1 spent clears whenever lo
+is low. The code saturates at 0 and 24.
 
 A move reaches vout about 2.9 ns after its sample (section 4), so the next
 sample still sees the error that the move is correcting. The rules differ
@@ -60,11 +60,13 @@ showed (doc/loop_model.rst).
   with at least three switches removed.
 - The one-switch rule kept adding while vout recovered from a fast up-move,
   and a release soon after a rise then started from a code well above the
-  load. quiet holds rule d for two captures after a fast move, and held stops
-  its +1 until vout is back above lo1. Holding it until lo fell instead
-  stalled vout between lo2 and lo at slow_hot and 16 mA, where the fast
-  moves left the code a unit short, and the loop then cycled through lo2 and
-  hi with 54 mV of ripple (regulation bench, schematic).
+  load. quiet holds rule d for two captures after a fast move. A longer hold
+  of its +1 after a fast up-move was tried twice and dropped, because it let
+  vout settle below the target where no other rule acts. Held until lo fell,
+  it left the loop cycling through lo2 and hi at slow_hot and 16 mA (54 mV
+  of ripple, regulation bench, schematic). Held until lo1 fell, it left one
+  mismatch sample 45.8 mV low at 16 mA, between lo2 and lo1 (dc_error
+  bench, sample 3).
 - A release 20 to 30 ns after a rise needs a second cut before the first has
   reached vout. The guard therefore holds only lo2, and hi acts on every
   capture.
@@ -76,8 +78,8 @@ showed (doc/loop_model.rst).
 ===============
 
 ``make timing`` synthesises the controller with Yosys onto the kit's standard
-cells (slow Liberty, 1.08 V, 125 C, ABC mapped for delay and buffered at a
-fanout of six), repairs it with the OpenROAD resizer (``repair_design`` and
+cells (slow Liberty, 1.08 V, 125 C, ABC mapped for delay with a 1.2 ns
+target and buffered at a fanout of six), repairs it with the OpenROAD resizer (``repair_design`` and
 ``repair_timing``, the flow's wire RC, no placement) and times it with OpenSTA
 at the slow and fast Liberty corners (``flow/controller_timing.tcl``). The
 constraints are listed below.
@@ -99,15 +101,16 @@ The slacks below come from ``make timing`` on the present RTL.
 =======  ===============  ==============  ===================================
 Corner   Setup slack, ns  Hold slack, ns  Worst setup path
 =======  ===============  ==============  ===================================
-slow     +0.008           +0.174          a decision to an on[] flop, 6 cells
-fast     +0.926           +0.082          a decision to an on[] flop
+slow     +0.111           +0.155          a decision to an on[] flop, 6 cells
+fast     +0.962           +0.072          a decision to an on[] flop
 =======  ===============  ==============  ===================================
 
-The setup slack at slow is positive but thin, and it rests on the 0.9 ns
-decision budget. The schematic comparator decides 1 mV in 0.75 ns at
-slow_cold (``signoff sim signoff/maedro.toml comparator --corner
-slow_cold``). The slack moved by up to 0.1 ns between equivalent forms of the
-same logic, so a change of the rules needs this check again. The check has no
+The setup slack at slow rests on the 0.9 ns decision budget. The schematic
+comparator decides 1 mV in 0.71 ns at slow_cold (comparator bench,
+``signoff run``), but the drawn one takes 1.48 ns
+(doc/notes/extracted_comparator.rst), which this check does not cover. The
+slack moved by up to 0.15 ns between equivalent forms of the same logic and
+between ABC scripts, so a change of the rules needs this check again. The check has no
 wires, clock tree or placement. The controller's own OpenROAD flow run, with
 routing and the capture edge in its constraints, replaces it.
 

@@ -131,7 +131,7 @@ marked pending is listed in signoff/pending until it exists.
        decision only enters the last gates of the move selects. This adds
        1.25 ns to the loop latency (doc/controller_timing.rst), which the
        rules of findings 16 to 18 take up.
-     - ``make timing``: +0.031 ns setup at slow, +0.091 ns hold at fast,
+     - ``make timing``: +0.111 ns setup at slow, +0.072 ns hold at fast,
        with ABC's and the resizer's buffering and no wires. The OpenROAD
        flow run is pending.
    * - 13
@@ -176,9 +176,10 @@ marked pending is listed in signoff/pending until it exists.
        moved, it overshot 127 mV at typ on the schematic and 134 mV on the
        extracted core (doc/notes/release_after_dwell.rst).
      - Blocks the overshoot row
-     - hi acts on every capture, the guard holds lo2 for two captures after
-       a six-switch move or a halving, and the one-switch rule adds nothing
-       after a fast up-move until lo1 falls.
+     - hi acts on every capture, and the guard holds lo2 for two captures
+       after a six-switch move or a halving. A hold of the one-switch rule
+       after fast up-moves was tried and dropped, since it let vout settle
+       below the target in a mismatch sample.
      - Load-step bench with the loop model's worst dwells (rows undershoot
        and overshoot at every corner); model dwell sweep
        (doc/loop_model.rst, section 8).
@@ -213,7 +214,7 @@ marked pending is listed in signoff/pending until it exists.
        budget could split the move select across the on[] flops and leave a
        torn thermometer code. Not shown as a fault, since it rests on the
        comparator's regeneration at low overdrive.
-     - Margin. The setup slack at slow is +0.008 ns on the budget.
+     - Margin. The setup slack at slow is +0.111 ns on the budget.
      - The budget stays 0.9 ns at slow_cold, and the flow's constraints use
        it.
      - Comparator bench at slow_cold (row comparator_decision);

@@ -86,7 +86,7 @@ first rule of the table below that applies sets the move.
 Rule       Condition                                     Move
 =========  ============================================  ====================================
 reset      rst_n low (asynchronous)                      code 0, wake 1, lo1_armed 1, div 0,
-                                                         ramp 0, guard 0, quiet 0, held 0
+                                                         ramp 0, guard 0, quiet 0
 sync       first two capture edges after rst_n rises     none, registers held in reset
 ramp       wake, lo1 high, hi low                        ramp counts modulo M, +1 when
                                                          ramp was M − 1
@@ -94,30 +94,26 @@ wake end   wake, lo1 low or hi high                      wake 0, −6, guard 2, 
                                                          no other move
 a          hi, fdr_en                                    code to min(⌊code/2⌋, code − 3),
                                                          guard 2, quiet 2
-b          lo2, fdr_en, guard 0                          +6, guard 2, quiet 2, held 1
-c          lo1, fdr_en, lo1_armed                        +3, lo1_armed 0, quiet 2, held 1
-d          div = N_I − 1, quiet 0                        +1 if lo and held is 0,
-                                                         −1 if lo is low
+b          lo2, fdr_en, guard 0                          +6, guard 2, quiet 2
+c          lo1, fdr_en, lo1_armed                        +3, lo1_armed 0, quiet 2
+d          div = N_I − 1, quiet 0                        +1 if lo, else −1
 =========  ============================================  ====================================
 
 On every edge div counts modulo N_I (in the ramp too, and when rule d is held
 off). guard is set to 2 after rule a, rule b or the wake end and otherwise
 counts down to 0. It holds off rule b only, so rule a can act on consecutive
 captures. quiet is set to 2 after rules a, b and c and the wake end, and
-otherwise counts down to 0. held stays 1 while lo1 is high after rule b or c
-and clears on the first capture with lo1 low. lo1_armed returns to 1 whenever
-lo is low. The code saturates at 0 and 24.
+otherwise counts down to 0. lo1_armed returns to 1 whenever lo is low. The code saturates at 0 and 24.
 
 Rule a keeps half the code, rounded down, but removes at least three switches,
 so 24 becomes 12, 13 becomes 6, 6 becomes 3 and any code up to 3 becomes 0. In
 the thermometer register this is on_next[i] = on[2i + 1] & on[i + 3] for
 i = 0 to 11, with on_next[23:12] cleared.
 
-The three counters answer the extra clock of latency. A fast move reaches vout
+The two counters answer the extra clock of latency. A fast move reaches vout
 about 2.9 ns after its sample, so the next two samples still show the error it
-corrects. quiet keeps rule d from acting on them, the two-capture guard keeps
-rule b from adding six switches twice for one droop, and held keeps rule d from
-adding switches through the rest of a droop that rule b or c has already met.
+corrects. quiet keeps rule d from acting on them, and the two-capture guard
+keeps rule b from adding six switches twice for one droop.
 Rule a is not held by the guard so that a release soon after a rise, when the
 code still stands far above its equilibrium, is cut again before the first cut
 has reached vout (section 3.3).
@@ -125,7 +121,9 @@ has reached vout (section 3.3).
 The model holds the rules in ``Params`` (``hi_move``, ``guard``, ``quiet``,
 ``hi_guard``, ``windup``, ``early_exit``), and ``Design`` carries the chosen
 values. ``Params`` itself defaults to the first controller's rules (−6 on hi,
-held by a one-capture guard, no quiet, no held). The wake end above is the early
+held by a one-capture guard, no quiet). ``windup`` false, which stops rule d's
++1 after a fast up-move until lo1 falls (held), is a variant of section 3.3
+and is not chosen. The wake end above is the early
 exit of section 5.2. With ``early_exit`` false the wake instead ends on lo low
 or hi high and hands that sample to rules a to d, as first planned.
 
@@ -227,7 +225,7 @@ wake exit          early             section 5.2, lo1 low or hi high, then −6
 rule a             half, at least 3  code to min(⌊code/2⌋, code − 3), every capture
 quiet              2                 captures without rule d after a fast move
 guard              2                 captures without rule b after a −6 or a halving
-held               on                no rule d add until lo1 falls after rule b or c
+held               off               rule d adds while a droop lasts
 =================  ================  ===============================================
 
 3.1 P and N_I
@@ -409,17 +407,17 @@ The release after a short dwell stays above 100 mV at typ, fast_cold and
 fast_hot with these rules, because rule a then waits a capture behind the guard
 while the code still stands far above its equilibrium. Letting rule a act on
 every capture brings the worst release to 97.5 mV and every step overshoot to
-74.8 mV or below without any lock-in. A guard of two captures on rule b and
-held on rule d then stop the rise from overfilling the code, which keeps the
-worst release at 94.9 mV (fast_hot) in this coarse sweep and costs 1.9 mV of
-undershoot at slow_hot. On the transistors, where the lo2 tap lags a rising
-vout, the two-capture guard is what brought the release at typ from 127 to
-97 mV (doc/notes/release_after_dwell.rst). That last set is the one chosen, with one change
-found on the transistors. held first ended when lo fell, and at slow_hot and
-16 mA that stalled vout between lo2 and lo when the fast moves left the code a
-unit short, so the loop cycled through lo2 and hi with 54 mV of ripple
-(regulation bench, schematic). held now ends when lo1 falls. The tables of
-this note were made again with that rule. N_I = 1 gives orbits
+74.8 mV or below without any lock-in. A guard of two captures on rule b, with
+or without held on rule d, then stops the rise from overfilling the code. On
+the transistors, where the lo2 tap lags a rising vout, the two-capture guard
+is what brought the release at typ from 127 mV to about 100 mV
+(doc/notes/release_after_dwell.rst). The transistors also ruled held out.
+Ended when lo fell, it stalled vout between lo2 and lo at slow_hot and 16 mA,
+and the loop cycled through lo2 and hi with 54 mV of ripple (regulation bench,
+schematic). Ended when lo1 fell, it left one mismatch sample settled 45.8 mV
+low at 16 mA, between lo2 and lo1, where no rule acts (dc_error bench,
+sample 3). The chosen set is therefore the guard of two captures on rule b
+without held, and the tables of this note were made again with it. N_I = 1 gives orbits
 with fast moves at typ and at the fast corners even with these rules, so N_I
 stays 2.
 
@@ -522,9 +520,9 @@ Corner     3 mV, 1 mA  3 mV, 8 mA  3 mV, 16 mA  4.6 mV, 1 mA  4.6 mV, 8 mA  4.6 
 typ        0           0           0            0             0             0
 slow_cold  0           0           0            0             0             0
 slow_hot   0           0           0            0             0             0
-fast_cold  0           0           0            94            117           50
-fast_hot   0           0           0            69            0             54
-wide_fast  0           0           0            266           100           52
+fast_cold  0           0           0            94            117           80
+fast_hot   0           0           0            69            0             104
+wide_fast  0           0           0            266           100           83
 wide_slow  0           0           0            0             0             0
 =========  ==========  ==========  ===========  ============  ============  =============
 
@@ -556,7 +554,7 @@ typ        218              0.9599          1 mA from 0.0 V
 slow_cold  338              0.9453          1 mA from 0.0 V
 slow_hot   363              0.9473          1 mA from 0.0 V
 fast_cold  172              0.9665          1 mA from 0.0 V
-fast_hot   172              0.9600          2 mA from 0.0 V
+fast_hot   192              0.9600          2 mA from 0.0 V
 wide_fast  193              0.9808          1 mA from 0.0 V
 wide_slow  399              0.9442          2 mA from 0.0 V
 =========  ===============  ==============  ===============
@@ -630,19 +628,19 @@ slow_cold  2          196                 0.9056             171                
 slow_cold  16         356                 0.9094             358                   0.9104
 slow_hot   1          198                 0.9157             168                   0.9056
 slow_hot   2          206                 0.9098             179                   0.9065
-slow_hot   16         387                 0.9090             387                   0.9091
+slow_hot   16         385                 0.9078             385                   0.9079
 fast_cold  1          87                  0.9224             70                    0.9180
 fast_cold  2          94                  0.9262             72                    0.9138
-fast_cold  16         148                 0.9107             141                   0.9221
+fast_cold  16         148                 0.9209             141                   0.9221
 fast_hot   1          104                 0.9285             76                    0.9174
 fast_hot   2          102                 0.9264             79                    0.9108
-fast_hot   16         158                 0.9135             167                   0.9139
+fast_hot   16         176                 0.9257             182                   0.9266
 wide_fast  1          98                  0.9323             86                    0.9336
 wide_fast  2          82                  0.9156             68                    0.9153
 wide_fast  16         137                 0.9175             162                   0.9356
 wide_slow  1          211                 0.9162             179                   0.9117
 wide_slow  2          220                 0.9073             192                   0.9095
-wide_slow  16         422                 0.9067             422                   0.9067
+wide_slow  16         420                 0.9056             420                   0.9056
 =========  =========  ==================  =================  ====================  ===================
 
 .. figure:: plots/loop_wake.png
@@ -682,11 +680,11 @@ second pair).
 =========  ===============  ==============  ===========================  ==========================
 Corner     Undershoot (mV)  Overshoot (mV)  Undershoot without FDR (mV)  Overshoot without FDR (mV)
 =========  ===============  ==============  ===========================  ==========================
-typ        62.6             66.4            101.4                        140.2
-slow_cold  73.9             63.2            159.7                        134.0
-slow_hot   78.9             63.7            173.6                        138.9
+typ        62.6             66.3            101.4                        140.2
+slow_cold  73.9             63.9            159.7                        134.0
+slow_hot   78.9             64.0            173.6                        138.9
 fast_cold  44.6             74.8            52.3                         118.9
-fast_hot   48.6             74.1            61.8                         126.5
+fast_hot   48.6             73.4            61.8                         126.5
 wide_fast  41.3             57.7            43.1                         126.2
 wide_slow  85.7             65.2            194.1                        138.0
 =========  ===============  ==============  ===========================  ==========================
@@ -719,11 +717,11 @@ Corner     Load (mA)  fdr_en  Peak (V)  Minimum (V)  Recovery (ns)
 =========  =========  ======  ========  ===========  =============
 fast_cold  1          1       0.9182    0.898        0
 fast_cold  1          0       0.9182    0.898        0
-slow_hot   16         1       0.9091    0.301        397
+slow_hot   16         1       0.9081    0.301        389
 slow_hot   16         0       0.9071    0.301        396
 wide_fast  1          1       0.9207    0.898        0
 wide_fast  1          0       0.9207    0.898        0
-wide_slow  16         1       0.9070    0.267        420
+wide_slow  16         1       0.9059    0.267        418
 wide_slow  16         0       0.9056    0.267        429
 =========  =========  ======  ========  ===========  =============
 

@@ -8,10 +8,10 @@ TIMING      := build/timing
 .PHONY: timing
 
 # Synthesis maps onto the slow corner's cells. ABC maps for delay with a
-# 1.5 ns target and buffers every fanout above six, which the default script
+# 1.2 ns target and buffers every fanout above six, which the default script
 # leaves to the resizer. ABC hangs where TERM is unset and TMPDIR is long, so
 # both are set here.
-ABC_SCRIPT  := +strash;dch,-f;map,-D,1500;buffer,-N,6;upsize,-D,1500;dnsize,-D,1500;stime,-p
+ABC_SCRIPT  := +strash;dch,-f;map,-D,1200;buffer,-N,6;upsize,-D,1200;dnsize,-D,1200;stime,-p
 $(TIMING)/controller.v: rtl/controller.sv rtl/build.mk flow/timing.mk
 	@mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(TIMING)/synth.log -p "\

@@ -207,7 +207,7 @@ class Design:
     guard:      int   = 2
     quiet:      int   = 2
     hi_guard:   bool  = False
-    windup:     bool  = False
+    windup:     bool  = True
     offset_hi:  float = 0.0
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
@@ -1166,8 +1166,10 @@ RULE_VARIANTS = {
     "+ hi unguarded":      dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False),
     "+ guard 2, held":     dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False,
                                 guard=2, windup=False),
+    "+ guard 2 (chosen)":  dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False,
+                                guard=2),
     "same, N_I = 1":       dict(FIRST_RULES, hi_move="half_min3", quiet=2, hi_guard=False,
-                                guard=2, windup=False, n_i=1),
+                                guard=2, n_i=1),
 }
 RULE_DWELLS_NS = tuple(2.5 * k for k in range(2, 41)) + (50.0, 85.0, 120.0, 195.0)
 

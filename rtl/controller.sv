@@ -66,15 +66,11 @@ module controller #(
     // lo2 off for two captures after a six-switch move or a halving, since
     // the lagging tap can still read below lo2 one sample later, but hi
     // acts on every capture, so that a release soon after a rise is cut
-    // again before the first cut has reached vout. After a fast up-move the
-    // one-switch rule adds nothing more until lo1 falls (held), so that the
-    // code does not wind up while vout recovers. Holding it until lo fell
-    // stalled vout between lo2 and lo at slow_hot and 16 mA.
+    // again before the first cut has reached vout.
     logic                  wake_done;
     logic                  lo1_spent;
     logic [1:0]            guard;
     logic [1:0]            quiet;
-    logic                  held;
     logic [DIV_WIDTH-1:0]  div;
     logic [RAMP_WIDTH-1:0] ramp;
 
@@ -108,7 +104,7 @@ module controller #(
             return MOVE_UP6;
         if (lo1_in && fdr_en && !lo1_spent)
             return MOVE_UP3;
-        if (div == DIV_LAST && quiet == 2'd0 && !(lo_in && held)) begin
+        if (div == DIV_LAST && quiet == 2'd0) begin
             if (lo_in)
                 return MOVE_UP1;
             return MOVE_DOWN1;
@@ -134,7 +130,6 @@ module controller #(
     logic six_allowed;
     logic three_allowed;
     logic one_allowed;
-    logic up_allowed;
 
     assign ramping       = !wake_done;
     assign ramp_step     = ramp == RAMP_LAST;
@@ -142,7 +137,6 @@ module controller #(
     assign six_allowed   = wake_done && fdr_en && guard == 2'd0;
     assign three_allowed = wake_done && fdr_en && !lo1_spent;
     assign one_allowed   = wake_done && div == DIV_LAST && quiet == 2'd0;
-    assign up_allowed    = one_allowed && !held;
 
     logic six_taken;
     logic fast_taken;
@@ -159,7 +153,7 @@ module controller #(
     assign sel_up6    = six_allowed && !hi && lo2;
     assign sel_down6  = ramping && (hi || !lo1);
     assign sel_up3    = three_allowed && lo1 && !six_taken;
-    assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (up_allowed && lo && !fast_taken);
+    assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (one_allowed && lo && !fast_taken);
     assign sel_down1  = one_allowed && !lo && !fast_taken;
     // hi takes the code to min(code / 2, code - 3), which bit i of the
     // thermometer code gives as on[2i + 1] & on[i + 3]
@@ -204,7 +198,6 @@ module controller #(
             lo1_spent <= 1'b0;
             guard     <= '0;
             quiet     <= '0;
-            held      <= 1'b0;
             div       <= '0;
             ramp      <= '0;
         end else begin
@@ -213,7 +206,6 @@ module controller #(
             lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
             guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
-            held      <= lo1 && (held || move == MOVE_UP3 || move == MOVE_UP6);
             div       <= (div == DIV_LAST) ? '0 : div + 1'b1;
 
             if (!wake_done && lo1 && !hi)

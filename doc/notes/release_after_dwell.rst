@@ -25,7 +25,11 @@ Fix
 ===
 
 The controller rules changed as doc/controller_timing.rst (section 2) lists:
-hi halves the code on every capture, rule d adds nothing after a fast
-up-move until lo falls, and the guard holds lo2 for two captures. The same
-run then gave 95.3 mV at typ, and 80.8 and 78.3 mV at slow_hot and slow_cold,
-with undershoots of 71.3, 99.4 and 90.5 mV (extracted core).
+hi halves the code on every capture, and the guard holds lo2 for two
+captures. A hold of the one-switch rule's +1 after a fast up-move was also
+tried, ended first when lo fell and then when lo1 fell, and was dropped,
+because either form let vout settle below the target where no rule acts
+(slow_hot at 16 mA, and sample 3 of the mismatch run, 45.8 mV low). The
+release then overshot at most 105.3 mV at typ on the schematic
+(``signoff sim signoff/maedro.toml loadstep --corner typ --schematic``, with
+the +1 hold ended on lo1 it was 97.0 mV), against the 120 mV limit.
