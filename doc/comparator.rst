@@ -50,8 +50,10 @@ drivers.
 -----------
 
 The devices and the reason for each size are listed below. Junction areas are
-left to the model, and each internal net carries an estimated wire load as a
-cparasitic element of 1 to 3 fF.
+left to the model. The schematic carries no estimated wire loads, because the
+LVS of the drawn sense core refuses them. The figures of section 3 were made
+with 1 to 3 fF of cparasitic on each internal net, and the drawn comparator's
+extraction gives 10 to 35 fF there (doc/notes/extracted_comparator.rst).
 
 =========================  ======  ===========  =======  =======  ===================================
 Devices                    Type    W, µm        L, µm    Fingers  Reason

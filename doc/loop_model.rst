@@ -341,55 +341,60 @@ change to the row above it, up to the chosen set.
 
 .. table: rules
 
-================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
-Rules             Corner     Undershoot (mV)  Overshoot (mV)  Worst ripple (mV)  Runs with fast moves  Wake time (ns)  Wake peak (V)  Release after dwell (mV)  Dwell (ns)
-================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
-first rules, -6   typ        62.6             60.9            74.6               1                     211             0.9131         116.5                     61
-first rules, -6   slow_cold  71.9             68.4            5.8                0                     358             0.9176         111.1                     24
-first rules, -6   slow_hot   77.0             72.7            6.6                0                     382             0.9186         103.2                     30
-first rules, -6   fast_cold  44.6             83.5            32.7               0                     never           0.9436         96.7                      195
-first rules, -6   fast_hot   49.1             70.4            27.0               0                     159             0.9285         102.7                     17
--4                typ        62.6             73.5            12.6               0                     211             0.9131         137.2                     61
--4                slow_cold  71.9             71.7            5.8                0                     358             0.9176         128.0                     24
--4                slow_hot   77.0             83.2            4.5                0                     382             0.9186         118.1                     30
--4                fast_cold  44.6             60.2            32.7               0                     193             0.9417         114.8                     14.5
--4                fast_hot   48.6             70.4            27.0               0                     159             0.9285         118.7                     17
--3                typ        62.6             78.9            12.6               0                     211             0.9131         157.1                     15.5
--3                slow_cold  71.9             87.4            5.8                0                     358             0.9176         140.3                     24
--3                slow_hot   77.0             92.6            4.5                0                     382             0.9186         130.7                     32.5
--3                fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
--3                fast_hot   48.6             73.4            27.0               0                     159             0.9285         131.4                     17
-half              typ        62.6             73.3            12.6               0                     211             0.9131         118.8                     25
-half              slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
-half              slow_hot   77.0             70.5            6.6                0                     382             0.9186         87.4                      30
-half              fast_cold  44.6             83.3            32.7               0                     283             0.9441         128.8                     85
-half              fast_hot   48.6             81.4            27.0               0                     159             0.9285         123.8                     17
-half, at least 3  typ        62.6             71.5            12.6               0                     211             0.9131         128.6                     62
-half, at least 3  slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
-half, at least 3  slow_hot   77.0             70.0            4.5                0                     382             0.9186         87.4                      30
-half, at least 3  fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
-half, at least 3  fast_hot   48.6             73.4            27.0               0                     159             0.9285         118.7                     17
-+ quiet 2         typ        62.6             70.9            12.6               0                     228             0.9108         114.9                     21.5
-+ quiet 2         slow_cold  73.6             69.5            5.8                0                     358             0.9104         93.9                      31.5
-+ quiet 2         slow_hot   77.0             70.0            4.5                0                     385             0.9157         87.1                      25
-+ quiet 2         fast_cold  44.6             78.4            32.7               0                     148             0.9262         102.6                     22
-+ quiet 2         fast_hot   48.6             76.4            27.0               0                     182             0.9285         108.0                     19.5
-+ hi unguarded    typ        62.6             66.3            12.6               0                     228             0.9108         97.5                      25
-+ hi unguarded    slow_cold  73.6             64.2            5.8                0                     358             0.9104         83.3                      31.5
-+ hi unguarded    slow_hot   77.0             63.7            6.6                0                     385             0.9157         79.5                      25
-+ hi unguarded    fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
-+ hi unguarded    fast_hot   48.6             73.4            27.0               0                     182             0.9285         97.2                      19.5
-+ guard 2, held   typ        62.6             66.4            12.6               0                     228             0.9108         92.0                      27.5
-+ guard 2, held   slow_cold  73.9             63.2            5.8                0                     358             0.9104         83.1                      35
-+ guard 2, held   slow_hot   78.9             63.7            6.6                0                     387             0.9157         78.7                      50
-+ guard 2, held   fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
-+ guard 2, held   fast_hot   48.6             74.1            27.0               0                     167             0.9285         94.9                      19.5
-same, N_I = 1     typ        56.8             52.3            59.8               12                    never           0.9260         88.5                      37
-same, N_I = 1     slow_cold  70.8             65.2            34.4               0                     356             0.9211         77.7                      45
-same, N_I = 1     slow_hot   74.8             60.7            32.0               0                     387             0.9184         78.6                      35
-same, N_I = 1     fast_cold  41.7             100.8           77.9               8                     never           0.9362         100.4                     77.5
-same, N_I = 1     fast_hot   41.1             86.2            78.5               12                    never           0.9382         106.6                     18
-================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+==================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+Rules               Corner     Undershoot (mV)  Overshoot (mV)  Worst ripple (mV)  Runs with fast moves  Wake time (ns)  Wake peak (V)  Release after dwell (mV)  Dwell (ns)
+==================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
+first rules, -6     typ        62.6             60.9            74.6               1                     211             0.9131         116.5                     61
+first rules, -6     slow_cold  71.9             68.4            5.8                0                     358             0.9176         111.1                     24
+first rules, -6     slow_hot   77.0             72.7            6.6                0                     382             0.9186         103.2                     30
+first rules, -6     fast_cold  44.6             83.5            32.7               0                     never           0.9436         96.7                      195
+first rules, -6     fast_hot   49.1             70.4            27.0               0                     159             0.9285         102.7                     17
+-4                  typ        62.6             73.5            12.6               0                     211             0.9131         137.2                     61
+-4                  slow_cold  71.9             71.7            5.8                0                     358             0.9176         128.0                     24
+-4                  slow_hot   77.0             83.2            4.5                0                     382             0.9186         118.1                     30
+-4                  fast_cold  44.6             60.2            32.7               0                     193             0.9417         114.8                     14.5
+-4                  fast_hot   48.6             70.4            27.0               0                     159             0.9285         118.7                     17
+-3                  typ        62.6             78.9            12.6               0                     211             0.9131         157.1                     15.5
+-3                  slow_cold  71.9             87.4            5.8                0                     358             0.9176         140.3                     24
+-3                  slow_hot   77.0             92.6            4.5                0                     382             0.9186         130.7                     32.5
+-3                  fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
+-3                  fast_hot   48.6             73.4            27.0               0                     159             0.9285         131.4                     17
+half                typ        62.6             73.3            12.6               0                     211             0.9131         118.8                     25
+half                slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
+half                slow_hot   77.0             70.5            6.6                0                     382             0.9186         87.4                      30
+half                fast_cold  44.6             83.3            32.7               0                     283             0.9441         128.8                     85
+half                fast_hot   48.6             81.4            27.0               0                     159             0.9285         123.8                     17
+half, at least 3    typ        62.6             71.5            12.6               0                     211             0.9131         128.6                     62
+half, at least 3    slow_cold  71.9             68.4            5.8                0                     358             0.9176         94.5                      24
+half, at least 3    slow_hot   77.0             70.0            4.5                0                     382             0.9186         87.4                      30
+half, at least 3    fast_cold  44.6             65.9            32.7               0                     283             0.9441         122.5                     85
+half, at least 3    fast_hot   48.6             73.4            27.0               0                     159             0.9285         118.7                     17
++ quiet 2           typ        62.6             70.9            12.6               0                     228             0.9108         114.9                     21.5
++ quiet 2           slow_cold  73.6             69.5            5.8                0                     358             0.9104         93.9                      31.5
++ quiet 2           slow_hot   77.0             70.0            4.5                0                     385             0.9157         87.1                      25
++ quiet 2           fast_cold  44.6             78.4            32.7               0                     148             0.9262         102.6                     22
++ quiet 2           fast_hot   48.6             76.4            27.0               0                     182             0.9285         108.0                     19.5
++ hi unguarded      typ        62.6             66.3            12.6               0                     228             0.9108         97.5                      25
++ hi unguarded      slow_cold  73.6             64.2            5.8                0                     358             0.9104         83.3                      31.5
++ hi unguarded      slow_hot   77.0             63.7            6.6                0                     385             0.9157         79.5                      25
++ hi unguarded      fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
++ hi unguarded      fast_hot   48.6             73.4            27.0               0                     182             0.9285         97.2                      19.5
++ guard 2, held     typ        62.6             66.4            12.6               0                     228             0.9108         92.0                      27.5
++ guard 2, held     slow_cold  73.9             63.2            5.8                0                     358             0.9104         83.1                      35
++ guard 2, held     slow_hot   78.9             63.7            6.6                0                     387             0.9157         78.7                      50
++ guard 2, held     fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
++ guard 2, held     fast_hot   48.6             74.1            27.0               0                     167             0.9285         94.9                      19.5
++ guard 2 (chosen)  typ        62.6             66.3            12.6               0                     228             0.9108         97.5                      25
++ guard 2 (chosen)  slow_cold  73.9             63.9            5.8                0                     358             0.9104         83.1                      35
++ guard 2 (chosen)  slow_hot   78.9             64.0            6.6                0                     385             0.9157         79.4                      35
++ guard 2 (chosen)  fast_cold  44.6             74.8            32.7               0                     148             0.9262         94.4                      22
++ guard 2 (chosen)  fast_hot   48.6             73.4            27.0               0                     182             0.9285         97.2                      19.5
+same, N_I = 1       typ        56.8             85.1            59.8               12                    never           0.9260         94.9                      27.5
+same, N_I = 1       slow_cold  70.8             72.2            34.4               0                     356             0.9211         82.5                      37
+same, N_I = 1       slow_hot   74.8             67.8            32.0               0                     384             0.9173         79.2                      35
+same, N_I = 1       fast_cold  41.7             100.8           77.9               8                     never           0.9362         100.4                     77.5
+same, N_I = 1       fast_hot   41.1             86.2            78.5               12                    never           0.9332         104.9                     17
+==================  =========  ===============  ==============  =================  ====================  ==============  =============  ========================  ==========
 
 The first rule, which removes six switches, locks into an orbit with fast
 moves after a step at typ (74.6 mV peak to peak) and, at fast_cold, after a wake,
@@ -761,15 +766,15 @@ tables below give the worst case of each corner with fdr_en high and low
 =========  ======  ==============  ===================  ============  ==========
 Corner     fdr_en  Overshoot (mV)  Dwell at 16 mA (ns)  Rise at (ns)  Fast moves
 =========  ======  ==============  ===================  ============  ==========
-typ        1       92.0            27.5                 150           51
+typ        1       97.8            25                   169.8         56
 typ        0       214.8           50                   166.5         0
-slow_cold  1       83.5            35                   173.1         51
+slow_cold  1       84.9            40                   169.8         53
 slow_cold  0       165.4           102.5                163.2         0
-slow_hot   1       80.6            37.5                 169.8         49
+slow_hot   1       79.4            35                   153.3         48
 slow_hot   0       164.8           112.5                173.1         0
 fast_cold  1       109.4           18                   169.8         57
 fast_cold  0       165.2           22.5                 153.3         0
-fast_hot   1       95.3            24.5                 163.2         47
+fast_hot   1       99.6            25                   166.5         50
 fast_hot   0       184.5           27.5                 153.3         0
 =========  ======  ==============  ===================  ============  ==========
 
@@ -778,28 +783,27 @@ fast_hot   0       184.5           27.5                 153.3         0
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
 Corner     fdr_en  Undershoot (mV)  Dwell at 16 mA (ns)  Middle load (mA)  Dwell at middle (ns)  Rise at (ns)  Fast moves
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
-typ        1       63.5             25                   1                 75                    159.9         34
+typ        1       63.6             100                  1                 55                    153.3         25
 typ        0       102.4            25                   1                 90                    156.6         0
-slow_cold  1       79.4             300                  1                 40                    159.9         27
+slow_cold  1       79.4             100                  1                 15                    153.3         20
 slow_cold  0       166.6            25                   1                 135                   150           0
-slow_hot   1       85.8             25                   1                 140                   150           42
+slow_hot   1       85.8             100                  1                 105                   150           29
 slow_hot   0       180.7            300                  1                 165                   153.3         0
 fast_cold  1       48.1             300                  1                 170                   156.6         32
 fast_cold  0       55.1             300                  1                 130                   150           0
-fast_hot   1       52.1             300                  1                 100                   156.6         13
+fast_hot   1       52.1             25                   1                 65                    156.6         28
 fast_hot   0       63.5             25                   11                35                    156.6         0
 =========  ======  ===============  ===================  ================  ====================  ============  ==========
 
 With fdr_en high the worst release overshoot is 109.4 mV, at fast_cold after an
-18 ns dwell, then 95.3 mV at fast_hot after 24.5 ns and 92.0 mV at typ after
-27.5 ns. These are inside the 120 mV limit of the specification but above the
+18 ns dwell, then 99.6 mV at fast_hot and 97.8 mV at typ, both after 25 ns. These are inside the 120 mV limit of the specification but above the
 80 mV budget of the plan. In the same sweep the falling-edge capture with the
 first rules gave 106.0 mV at typ and 83.5 mV at fast_cold (``--t-capture 1.25
 --hi-move down6 --quiet 0 --hi-guard 1 --guard 1 --windup 1``), and the first
 rules at the new capture 116.8 mV at typ. No rule of section 3.3 brings the
 release inside 80 mV at every corner. The return sequence is less severe. Its
-worst undershoot is 85.8 mV at slow_hot (25 ns at 16 mA, 140 ns at 1 mA, then
-16 mA again), inside the 90 mV stretch target by 4.2 mV. The fast-move counts
+worst undershoot is 85.8 mV at slow_hot (100 ns at 16 mA, 105 ns at 1 mA,
+then 16 mA again), inside the 90 mV stretch target by 4.2 mV. The fast-move counts
 include rule a acting at code 0 while vout stays above hi, which moves no
 switch. Without the fast moves the release reaches 214.8 mV (typ) and the
 return 180.7 mV (slow_hot). These two figures are records.
@@ -808,7 +812,7 @@ The load-step testbench is one deck for every corner, so it carries two
 dwells of each kind from the first sweep of this section rather than each
 corner's own: releases 20 and 27.5 ns after a rise, and rises 17.5 and 27.5 ns
 after a release (benches/loadstep.sp). The final sweep puts the worst release
-dwell between 18 ns (fast_cold) and 37.5 ns (slow_hot).
+dwell between 18 ns (fast_cold) and 40 ns (slow_cold).
 
 The command also prints each worst case as the load profile of the load-step
 testbench, for example for fast_cold with fdr_en high:
