@@ -31,12 +31,19 @@ quit
 """
 
 
+# switch code, from the controller outputs
+CODE = ("Bcode code 0 V = ("
+        + " + ".join(f"v(xdut.on{bit})" for bit in range(24)) + ")/{vdd}\n")
+
+
 def deck():
     text = (ROOT / "benches/regulation.sp").read_text()
     body = text.split("\n", 1)[1]
     body = body.replace("../spice/", f"{ROOT}/spice/")
+    body = body.replace(".include fast_shifts.inc", f".include {ROOT}/benches/fast_shifts.inc")
+    body = re.sub(r"(?m)^(\.save .*)$", r"\1 v(code)", body)
     body = re.sub(r"(?m)^\.end\s*$", "", body)
-    return HEADER + body + CONTROL + ".end\n"
+    return HEADER + body + CODE + CONTROL + ".end\n"
 
 
 def simulate(folder):

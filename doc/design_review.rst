@@ -9,9 +9,9 @@ Findings 1 to 10 come from the design review of the plan, which worked by
 cycle-level arithmetic and ran no circuit simulation, and finding 11 from the
 loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
-The capture change of finding 12 was reviewed once more by a reviewer who got
-only the specification and the changed design and worked cases in a cycle
-model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 come
+The capture change of finding 12 went through the same review once more, with
+only the specification and the changed design as input and cases worked in a
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 come
 from the loop model, the benches and the crossed corners. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
@@ -200,7 +200,7 @@ marked pending is listed in signoff/pending until it exists.
        Trip points hold within 2.2 mV there.
      - None yet, listed in signoff/pending. Every other figure meets its
        limit at every crossing.
-     - ``make -j2 crossed``, run by hand outside CI.
+     - ``make -j2 crossed``, run once outside CI.
    * - 20
      - Review of the changed capture. The move function returned enum
        constants through conditional expressions, which Icarus refuses

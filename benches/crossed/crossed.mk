@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# crossed.mk             crossed-corner runs, by hand outside CI
+# crossed.mk             crossed-corner runs outside CI
 # ---------------------------------------------------------------------------
 
 CROSSED_CORNERS := slow_cold_high fast_hot_low slow_hot_bcs fast_cold_wcs

@@ -11,7 +11,7 @@ Cause
 Magic leaves the body of each of the 204 rppd units as a node of its own that
 only coupling capacitors reach (1218 of them, 42.6 fF in all), and the
 extraction ties each such node off with 1e15 ohm. A 40 ns slice of the bench
-took 170 s with those capacitors and 12.7 s without them (hand run of the
+took 170 s with those capacitors and 12.7 s without them (separate run of the
 extracted netlist at typ).
 
 Fix

@@ -6,7 +6,7 @@ The drawn sense core passes DRC and LVS, but on its extracted netlist the lo
 comparator took 1.48 ns at slow_cold to decide 1.25 mV at vout (1 mV at the
 tap), against 0.76 to 0.78 ns for the schematic core and the 0.9 ns budget.
 After one falling decision it no longer followed rising ones, even at 2.5 mV.
-The check was a hand deck made from the trip bench's run folder, with vout
+The check was a separate deck made from the trip bench's run folder, with vout
 stepped around the measured lo trip point in the order + + + − − − + − + − +
 (``signoff sim signoff/sense_core.toml trip --corner slow_cold`` for the
 folder and the trip point, then ngspice on the edited deck). With the extracted

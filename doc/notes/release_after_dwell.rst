@@ -12,7 +12,7 @@ Cause
 =====
 
 A per-capture trace of the extracted run (decisions at each clk_g edge and
-the code from on[], hand run of the same deck to 130 ns) showed three things.
+the code from on[], separate run of the same deck to 130 ns) showed three things.
 lo1 added three and lo2 six, as intended. The lo2 tap, which lags a vout
 rising at 6 mV/ns, still read below lo2 at the sample after the six-move had
 landed, and the one-capture guard let lo2 add six more. The one-switch rule

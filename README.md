@@ -45,51 +45,59 @@ note in doc/notes/ or doc/comparator.rst.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the
-five corners (or the mismatch run where the row says so), its figure at the
-typical corner (tt, 1.2 V, 27 C) and the loop model's figure for the same case
-where it has one. The transistor figures come from `make check` (`signoff run
-signoff/maedro.toml`, whole) in a clean clone, and are simulated from the
-schematic, since the sense core is not drawn yet and the rows that the
-specification sets on the extracted core cannot be judged there. The model
-figures come from `python3 model/loop.py report`. Rows not built yet are
-listed in signoff/pending.
+The table gives every row of the specification and of the project with its
+worst figure over the five corners (or the mismatch run where the row says
+so), its figure at the typical corner (tt, 1.2 V, 27 C), the figure on the
+extracted sense core where one is judged, and the loop model's figure for the
+same case where it has one. The transistor figures come from `make check` in
+a clean clone of this landing (`signoff run`, whole, on signoff/maedro.toml
+and signoff/sense_core.toml). The loop benches simulate the schematic of every
+block, including the sense core: the drawn core passes DRC and LVS, but its
+comparators decide too slowly for the loop (doc/notes/extracted_comparator.rst),
+so the rows that the specification sets on the extracted core are judged on
+the schematic and listed in signoff/pending. The extracted column holds the
+one row of the drawn core, from signoff/sense_core.toml. The model figures
+come from `python3 model/loop.py report` with the chosen rules.
 
-| Row                         | Limit           | Worst, schematic          | Typ, schematic | Model, typ |
-|-----------------------------|-----------------|---------------------------|----------------|------------|
-| regulation_typ (8 mA)       | within ±25 mV   | +2.2 mV (typ)             | +2.2 mV        | 0.0 mV     |
-| regulation (8 mA)           | within ±25 mV   | +3.2 mV (fast_cold)       | +2.2 mV        | 0.0 mV     |
-| dc_error_2ma                | within ±25 mV   | +7.8 mV (fast_hot)        | +1.7 mV        |            |
-| dc_error_16ma               | within ±25 mV   | +2.9 mV (fast_cold)       | +1.9 mV        | +0.1 mV    |
-| dc_error_2ma_mismatch       | within ±25 mV   | -6.5 mV (sample 5 of 10)  |                |            |
-| dc_error_16ma_mismatch      | within ±25 mV   | -6.6 mV (sample 5 of 10)  |                |            |
-| ripple_1ma                  | at most 40 mV   | 19.2 mV (fast_cold)       | 10.6 mV        | 8.4 mV     |
-| ripple_8ma                  | at most 40 mV   | 29.1 mV (fast_cold)       | 14.4 mV        | 11.5 mV    |
-| ripple_16ma                 | at most 40 mV   | 22.7 mV (fast_cold)       | 11.8 mV        | 12.1 mV    |
-| ripple_without_fast_shift   | 0 moves         | 0                         | 0              | 0          |
-| ripple_stretch              | at most 20 mV   |                           | 14.4 mV        |            |
-| undershoot (1 to 16 mA)     | at most 120 mV  | 67.2 mV (slow_cold)       | 57.0 mV        | 57.9 mV    |
-| overshoot (16 to 1 mA)      | at most 120 mV  | 67.3 mV (slow_hot)        | 66.2 mV        | 54.3 mV    |
-| undershoot_stretch          | at most 90 mV   | 67.2 mV (slow_cold)       | 57.0 mV        |            |
-| undershoot without FDR      | record          | 153.3 mV (slow_hot)       | 94.8 mV        | 95.0 mV    |
-| overshoot without FDR       | record          | 139.4 mV (typ)            | 139.4 mV       | 127.9 mV   |
-| wakeup_time (2 mA)          | at most 1000 ns | 208 ns (slow_hot)         | 136 ns         |            |
-| wakeup_peak (2 mA)          | at most 0.95 V  | 0.918 V (slow_hot)        | 0.905 V        |            |
-| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)        |                |            |
-| quiescent_current           | at most 600 uA  |                           | 369 uA         |            |
-| glitch_peak_1ma / _16ma     | at most 0.95 V  |                           | 0.910 / 0.911 V |           |
-| glitch_recovery_1ma / _16ma | within ±25 mV   |                           | +3.5 / +2.4 mV |            |
-| comparator_decision         | at most 0.9 ns  |                           | 0.452 ns       |            |
-| trip_lo / hi / lo1 / lo2    | within ±6 mV    |                           | +1.7 / +3.5 / +2.1 / +1.8 mV | |
-| model_agreement             | at most 15 mV   | open, no model bench yet  |                |            |
-| controller rows             | 0 / 0 / 0 ns    | open, no benches yet      |                |            |
+| Row                         | Limit           | Worst, schematic         | Typ, schematic | Extracted core    | Model, typ |
+|-----------------------------|-----------------|--------------------------|----------------|-------------------|------------|
+| regulation_typ (8 mA)       | within ±25 mV   | +0.6 mV (typ)            | +0.6 mV        | not judged        | −0.7 mV    |
+| regulation (8 mA)           | within ±25 mV   | −2.9 mV (fast_hot)       | +0.6 mV        | not judged        | −0.7 mV    |
+| dc_error_2ma                | within ±25 mV   | +3.1 mV (fast_hot)       | +0.5 mV        | not judged        |            |
+| dc_error_16ma               | within ±25 mV   | +2.6 mV (slow_cold)      | +0.2 mV        | not judged        | +0.7 mV    |
+| dc_error_2ma_mismatch       | within ±25 mV   | −8.1 mV (sample 5 of 10) |                | not judged        |            |
+| dc_error_16ma_mismatch      | within ±25 mV   | −9.9 mV (sample 5 of 10) |                | not judged        |            |
+| ripple_1ma                  | at most 40 mV   | 18.3 mV (fast_cold)      | 10.0 mV        |                   | 8.0 mV     |
+| ripple_8ma                  | at most 40 mV   | 25.0 mV (fast_hot)       | 19.5 mV        |                   | 9.4 mV     |
+| ripple_16ma                 | at most 40 mV   | 26.3 mV (fast_cold)      | 8.6 mV         |                   | 10.1 mV    |
+| ripple_without_fast_shift   | 0 captures      | 0                        | 0              |                   | 0          |
+| ripple_stretch              | at most 20 mV   |                          | 19.5 mV        |                   |            |
+| undershoot                  | at most 120 mV  | 92.8 mV (slow_hot)       | 66.5 mV        | not judged        | 62.6 mV    |
+| overshoot                   | at most 120 mV  | 105.3 mV (typ)           | 105.3 mV       | not judged        | 66.3 mV    |
+| undershoot_stretch          | at most 90 mV   | 92.8 mV (slow_hot), missed | 66.5 mV      |                   |            |
+| undershoot without FDR      | record          | 174.5 mV (slow_hot)      | 86.4 mV        |                   | 101.4 mV   |
+| overshoot without FDR       | record          | 155.5 mV (slow_hot)      | 87.9 mV        |                   | 140.2 mV   |
+| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         |                   |            |
+| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.905 V        |                   |            |
+| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                |                   |            |
+| quiescent_current           | at most 600 uA  |                          | 346 uA         |                   |            |
+| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.913 V (typ) | 0.908 / 0.913 V |     |            |
+| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | +1.8 / +0.2 mV | |         |
+| comparator_decision         | at most 0.9 ns  | 0.707 ns (slow_cold)     | 0.437 ns       | 1.48 ns, not a row, missed |      |
+| trip_lo                     | within ±6 mV    | −1.3 mV (slow_hot)       | −0.3 mV        | +3.0 mV (fast_hot) |           |
+| trip_hi / lo1 / lo2         | within ±6 mV    | +2.7 (fast_cold) / −0.8 (slow_hot) / −1.7 mV (slow_cold) | +1.7 / −0.3 / −1.3 mV | | |
+| model_agreement             | at most 15 mV   | open, no model bench yet |                |                   |            |
+| controller rows             | 0 / 0 / 0 ns    | open, no benches yet     |                |                   |            |
 
-The model's wake figures are worst cases over loads, start voltages and clock
-phases, so they are not listed against the single transistor run. The model's
-undershoot lies within 1 mV of the transistors' at typical, but the model bench
-that signs this off (model_agreement) is not built yet. The glitch, comparator
-and trip rows are the project's own, from the design review, and run at
-typical only until the corners are closed.
+The load-step rows come from a sequence with releases 20 and 27.5 ns after a
+rise and rises 17.5 and 27.5 ns after a release, which the loop model's dwell
+sweep found worst, besides the settled steps. The model reads that release
+lower than the transistors (doc/loop_model.rst, section 9). The extracted
+decision time comes from a separate deck on the drawn core at slow_cold
+(doc/notes/extracted_comparator.rst), not from a row. The controller's timing
+check, outside the rows until its flow run exists, gives +0.111 ns of setup
+slack at slow and +0.072 ns of hold slack at fast (`make timing`,
+doc/controller_timing.rst). The crossed corners are in doc/crossed_corners.rst.
 
 ## 3. Commands
 
@@ -106,7 +114,7 @@ are listed below.
 | `make layout`   | the sense core GDS in build/layout and its extracted netlist           |
 | `make timing`   | controller synthesis and setup and hold at slow and fast               |
 | `make model`    | tables and plots of the loop model                                     |
-| `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, by hand             |
+| `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, outside CI             |
 
 ```
 make check
@@ -138,17 +146,22 @@ calls `make check`.
 
 The CPU time of each bench run, one ngspice thread a run, is given below from
 the same `make check` in a clean clone on the 8-core machine (ngspice's total
-analysis time).
+analysis time). The two configurations run at the same time.
 
-| Bench      | Simulated | Runs                   | CPU time a run  |
-|------------|-----------|------------------------|-----------------|
-| regulation | 1350 ns   | 5 corners, 10 samples  | 15.9 to 24.1 min |
-| loadstep   | 1200 ns   | 5 corners              | 13.6 to 17.0 min |
-| glitch     | 1000 ns   | typ                    | 12.5 min        |
-| quiescent  | 650 ns    | typ                    | 8.5 min         |
-| trip       | 3240 ns   | typ                    | 9.4 min         |
-| powerdown  | 150 ns    | fast_hot               | 0.6 min         |
-| comparator | 28 ns     | typ                    | 0.1 min         |
+| Bench              | Simulated | Runs                       | CPU time a run   |
+|--------------------|-----------|----------------------------|------------------|
+| regulation         | 830 ns    | 5 corners                  | 14.2 to 15.7 min |
+| loadstep           | 800 ns    | 5 corners                  | 11.0 to 12.0 min |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 3.5 to 7.8 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 5.3 to 5.6 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 8.4 to 9.3 min   |
+| quiescent          | 360 ns    | typ                        | 5.7 min          |
+| trip               | 880 ns    | 5 corners                  | 3.3 to 3.8 min   |
+| trip, drawn core   | 880 ns    | typ, slow_cold, fast_hot   | 8.9 to 9.7 min   |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.6 min          |
+| comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
 
-The whole of .ci/run took 3184 s (53 min) of wall time, above the 30 minute
-aim, because the fifteen regulation runs fill the eight cores twice.
+The whole of .ci/run took 2067 s (34 min) of wall time, above the 30 minute
+aim (signoff/pending, ci_time). The five regulation runs are the longest
+chain, and the ten mismatch samples and the drawn core's trip runs fill the
+cores beside them.
