@@ -83,10 +83,13 @@ marked pending is listed in signoff/pending until it exists.
      - Capture on the edge that starts the next comparison tears the
        thermometer code when a decision is slow.
      - Erodes margin, silicon hazard
-     - Capture on the falling edge of clk_g, bridge delays from the
-       standard-cell Liberty.
-     - Comparator bench at typical (row comparator_decision). slow_cold and
-       the flow's slack with that constraint pending.
+     - First cut: capture on the falling edge of clk_g, bridge delays from
+       the standard-cell Liberty. Replaced by finding 12: the capture is on
+       the next rising edge, where the SR latches still hold the previous
+       decision, since the earliest new one lands 0.28 ns after the edge.
+     - Comparator bench at typ and slow_cold (row comparator_decision);
+       ``make timing`` hold slack with a 0 ns minimum input delay. The
+       flow's run is pending.
    * - 8
      - Per-load runs at five corners and faults rerunning rows exceed the CI
        time aim.

@@ -9,7 +9,8 @@ controller adds 3 or 6 switches a clock instead of 1, and above the target it
 halves the code (fast droop response). A two-unit proportional segment follows
 the target comparator within the clock to damp the limit cycle. The sense
 core (ladder, reference replica, input capacitors and the four comparators)
-is drawn in Magic and simulated from its extraction.
+is drawn in Magic and signed off on its own, while the loop benches still run
+its schematic (section 2).
 
 ## 1. Block diagram
 
