@@ -30,10 +30,9 @@ marked pending is listed in signoff/pending until it exists.
        until the code clips (55 to 200 mV peak to peak).
      - Blocks ripple, fast-shift, DC error and overshoot rows
      - Two-unit P segment driven from the lo latch within the clock, and
-       one-switch register moves every N_I clocks, captured on the falling
-       edge of clk_g.
+       one-switch register moves every N_I clocks (capture as finding 12).
      - Loop model orbit at five corners and 1, 8, 16 mA (doc/loop_model.rst);
-       regulation bench ripple rows at typical. Other corners pending.
+       regulation bench ripple rows at every corner.
    * - 2
      - A lo1 that stays high through the loop latency repeats +3 moves and
        overshoots at fast_cold.
@@ -41,8 +40,8 @@ marked pending is listed in signoff/pending until it exists.
      - lo1 adds 3 once per excursion and re-arms when lo falls. lo2 and hi
        act at most every second clock.
      - Controller d_cosim smoke test (tests/test_controller_cosim.py); model
-       load-step sweep; load-step bench at typical. Other corners and the
-       cocotb sequences pending.
+       load-step sweep; load-step bench at every corner. The cocotb
+       sequences are pending.
    * - 3
      - A fixed wake code either stalls at slow_hot or peaks above 0.95 V at
        fast_cold.
@@ -50,26 +49,28 @@ marked pending is listed in signoff/pending until it exists.
      - Rate-limited wake ramp of one switch every M clocks with no cap, ended
        by the first sample with lo low or hi high.
      - Model wake from 0 and 0.3 V at 1, 2, 16 mA over every clock phase;
-       wake-up rows at typical. Other corners pending.
+       wake-up rows at every corner.
    * - 4
      - en low for 10 to 20 ns near an orbit peak at fast_cold strands the
        ramp with hi disabled, and vout climbs to about 1.3 V.
      - Functional overvoltage in a mode change
      - The wake ramp also ends on hi, and hi acts in every mode.
-     - Glitch bench at typical at 1 and 16 mA (rows glitch_peak_1ma,
-       glitch_peak_16ma, glitch_recovery_1ma, glitch_recovery_16ma); model
-       glitch case. fast_cold 1 mA and slow_hot 16 mA pending.
+     - Glitch benches at 1 mA (typ, fast_cold) and 16 mA (typ, slow_hot),
+       rows glitch_peak_1ma, glitch_peak_16ma, glitch_recovery_1ma and
+       glitch_recovery_16ma; model glitch case.
    * - 5
      - StrongARM kickback through unequal tap and reference impedances
        leaves about 26 mV of differential error at the decision.
      - Blocks DC error rows and moves every threshold
      - The reference inputs hang on a replica of the ladder with both ends
-       at a 2 pF decoupled reference node, so each sees its tap's network,
+       at a decoupled reference node (8 pF, finding 18), so each sees its
+       tap's network,
        with a 150 fF cap_cmim on every input. Separate branches equal to
        each tap's Thevenin resistance, as first planned, still left 13 to
        18 mV (doc/notes/kickback_trip_error.rst).
-     - Trip bench at typical (rows trip_lo, trip_hi, trip_lo1, trip_lo2,
-       +1.7 to +3.5 mV in signoff run, schematic). Other corners pending.
+     - Trip bench at every corner (rows trip_lo, trip_hi, trip_lo1,
+       trip_lo2, within 2.7 mV in signoff run, schematic), and trip_lo on
+       the drawn core.
    * - 6
      - At fast_cold and light load the one-sided orbit reaches hi's trip
        point.
@@ -77,8 +78,9 @@ marked pending is listed in signoff/pending until it exists.
      - hi and lo1 placed from the model's orbit peak and trough plus
        3 sqrt(2) sigma of offset and the kickback residue, on a ladder of
        100 units.
-     - Model orbit table; regulation bench fast_shifts at typical. fast_cold
-       and the mismatch run's fast_shifts pending.
+     - Model orbit table and offset margins (doc/loop_model.rst, section
+       3.2); regulation bench fast_shifts at every corner. The comparator's
+       offset misses the budget these margins set (signoff/pending).
    * - 7
      - Capture on the edge that starts the next comparison tears the
        thermometer code when a decision is slow.
@@ -121,7 +123,7 @@ marked pending is listed in signoff/pending until it exists.
        removes six switches and sets the guard whatever fdr_en is. M = 8.
      - Model wake table (doc/loop_model.rst, section 5);
        tests/test_controller_cosim.py against the model's controller;
-       wake-up rows at typical. Other corners pending.
+       wake-up rows at every corner.
    * - 12
      - Second review of the plan. The falling-edge capture leaves the
        controller 0.35 ns for its next-state logic after a 0.9 ns decision.
