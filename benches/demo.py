@@ -82,7 +82,7 @@ def plot(data, out):
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (ns)")
     for axis in (top, bottom):
-        for edge in (600, 850, 1100):
+        for edge in (350, 510, 670):
             axis.axvline(edge, color="grey", linewidth=0.4, linestyle=":")
     figure.tight_layout()
     figure.savefig(out)
