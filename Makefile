@@ -53,18 +53,22 @@ model:
 # Sense core layout: Magic draws it, KLayout adds the EXTBlock marker, and
 # the extracted netlist gets its rppd bodies merged
 # ---------------------------------------------------------------------------
-layout: build/layout/sense_core.gds build/extracted/sense_core_merged.spice
+layout: build/layout/sense_core.gds build/layout/comparator.gds build/extracted/sense_core_merged.spice
 
 # Magic exits 0 after an error in the script, so the GDS is removed first
 # and its absence, or an error line in the log, stops the build.
 build/layout/sense_core.gds: layout/sense_core.tcl layout/fixup.py
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/comparator.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/sense_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@if [ ! -f $@ ] || grep -q "^Error" build/layout/magic.log; then \
 	  grep "^Error" build/layout/magic.log; echo "Magic did not write $@"; rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/fixup.py $@
+
+# The script writes the comparator alone on the way
+build/layout/comparator.gds: build/layout/sense_core.gds
+	@test -f $@ || (echo "Magic did not write $@"; exit 1)
 
 build/extracted/sense_core_merged.spice: build/layout/sense_core.gds layout/merge_bodies.py layout/extract.toml \
 		spice/sense_core.spice spice/ladder.spice spice/comparator.spice

@@ -44,6 +44,10 @@ XLLO   lo  0  cparasitic c=30f
 XLL1   lo1 0  cparasitic c=10f
 XLL2   lo2 0  cparasitic c=10f
 
+* The extracted core stopped on a time step too small 368 ns into the ramp at
+* slow_cold with reltol = 1e-3, and ran through at 5e-4.
+.option reltol=5e-4
+
 .save v(vout) v(hi) v(lo) v(lo1) v(lo2)
 .tran 250p 880n
 

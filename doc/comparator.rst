@@ -53,7 +53,7 @@ The devices and the reason for each size are listed below. Junction areas are
 left to the model. The schematic carries no estimated wire loads, because the
 LVS of the drawn sense core refuses them. The figures of section 3 were made
 with 1 to 3 fF of cparasitic on each internal net, and the drawn comparator's
-extraction gives 10 to 35 fF there (doc/notes/extracted_comparator.rst).
+extraction gives 5 to 12 fF there (section 7).
 
 =========================  ======  ===========  =======  =======  ===================================
 Devices                    Type    W, µm        L, µm    Fingers  Reason
@@ -64,7 +64,9 @@ XM3, XM4 (latch)           NMOS    3            0.3      1        lower Vt, rege
 XM5, XM6 (latch)           PMOS    1.5          0.13     1        restores the losing side
 XM7, XM8 (precharge)       PMOS    0.5          0.13     1        recharge lp and ln in 1.25 ns
 XM9, XM10 (precharge)      PMOS    0.5          0.13     1        recharge sp and sn in 1.25 ns
-XME1, XME2 (equalisers)    PMOS    0.5          0.13     1        clear the last decision (6.5)
+XME1 (equaliser)           PMOS    0.5          0.13     1        clear the last decision (6.5)
+XME2 (equaliser)           PMOS    1            0.13     2        one finger at each end of the
+                                                                  drawn precharge strip (7)
 XM11 to XM14 (inverters)   P, N    1, 1.5       0.13     1        trip point near 0.46 vin
 XM15 to XM18 (NOR to q)    P, N    7, 3         0.13     2        drive the 35 fF load
 XM19 to XM22 (NOR to qbi)  P, N    1.5, 2.5     0.13     1        drive XM16 and XM18 only
@@ -321,3 +323,67 @@ direction set by the last decision. A rising ramp tripped at +0.6 mV and a
 falling one at −0.6 mV, and one +1 mV decision in the alternating sequence
 failed (schematic).
 The equalisers bring both trip points within the 0.125 mV ramp step.
+
+6.6 Wiring of the first drawing
+-------------------------------
+
+The first drawing of the sense core joined its two device rows at the east
+edge of each comparator, which put 22 to 36 fF on every internal net. The 1 mV
+decision took 1.41 to 1.48 ns at slow_cold on the extracted netlist, and q
+lagged the input by one edge. Shorter wiring first brought an offset of 3 to
+4 mV from unequal coupling of the pairs, then 0.6 to 0.9 mV of hysteresis from
+lp and ln running beside the inputs (doc/notes/extracted_comparator.rst).
+
+7. Layout
+=========
+
+The comparator is drawn by layout/sense_core.tcl, four copies abutted in the
+sense core, 35.0 µm by 18.5 µm each. The StrongARM half is mirror symmetric
+about the tail. Each input device is two four-finger devices in ABBA order, and
+the cross-coupled pair and the isolation inverters sit beside the tail, with
+1.5 µm between the pair and the inner input devices. The SR
+latch follows to the east, with each NMOS under the PMOS that shares its gate.
+The precharge and equaliser fingers share one strip, ordered sn, sp, vin, lp,
+ln, vin, sn, sp, so that its two end fingers form XME2 and sp and sn see the
+same diffusion.
+
+The rules below set the wiring. Each one answers a fault that an earlier
+drawing showed (section 6.6).
+
+- lpb, lnb, q and qbi stay within the east block, and lpb and lnb cross to it
+  on metal4, so the output stage drives about 5 fF of wire.
+- sp and sn are straps over the NMOS row that swap heights over the tail.
+- Each channel's track order is the same read upwards with p and n swapped,
+  and grounded shields close its ends, so lp and ln, and sp and sn, see the
+  same neighbours.
+- Shields separate lp and ln from inp and inn.
+- Risers and links of a pair run on to the same height.
+- In the sense core, both input drops run down to the lower input pin, and
+  each tap track spans the same length as its reference track.
+
+The extracted figures below come from the comparator cell alone in the
+comparator testbench (``signoff sim signoff/sense_core.toml comparator``,
+Magic, capacitance only, one run a corner).
+
+==============  ===========  ===========  ===========  ===========  ===========
+Corner          decision,    lp, ln       sp, sn       lpb, lnb     q, qbi
+                ns           fF           fF           fF           fF
+==============  ===========  ===========  ===========  ===========  ===========
+typ             0.543        10.9, 11.0   12.0, 12.1   4.8, 5.2     5.9, 4.7
+slow_cold       0.885        10.9, 11.0   12.0, 12.1   4.8, 5.2     5.9, 4.7
+==============  ===========  ===========  ===========  ===========  ===========
+
+The wiring figures are the extracted capacitance on each net, couplings
+included. The row decision_drawn of signoff/sense_core.toml holds the drawn
+comparator to the 0.9 ns budget at typ and slow_cold. The comparator rows of
+the macro stay on the schematic comparator, and the trip rows of the drawn
+core and every row of the whole macro run on the extracted sense core.
+
+In the sense core the drawn comparators trip 1.5 to 2.0 mV below the target
+on hi and 0.5 to 1.0 mV above it on lo (typ and fast_hot, trip bench), where
+the schematic core read +1.7 to +2.5 mV and −0.3 to 0 mV. The difference has a
+part that follows the input polarity, about 2.5 mV at vout at fast_hot. Most
+of it is the comparator's own: in the comparator testbench at fast_hot the
+schematic comparator reads +1.4 mV and the drawn one −0.5 mV. The cause of
+the schematic's +1.4 mV was not traced. The hi trip point then sits closer to the load-step overshoot at
+fast_hot (doc/notes/step_sets_off_hi.rst).

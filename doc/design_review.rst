@@ -11,8 +11,8 @@ loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
 The capture change of finding 12 went through the same review once more, with
 only the specification and the changed design as input and cases worked in a
-cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 come
-from the loop model, the benches and the crossed corners. Each is carried with
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19, 22 and 23
+come from the loop model, the benches and the crossed corners. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -225,15 +225,32 @@ marked pending is listed in signoff/pending until it exists.
      - Comparator bench at slow_cold (row comparator_decision);
        ``make timing``; the controller's flow run is pending.
    * - 22
-     - Drawn sense core. Its extraction puts 30 to 35 fF of wiring on the
-       comparators' internal nets, and the lo comparator then takes 1.48 ns
-       at slow_cold to decide 1 mV at its tap, with a memory of its last
-       decision. With the extracted core the loop at slow_hot orbits at
-       58.7 mV with fast moves (doc/notes/extracted_comparator.rst).
-     - Blocks the rows set on the extracted core, and the 0.9 ns decision
+     - Drawn sense core. Its first extraction put 22 to 36 fF of wiring on
+       the comparators' internal nets, and the lo comparator then took
+       1.48 ns at slow_cold to decide 1 mV at its tap, with a memory of its
+       last decision. With that core the loop at slow_hot orbited at 58.7 mV
+       with fast moves (doc/notes/extracted_comparator.rst).
+     - Blocked the rows set on the extracted core, and the 0.9 ns decision
        budget that the controller's timing uses
-     - None yet. A compact redraw reached 1.08 to 1.17 ns but moved the trip
-       points past ±6 mV and was not kept. The loop benches run the
-       schematic core, and the item is listed in signoff/pending.
-     - Decision check on the extracted core (note); signoff/sense_core.toml
-       for DRC, LVS and the trip point of the drawn core.
+     - The comparator was drawn again with the output stage short, the pairs
+       symmetric and shielded, and the core's input networks matched
+       (doc/comparator.rst, section 7). Extracted, it decides in 0.88 ns at
+       slow_cold, and every row of the macro runs on the extracted core.
+     - Row decision_drawn and the trip row in signoff/sense_core.toml; every
+       bench of signoff/maedro.toml on the extracted core.
+   * - 23
+     - hi against the load-step overshoot. At the fast corners the 8 to
+       16 mA step overshoots by 30 to 34 mV, close to the hi trip point,
+       which on the drawn core lies 1.5 to 2.0 mV below its target. hi can
+       fire on the step and the loop then needs about 90 ns to settle, and at
+       fast_hot the drawn core's loop keeps a 65 mV orbit of 1 to 6 switches
+       at 16 mA (doc/notes/step_sets_off_hi.rst).
+     - Major at fast_hot, where ripple_16ma and ripple_without_fast_shift
+       are missed on the extracted core.
+     - The 16 mA ripple window starts 100 ns after its step, which closes
+       fast_cold and slow_hot. fast_hot is open and listed in
+       signoff/pending. The hi clearance is also named in the comparator's
+       offset budget, which is missed and listed (doc/comparator.rst,
+       section 5.2).
+     - Regulation bench, rows ripple_16ma and ripple_without_fast_shift at
+       every corner (extracted core).

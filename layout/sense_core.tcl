@@ -119,18 +119,6 @@ proc riser {channel net x y half_width} {
     lappend ::reach($channel,$net) $x
 }
 
-# Both tracks of a differential pair span the union of their extents
-proc pair_tracks {pairs} {
-    foreach name $::channels {
-        foreach {p n} $pairs {
-            if {![info exists ::reach($name,$p)] || ![info exists ::reach($name,$n)]} continue
-            set xs [lsort -real [concat $::reach($name,$p) $::reach($name,$n)]]
-            lappend ::reach($name,$p) [lindex $xs 0] [lindex $xs end]
-            lappend ::reach($name,$n) [lindex $xs 0] [lindex $xs end]
-        }
-    }
-}
-
 proc draw_tracks {layer half_width} {
     foreach key [array names ::reach] {
         if {[llength $::reach($key)] == 0} continue
@@ -156,109 +144,426 @@ proc tap_strip {kind x1 x2 y} {
 # ---------------------------------------------------------------------------
 # Comparator
 # ---------------------------------------------------------------------------
-# Each row lists: type w l nf drain gate source. The input pair is split
-# into ABBA blocks of five fingers that share the tail track.
-set nmos_row {
-    {nmos 2   0.13 2 tail clk vss}
-    {nmos 2   0.2  5 sp   inp tail}
-    {nmos 2   0.2  5 sn   inn tail}
-    {nmos 2   0.2  5 sn   inn tail}
-    {nmos 2   0.2  5 sp   inp tail}
-    {nmos 3   0.3  1 lp   ln  sp}
-    {nmos 3   0.3  1 ln   lp  sn}
-    {nmos 1.5 0.13 1 lpb  lp  vss}
-    {nmos 1.5 0.13 1 lnb  ln  vss}
-    {nmos 1.5 0.13 2 q    lnb vss}
-    {nmos 1.5 0.13 2 q    qbi vss}
-    {nmos 2.5 0.13 1 qbi  lpb vss}
-    {nmos 2.5 0.13 1 qbi  q   vss}
+# Rows list: name type w l nf gate stripes. Stripes give the net of every
+# source and drain stripe, west to east. NMOS entries end with the gap to
+# the device before; PMOS entries with the NMOS whose column they share.
+# The StrongARM half is mirror symmetric about the tail, with the input
+# pair in ABBA and the cross-coupled pair and the inverters beside the
+# tail, so lp and ln stay short. The SR latch follows to the east, each
+# NMOS under the PMOS that shares its gate, and lpb and lnb reach it on
+# metal4.
+set comparator_nmos {
+    {A1   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.0}
+    {B1   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 0.5}
+    {XM3  nmos 3   0.3  1 ln   {sp lp}                1.5}
+    {XM12 nmos 1.5 0.13 1 lp   {vss lpb}              1.1}
+    {XMT  nmos 2   0.13 2 clk  {vss tail vss}         1.8}
+    {XM14 nmos 1.5 0.13 1 ln   {lnb vss}              1.8}
+    {XM4  nmos 3   0.3  1 lp   {ln sn}                1.1}
+    {B2   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 1.5}
+    {A2   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.5}
+    {XM21 nmos 2.5 0.13 1 lpb  {vss qbi}              0.8}
+    {XM22 nmos 2.5 0.13 1 q    {vss qbi}              0.5}
+    {XM18 nmos 1.5 0.13 2 qbi  {vss q vss}            0.5}
+    {XM17 nmos 1.5 0.13 2 lnb  {vss q vss}            0.5}
 }
-set pmos_row {
-    {pmos 0.5 0.13 1 sp   clk vin}
-    {pmos 0.5 0.13 1 sp   clk sn}
-    {pmos 0.5 0.13 1 sn   clk vin}
-    {pmos 0.5 0.13 1 lp   clk vin}
-    {pmos 0.5 0.13 1 lp   clk ln}
-    {pmos 0.5 0.13 1 ln   clk vin}
-    {pmos 1.5 0.13 1 lp   ln  vin}
-    {pmos 1.5 0.13 1 ln   lp  vin}
-    {pmos 1   0.13 1 lpb  lp  vin}
-    {pmos 1   0.13 1 lnb  ln  vin}
-    {pmos 3.5 0.13 2 m1   lnb vin}
-    {pmos 3.5 0.13 2 q    qbi m1}
-    {pmos 1.5 0.13 1 m2   lpb vin}
-    {pmos 1.5 0.13 1 qbi  q   m2}
+
+# The precharge and equaliser fingers share one strip. Its two sn-sp
+# fingers at the ends are the sp-sn equaliser, so sp and sn get the same
+# diffusion.
+set comparator_pmos {
+    {XM5  pmos 1.5 0.13 1 ln  {vin lp}                     XM3}
+    {XM11 pmos 1   0.13 1 lp  {vin lpb}                    XM12}
+    {PRE  pmos 0.5 0.13 7 clk {sn sp vin lp ln vin sn sp}  XMT}
+    {XM13 pmos 1   0.13 1 ln  {lnb vin}                    XM14}
+    {XM6  pmos 1.5 0.13 1 lp  {ln vin}                     XM4}
+    {XM19 pmos 1.5 0.13 1 lpb {vin m2}                     XM21}
+    {XM20 pmos 1.5 0.13 1 q   {m2 qbi}                     XM22}
+    {XM16 pmos 3.5 0.13 2 qbi {q m1 q}                     XM18}
+    {XM15 pmos 3.5 0.13 2 lnb {vin m1 vin}                 XM17}
+}
+
+# Stripes joined on the spot by a via stack and a metal2 strap: net,
+# device whose centre sets the height, offset, then device and stripe. A
+# stripe marked with a dash only sets the strap's length. sp and sn run
+# over the NMOS row and swap heights over the tail, so that each spends
+# half its length near the gate contacts and half near the tail channel.
+set comparator_stacks {
+    {sp  A1    0.6 {A1 1} {A1 3} {XM3 0}}
+    {sp  A1   -0.6 {A2 1} {A2 3}}
+    {sn  A1   -0.6 {A1 1 -} {B1 1} {B1 3}}
+    {sn  A1    0.6 {XM4 1} {B2 1} {B2 3} {A2 3 -}}
+    {lp  XM3  -1.1 {XM3 1}}
+    {lp  XM5   0.0 {XM5 1}}
+    {ln  XM4  -1.1 {XM4 0}}
+    {ln  XM6   0.0 {XM6 0}}
+    {lpb XM12 -0.5 {XM12 1}}
+    {lpb XM11  0.0 {XM11 1}}
+    {qbi XM21  0.0 {XM21 1} {XM22 1}}
+    {qbi XM20 -0.4 {XM20 1}}
+    {m2  XM19  0.4 {XM19 1} {XM20 0}}
+    {q   XM18  0.0 {XM18 1} {XM17 1}}
+    {q   XM16 -1.0 {XM16 0} {XM16 2}}
+    {m1  XM16  1.0 {XM16 1} {XM15 1}}
+    {lnb XM14 -0.5 {XM14 0}}
+    {lnb XM13  0.0 {XM13 0}}
+}
+
+# Metal3 links between the rows, each over one stripe of its net or set
+# off from it. lp and ln keep 0.6 um clear of the gate lines beside them,
+# and sp and sn sit between the inverters and the tail.
+set comparator_links {
+    {lp  XM3  1  0.6}
+    {sp  XM12 1  1.05}
+    {sn  XM14 0 -1.05}
+    {ln  XM4  0 -0.6}
+    {lpb XM12 1}
+    {qbi XM22 1}
+    {q   XM18 1}
+    {lnb XM14 0}
+}
+
+# Track levels: source-drain channel under the NMOS row, gate channel
+# between the rows, and source-drain channel over the core PMOS. Read
+# bottom up with p and n swapped, each order is the same, and grounded
+# shields close both ends, so every track of a pair has its partner's
+# neighbours. lp and ln then see the same share of the moving nets, and
+# the kick of clk on inp and inn is common mode. The inner shields keep
+# lp and ln off the inputs: 1.9 fF between them gave 0.7 mV of
+# hysteresis at slow_cold.
+set comparator_levels {
+    nsd   {vss 0 tail 1}
+    ngate {vss 0 inp 1 qbi 1 shield_n 2 lp 3 clk 4 ln 5 shield_p 6 inn 7 q 7 vin 8}
+    psd   {shield 0 sp 1 lp 2 ln 3 sn 4 shield_top 5}
+}
+
+# Pairs that must carry equal wire: risers and links run on to the
+# farther partner's height, and gate tracks span the union of both. The
+# other channels are mirror images already.
+set comparator_pairs {sp sn lp ln inp inn}
+
+proc partner_of {net} {
+    set i [lsearch -exact $::comparator_pairs $net]
+    if {$i < 0} { return {} }
+    return [lindex $::comparator_pairs [expr {$i ^ 1}]]
+}
+
+proc stripe_x {name k} {
+    upvar #0 device device
+    return [expr {$device($name,x) + ($k - $device($name,nf) / 2.0) * ($device($name,l) + 0.38)}]
 }
 
 proc comparator {} {
-    global track reach channels cuts
+    global track reach channels device
     array unset track
     array unset reach
+    array unset device
     set channels {}
+    set shield_taps {}
     cellname create comparator
     load comparator
 
-    # Channels and rows, bottom to top. Each track of a differential pair
-    # has neighbours that mirror its partner's, and both span the same
-    # length (pair_tracks), so that the two carry equal wiring loads.
-    channel nsd    0.6  0.6 {vss q lpb lp sp tail sn ln lnb qbi}
-    set y_nmos 9.0
-    channel ngate  11.2 0.6 {lpb lp qbi inp clk inn q ln lnb}
-    channel pgate  20.2 -0.6 {lnb ln clk lp lpb qbi q}
-    set y_pmos 22.8
-    channel psd    25.6 0.6 {lpb lp sp m1 sn ln lnb q m2 qbi vin}
-    set left 2.4
+    # measure every device once
+    foreach row {nmos pmos} {
+        foreach entry [set ::comparator_$row] {
+            lassign $entry name type w l nf gate stripes extra
+            set cell [mos $type $w $l $nf [expr {$type eq "nmos"}]]
+            lassign [place $cell 0 0] x1 y1 x2 y2
+            delete
+            foreach key {cell type w l nf gate stripes extra x1 y1 x2 y2} {
+                set device($name,$key) [set $key]
+            }
+            lappend device($row) $name
+        }
+    }
 
-    set right_n [mos_row $::nmos_row $y_nmos 1 nsd ngate $left]
-    set right_p [mos_row $::pmos_row $y_pmos 0 psd pgate $left]
-    set right [expr {max($right_n, $right_p) + 0.4}]
+    # NMOS row, tops aligned under the gate channel
+    set pitch 0.6
+    set y_sp [expr {0.6 + $pitch * 1}]
+    set height 0.0
+    foreach name $device(nmos) {
+        set height [expr {max($height, $device($name,y2) - $device($name,y1))}]
+    }
+    set y_ntop [snap [expr {$y_sp + 0.46 + $height}]]
+    set x 2.4
+    foreach name $device(nmos) {
+        set x [expr {$x + $device($name,extra) - $device($name,x1)}]
+        set device($name,x) [snap $x]
+        set device($name,y) [snap [expr {$y_ntop - $device($name,y2)}]]
+        set x [expr {$device($name,x) + $device($name,x2)}]
+    }
+    set right $x
 
-    # links between channels, east of the devices
-    set links {lpb lp sp q sn ln lnb qbi clk}
-    set i 0
-    foreach net $links {
-        set x [expr {$right + 1.0 * $i}]
-        set ys {}
-        foreach name $channels {
-            if {[info exists track($name,$net)]} {
-                lappend ys $track($name,$net)
-                via 2 $x $track($name,$net)
-                lappend reach($name,$net) $x
+    # PMOS row, bottoms aligned over the gate channel
+    set y_gate [expr {$y_ntop + 0.55}]
+    set y_pbot [snap [expr {$y_gate + $pitch * 8 + 0.61}]]
+    set core_top 0.0
+    set top 0.0
+    foreach name $device(pmos) {
+        set partner $device($name,extra)
+        set device($name,x) $device($partner,x)
+        set device($name,y) [snap [expr {$y_pbot - $device($name,y1)}]]
+        set right [expr {max($right, $device($name,x) + $device($name,x2))}]
+        set top [expr {max($top, $device($name,y) + $device($name,y2))}]
+        if {$name in {XM5 PRE XM6}} {
+            set core_top [expr {max($core_top, $device($name,y) + $device($name,y2))}]
+        }
+    }
+
+    # PMOS diffusions keep 0.3 um apart; the bounding box holds the well
+    set previous {}
+    foreach name [lsort -command {apply {{a b} {
+            expr {$::device($a,x) < $::device($b,x) ? -1 : 1}}}} $device(pmos)] {
+        if {$previous ne {}} {
+            set space [expr {($device($name,x) + $device($name,x1) + 0.31) - \
+                ($device($previous,x) + $device($previous,x2) - 0.31)}]
+            if {$space < 0.3} { error "PMOS $previous and $name only $space um apart" }
+        }
+        set previous $name
+    }
+
+    # track heights
+    foreach {name levels} $::comparator_levels {
+        lappend channels $name
+        foreach {net level} $levels {
+            switch $name {
+                nsd   { set y [expr {0.6 + $pitch * $level}] }
+                ngate { set y [expr {$y_gate + $pitch * $level}] }
+                psd   { set y [expr {$core_top + 0.45 + $pitch * $level}] }
+            }
+            set track($name,$net) [snap $y]
+            set reach($name,$net) {}
+        }
+    }
+    set y_vin [snap [expr {max($track(psd,shield_top) + 1.0, $top + 0.5)}]]
+    set track(psd,vin) $y_vin
+    set reach(psd,vin) {}
+    set width [snap [expr {$right + 0.5}]]
+
+    # devices
+    foreach row {nmos pmos} {
+        foreach name $device($row) {
+            box values $device($name,x) $device($name,y) $device($name,x) $device($name,y)
+            getcell $device($name,cell) child 0 0
+        }
+    }
+
+    # links
+    foreach entry $::comparator_links {
+        lassign $entry net name k offset
+        if {$offset eq {}} { set offset 0.0 }
+        set link($net) [expr {[stripe_x $name $k] + $offset}]
+        set link_ys($net) {}
+    }
+
+    # stacks and their straps
+    foreach entry $::comparator_stacks {
+        set stripes [lassign $entry net anchor offset]
+        set y [expr {$device($anchor,y) + $offset}]
+        set xs {}
+        foreach pair $stripes {
+            lassign $pair name k mark
+            set xs_k [stripe_x $name $k]
+            lappend xs $xs_k
+            if {$mark eq "-"} continue
+            set stacked($name,$k) 1
+            via 1 $xs_k $y
+        }
+        if {$net in {sp sn}} {
+            set twist [expr {$net eq "sn" ? 0.0 : ($offset > 0 ? -0.6 : 0.6)}]
+            lappend xs [expr {$device(XMT,x) + $twist}]
+        }
+        set xs [lsort -real $xs]
+        if {[info exists link($net)] && $link($net) > [lindex $xs 0] - 0.01 \
+                && $link($net) < [lindex $xs end] + 0.01} {
+            via 2 $link($net) $y
+            lappend link_ys($net) $y
+        } elseif {[info exists link($net)] && $net ni {sp sn}} {
+            lappend xs $link($net)
+            via 2 $link($net) $y
+            lappend link_ys($net) $y
+            set xs [lsort -real $xs]
+        }
+        set reach_x [expr {max(0.16, 0.25 - ([lindex $xs end] - [lindex $xs 0]) / 2.0)}]
+        rect m2 [expr {[lindex $xs 0] - $reach_x}] [expr {$y - 0.16}] \
+                [expr {[lindex $xs end] + $reach_x}] [expr {$y + 0.16}]
+    }
+
+    # the twist: sp crosses over on metal3, sn on a metal2 jog
+    set xc $device(XMT,x)
+    set y_hi [expr {$device(A1,y) + 0.6}]
+    set y_lo [expr {$device(A1,y) - 0.6}]
+    via 2 [expr {$xc - 0.6}] $y_hi
+    via 2 [expr {$xc + 0.6}] $y_lo
+    rect m3 [expr {$xc - 0.6 - $::half}] [expr {$y_hi - $::half}] [expr {$xc + 0.6 + $::half}] [expr {$y_hi + $::half}]
+    rect m3 [expr {$xc + 0.6 - $::half}] $y_lo [expr {$xc + 0.6 + $::half}] $y_hi
+    rect m2 [expr {$xc - $::half}] [expr {$y_lo - 0.16}] [expr {$xc + $::half}] [expr {$y_hi + 0.16}]
+
+    # every other stripe rises to its channel
+    foreach row {nmos pmos} channel {nsd psd} sign {-1 1} {
+        foreach name $device($row) {
+            set k 0
+            foreach net $device($name,stripes) {
+                if {![info exists stacked($name,$k)]} {
+                    if {![info exists track($channel,$net)]} {
+                        error "no $channel track for $net of $name"
+                    }
+                    set x [stripe_x $name $k]
+                    riser $channel $net $x [expr {$device($name,y) + $sign * 0.1}] 0.13
+                    if {$net eq "vin" && $name in {XM5 PRE XM6}} { lappend shield_taps $x }
+                    set partner [partner_of $net]
+                    if {$partner ne {} && [info exists track($channel,$partner)]} {
+                        set y_far [expr {$sign * max($sign * $track($channel,$net), \
+                                                     $sign * $track($channel,$partner))}]
+                        rect m1 [expr {$x - 0.13}] $track($channel,$net) [expr {$x + 0.13}] $y_far
+                    }
+                }
+                incr k
             }
         }
-        set ys [lsort -real $ys]
-        # q runs on down to the bottom edge, where the top cell labels it
-        set low [expr {$net eq "q" ? 0.0 : [lindex $ys 0]}]
-        rect m3 [expr {$x - $::half}] $low [expr {$x + $::half}] [lindex $ys end]
-        set ::comparator_link($net) $x
-        incr i
     }
-    set width [snap [expr {$right + 1.0 * $i}]]
 
-    # inputs enter from above on metal3
+    # gates: a column line where NMOS and PMOS share one, else a riser
+    set paired {}
+    foreach name $device(pmos) {
+        set partner $device($name,extra)
+        set net $device($name,gate)
+        if {$net ne $device($partner,gate)} { error "$name and $partner differ in gate" }
+        set x $device($name,x)
+        set y1 [expr {$device($partner,y) + $device($partner,y2) - 0.15}]
+        set y2 [expr {$device($name,y) + $device($name,y1) + 0.15}]
+        rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        if {[info exists track(ngate,$net)]} {
+            via 1 $x $track(ngate,$net)
+            lappend reach(ngate,$net) $x
+        }
+        lappend paired $partner
+    }
+    foreach name $device(nmos) {
+        if {$name in $paired} continue
+        set net $device($name,gate)
+        set x $device($name,x)
+        riser ngate $net $x [expr {$device($name,y) + $device($name,y2) - 0.15}] 0.13
+        set partner [partner_of $net]
+        if {$partner ne {}} {
+            set y_far [expr {max($track(ngate,$net), $track(ngate,$partner))}]
+            rect m1 [expr {$x - 0.13}] $track(ngate,$net) [expr {$x + 0.13}] $y_far
+        }
+    }
+
+    # link columns, with a via at every track of their net
+    foreach net [array names link] {
+        set x $link($net)
+        foreach name $channels {
+            if {[info exists track($name,$net)]} {
+                via 2 $x $track($name,$net)
+                lappend reach($name,$net) $x
+                lappend link_ys($net) $track($name,$net)
+            }
+        }
+        # q runs on down to the bottom edge, where the top cell labels it
+        if {$net eq "q"} { lappend link_ys($net) 0.0 }
+    }
+    foreach net [array names link] {
+        set ys $link_ys($net)
+        set partner [partner_of $net]
+        if {$partner ne {}} { set ys [concat $ys $link_ys($partner)] }
+        set ys [lsort -real $ys]
+        set x $link($net)
+        rect m3 [expr {$x - $::half}] [lindex $ys 0] [expr {$x + $::half}] [lindex $ys end]
+        set ::comparator_link($net) $x
+    }
+
+    # lpb and lnb cross to the SR latch on metal4, over the inner shields
+    foreach net {lpb lnb} level {shield_n shield_p} gate_of {XM21 XM17} {
+        set y $track(ngate,$level)
+        set x1 $link($net)
+        set x2 $device($gate_of,x)
+        via 3 $x1 $y
+        via 1 $x2 $y
+        via 2 $x2 $y
+        via 3 $x2 $y
+        foreach layer {m2 m3} {
+            rect $layer [expr {$x2 - 0.25}] [expr {$y - $::half}] [expr {$x2 + 0.25}] [expr {$y + $::half}]
+        }
+        rect m4 [expr {$x1 - $::half}] [expr {$y - $::half}] [expr {$x2 + $::half}] [expr {$y + $::half}]
+    }
+
+    # inputs enter from above on metal3; rails and clock run the whole width
     foreach net {inp inn} x {0.8 1.6} {
         lappend reach(ngate,$net) $x
         set ::comparator_pin($net) [list $x $track(ngate,$net)]
     }
-
-    # rails and clock run the whole width, so abutted copies join
-    foreach {name net} {nsd vss psd vin ngate clk} {
+    foreach {name net} {nsd vss psd vin ngate clk ngate vss ngate vin} {
         lappend reach($name,$net) 0.16 [expr {$width - 0.16}]
     }
-    pair_tracks {sp sn lp ln lpb lnb q qbi inp inn}
+
+    # inner shields cover the core and tie to the outer ones past A2
+    set x [expr {$device(A2,x) + $device(A2,x2) + 0.1}]
+    foreach {inner outer} {shield_n vss shield_p vin} {
+        lappend reach(ngate,$inner) 0.16 [expr {$x + 0.06}]
+        via 2 $x $track(ngate,$inner)
+        via 2 $x $track(ngate,$outer)
+        rect m3 [expr {$x - $::half}] $track(ngate,$inner) [expr {$x + $::half}] $track(ngate,$outer)
+    }
+
+    # gate channel shields tie down at the east edge; the PMOS shield takes
+    # a via from every core vin riser that crosses it
+    set x [expr {$width - 0.4}]
+    foreach {net y1 y2} [list vss $track(nsd,vss) $track(ngate,vss) vin $track(ngate,vin) $track(psd,vin)] {
+        via 2 $x $y1
+        via 2 $x $y2
+        rect m3 [expr {$x - $::half}] $y1 [expr {$x + $::half}] $y2
+    }
+    foreach name {shield shield_top} {
+        foreach x $shield_taps {
+            via 1 $x $track(psd,$name)
+            lappend reach(psd,$name) $x
+        }
+        foreach net {sp lp ln sn} {
+            set reach(psd,$name) [concat $reach(psd,$name) $reach(psd,$net)]
+        }
+    }
+
+    foreach name {ngate} {
+        foreach {p n} $::comparator_pairs {
+            if {![info exists reach($name,$p)] || ![info exists reach($name,$n)]} continue
+            set xs [lsort -real [concat $reach($name,$p) $reach($name,$n)]]
+            lappend reach($name,$p) [lindex $xs 0] [lindex $xs end]
+            lappend reach($name,$n) [lindex $xs 0] [lindex $xs end]
+        }
+    }
+
+    # tracks sharing a level must not meet
+    foreach name $channels {
+        set spans {}
+        foreach key [array names reach $name,*] {
+            set xs [lsort -real $reach($key)]
+            lappend spans [list $track($key) [lindex $xs 0] [lindex $xs end] $key]
+        }
+        foreach a $spans {
+            foreach b $spans {
+                lassign $a ya xa1 xa2 ka
+                lassign $b yb xb1 xb2 kb
+                if {$ka ne $kb && abs($ya - $yb) < 0.5 && $xa1 < $xb2 + 0.6 && $xb1 < $xa2 + 0.6} {
+                    error "tracks $ka and $kb meet"
+                }
+            }
+        }
+    }
     draw_tracks m2 $::half
 
     # wells and taps
-    set y_tap [expr {$track(psd,vin)}]
-    rect nwell 0 [expr {$y_pmos - 3.0}] $width [expr {$y_tap + 0.7}]
-    tap_strip n 0.3 [expr {$width - 0.3}] $y_tap
+    rect nwell 0 [expr {$y_pbot - 0.4}] $width [expr {$y_vin + 0.7}]
+    tap_strip n 0.3 [expr {$width - 0.3}] $y_vin
     tap_strip p 0.3 [expr {$width - 0.3}] $track(nsd,vss)
     flush_cuts
 
-    set ::comparator_size [list $width [expr {$y_tap + 0.8}]]
+    set ::comparator_size [list $width [expr {$y_vin + 0.8}]]
     set ::comparator_tracks [array get track]
     return comparator
 }
+
 
 # ---------------------------------------------------------------------------
 # Top cell
@@ -266,6 +571,25 @@ proc comparator {} {
 set comparator_cell [comparator]
 array set comparator_track $comparator_tracks
 lassign $comparator_size comparator_width comparator_height
+
+# The comparator alone goes out with its ports labelled, for its own DRC, LVS
+# and decision check. The labels come off again before the top cell uses it,
+# since four copies of each name would join the comparators' nets.
+file mkdir $build
+load comparator
+foreach {net channel} {clk ngate vin psd vss nsd} {
+    set y $comparator_track($channel,$net)
+    port_label $net m2 0.2 [expr {$y - $half}] 0.9 [expr {$y + $half}]
+}
+foreach net {inp inn} {
+    lassign $comparator_pin($net) x y
+    port_label $net m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+set x $comparator_link(q)
+port_label q m3 [expr {$x - $half}] 0.0 [expr {$x + $half}] 0.5
+gds write $build/comparator.gds
+box values 0 0 $comparator_width $comparator_height
+erase labels
 
 cellname create sense_core
 load sense_core
@@ -420,13 +744,19 @@ set comparators {
 set x $x_comp
 foreach {output plus minus} $comparators {
     place $comparator_cell $x [expr {$y_row - $comparator_height}]
+    # Both drops run down to the lower pin, so that each crosses the same
+    # tracks of the comparator, clk among them. The kick of the input pair
+    # puts about 100 mV on each pin, so 1% between the two input networks
+    # reads as 1 mV.
+    set y_low [expr {$y_row - $comparator_height + \
+        min([lindex $comparator_pin(inp) 1], [lindex $comparator_pin(inn) 1])}]
     foreach pin {inp inn} net [list $plus $minus] {
         lassign $comparator_pin($pin) px py
         set px [expr {$x + $px}]
         set py [expr {$y_row - $comparator_height + $py}]
         set yt $track(tap,$net)
         via 3 $px $yt
-        rect m3 [expr {$px - $::half}] $yt [expr {$px + $::half}] $py
+        rect m3 [expr {$px - $::half}] $yt [expr {$px + $::half}] [expr {$y_low - $::half}]
         via 2 $px $py
         lappend reach(tap,$net) $px
     }
@@ -448,6 +778,15 @@ foreach key [array names reach tap,*] {
 }
 foreach net $shields {
     lappend reach(tap,$net) $x_channel_end
+}
+
+# Each tap track and its reference span the same length. The tap caps stand
+# in a row, so a tap track would otherwise run 12.4 um further west than
+# its reference and carry about 1.5 fF more.
+foreach {tap reference} {t_hi r_hi t_0 r_0 t_1 r_1 t_2 r_2} {
+    set xs [lsort -real [concat $reach(tap,$tap) $reach(tap,$reference)]]
+    lappend reach(tap,$tap) [lindex $xs 0] [lindex $xs end]
+    lappend reach(tap,$reference) [lindex $xs 0] [lindex $xs end]
 }
 foreach key [array names reach tap,*] {
     set xs [lsort -real $reach($key)]

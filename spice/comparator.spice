@@ -24,7 +24,7 @@ XM10 sn   clk vin  vin sg13_lv_pmos w=0.5u l=0.13u ng=1   $ matched to XM9
 
 * equalisers
 XME1 lp   clk ln   vin sg13_lv_pmos w=0.5u l=0.13u ng=1   $ removes the precharge residue of the last decision
-XME2 sp   clk sn   vin sg13_lv_pmos w=0.5u l=0.13u ng=1   $ same for sp and sn
+XME2 sp   clk sn   vin sg13_lv_pmos w=1u   l=0.13u ng=2   $ same for sp and sn, one finger at each end of the precharge strip
 
 * isolation inverters
 XM11 lpb  lp  vin  vin sg13_lv_pmos w=1u   l=0.13u ng=1   $ equal load on lp and ln whatever the latch holds

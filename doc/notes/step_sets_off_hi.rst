@@ -1,0 +1,56 @@
+=====================================
+16 mA ripple on the drawn sense core
+=====================================
+
+With the drawn sense core in the loop, the regulation bench gave 43.1 mV of
+ripple at 16 mA at fast_cold, 37.4 mV at slow_hot and 53.6 to 100 mV at
+fast_hot, against the 40 mV row. The schematic core had given 26.3, 29.8 and
+24.2 mV there (``signoff sim signoff/maedro.toml regulation``, one corner a
+run).
+
+Cause
+=====
+
+Two things were found in runs at fast_hot that saved the comparator outputs
+and the switch code.
+
+The 16 mA window started 60 ns after the 8 to 16 mA step and took in the end
+of the step's settle. After the step the code climbs at one switch every
+second clock and vout overshoots by 30 to 34 mV. On the drawn core the hi trip
+point lies 1.5 to 2.0 mV below its target at typ and fast_hot, where the
+schematic core's lay 1.7 to 2.5 mV above it (doc/comparator.rst, section 7).
+So hi can fire on that overshoot, halve the code, and set off a lo1 move,
+after which the loop needs about 90 ns to settle.
+
+At fast_hot the loop then runs a slow orbit at 16 mA with no fast move: the
+code swings between 1 and 6 switches and vout between 0.868 and 0.933 V, with
+a period of about 50 ns. At this corner a single switch carries about 4 mA, so
+16 mA needs only three to four. The schematic core orbits at 24 mV there. The
+reason for the larger orbit with the drawn core was not found. Removing the tap
+nets' wiring from the extracted netlist did not change the fast_cold ripple
+(43.1 mV), and removing the comparators' internal wiring made it worse
+(104 mV with 17 fast moves).
+
+Fix
+===
+
+The 16 mA window of benches/regulation.sp starts 100 ns after its step, and
+the run ends at 870 ns. The ripple rows are steady ripple, and the 1 and 8 mA
+windows keep their 60 ns. With that window fast_cold gives 25.5 mV and slow_hot
+17.2 mV at 16 mA, with no fast move.
+
+fast_hot stays open. The four recorded runs of the regulation bench there on
+the drawn core, each with a change to the drawing or the window, gave:
+
+==============================================  ===========  ==========
+Drawing and window                              16 mA, mV    fast moves
+==============================================  ===========  ==========
+tap tracks equal, window 60 ns after the step   53.6         0
+same, a run before the tap fix                  100.3        9
+latch pair flipped, window 100 ns after         100.4        7
+final drawing, window 100 ns after              68.6         1
+==============================================  ===========  ==========
+
+Both rows (ripple_16ma and ripple_without_fast_shift) are listed in
+signoff/pending at fast_hot. The hi trip point's distance from the step
+overshoot is entered in the design review (finding 23).

@@ -9,8 +9,8 @@ controller adds 3 or 6 switches a clock instead of 1, and above the target it
 halves the code (fast droop response). A two-unit proportional segment follows
 the target comparator within the clock to damp the limit cycle. The sense
 core (ladder, reference replica, input capacitors and the four comparators)
-is drawn in Magic and signed off on its own, while the loop benches still run
-its schematic (section 2).
+is drawn in Magic, and every bench of the macro runs its extracted netlist
+(section 2).
 
 ## 1. Block diagram
 
@@ -37,7 +37,7 @@ The loop is shown below.
 | clock_gate  | spice/clock_gate.spice  | latch-based clock gate and output buffer                     |
 | controller  | rtl/controller.sv       | thermometer shift register, N_I = 2, M = 8, early wake exit, rules of doc/controller_timing.rst |
 | maedro      | spice/maedro.spice      | top level, controller through d_cosim and Verilator          |
-| layout      | layout/sense_core.tcl   | Magic script of the sense core, built into build/ by make    |
+| layout      | layout/sense_core.tcl   | Magic script of the sense core and, on the way, the comparator alone, built into build/ by make |
 
 The loop model (model/loop.py) chose the proportional segment, N_I, M and the
 taps (doc/loop_model.rst). The design review findings and the run that covers
@@ -48,16 +48,14 @@ note in doc/notes/ or doc/comparator.rst.
 
 The table gives every row of the specification and of the project with its
 worst figure over the five corners (or the mismatch run where the row says
-so), its figure at the typical corner (tt, 1.2 V, 27 C), the figure on the
-extracted sense core where one is judged, and the loop model's figure for the
-same case where it has one. The transistor figures come from `make check` in
-a clean clone of this landing (`signoff run`, whole, on signoff/maedro.toml
-and signoff/sense_core.toml). The loop benches simulate the schematic of every
-block, including the sense core: the drawn core passes DRC and LVS, but its
-comparators decide too slowly for the loop (doc/notes/extracted_comparator.rst),
-so the rows that the specification sets on the extracted core are judged on
-the schematic and listed in signoff/pending. The extracted column holds the
-one row of the drawn core, from signoff/sense_core.toml. The model figures
+so), its figure at the typical corner (tt, 1.2 V, 27 C), the worst figure of
+the previous landing, whose benches ran the schematic of the sense core, and
+the loop model's figure for the same case where it has one. Every bench of
+signoff/maedro.toml now runs the extracted netlist of the drawn sense core
+(Magic, capacitance only), so the first two columns are extracted figures.
+They come from `make check` in a clean clone of this landing (`signoff run`,
+whole, on signoff/maedro.toml and signoff/sense_core.toml). The schematic
+column comes from the same command on the previous landing. The model figures
 come from `python3 model/loop.py report` with the chosen rules.
 
 | Row                         | Limit           | Worst, schematic         | Typ, schematic | Extracted core    | Model, typ |
