@@ -183,6 +183,10 @@ fast_cold   0.307     0.281     88.3     62.5     24.7    0.42    0       7
 fast_hot    0.443     0.337     106      78.9     27.2    0.47    0       5
 ==========  ========  ========  =======  =======  ======  ======  ======  ===
 
+These figures were made with XME2 at 0.5 µm. With the 1 µm of the drawn
+precharge strip (section 7) the decision at slow_cold is 0.806 ns and at typ
+0.436 ns (row comparator_decision, make check of this landing, schematic).
+
 q follows the alternating ±1 mV input at every corner, so no decision carries
 into the next. The decision at slow_cold is 0.75 ns against the 0.9 ns of the
 architecture plan (section 5). ``signoff sim signoff/maedro.toml comparator``

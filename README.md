@@ -55,45 +55,47 @@ signoff/maedro.toml now runs the extracted netlist of the drawn sense core
 (Magic, capacitance only), so the first two columns are extracted figures.
 They come from `make check` in a clean clone of this landing (`signoff run`,
 whole, on signoff/maedro.toml and signoff/sense_core.toml). The schematic
-column comes from the same command on the previous landing. The model figures
+column comes from the same command on the previous landing (commit 0284982). The model figures
 come from `python3 model/loop.py report` with the chosen rules.
 
-| Row                         | Limit           | Worst, schematic         | Typ, schematic | Extracted core    | Model, typ |
-|-----------------------------|-----------------|--------------------------|----------------|-------------------|------------|
-| regulation_typ (8 mA)       | within ±25 mV   | +0.6 mV (typ)            | +0.6 mV        | not judged        | −0.7 mV    |
-| regulation (8 mA)           | within ±25 mV   | −2.9 mV (fast_hot)       | +0.6 mV        | not judged        | −0.7 mV    |
-| dc_error_2ma                | within ±25 mV   | +3.1 mV (fast_hot)       | +0.5 mV        | not judged        |            |
-| dc_error_16ma               | within ±25 mV   | +2.6 mV (slow_cold)      | +0.2 mV        | not judged        | +0.7 mV    |
-| dc_error_2ma_mismatch       | within ±25 mV   | −8.1 mV (sample 5 of 10) |                | not judged        |            |
-| dc_error_16ma_mismatch      | within ±25 mV   | −9.9 mV (sample 5 of 10) |                | not judged        |            |
-| ripple_1ma                  | at most 40 mV   | 18.3 mV (fast_cold)      | 10.0 mV        |                   | 8.0 mV     |
-| ripple_8ma                  | at most 40 mV   | 25.0 mV (fast_hot)       | 19.5 mV        |                   | 9.4 mV     |
-| ripple_16ma                 | at most 40 mV   | 26.3 mV (fast_cold)      | 8.6 mV         |                   | 10.1 mV    |
-| ripple_without_fast_shift   | 0 captures      | 0                        | 0              |                   | 0          |
-| ripple_stretch              | at most 20 mV   |                          | 19.5 mV        |                   |            |
-| undershoot                  | at most 120 mV  | 92.8 mV (slow_hot)       | 66.5 mV        | not judged        | 62.6 mV    |
-| overshoot                   | at most 120 mV  | 105.3 mV (typ)           | 105.3 mV       | not judged        | 66.3 mV    |
-| undershoot_stretch          | at most 90 mV   | 92.8 mV (slow_hot), missed | 66.5 mV      |                   |            |
-| undershoot without FDR      | record          | 174.5 mV (slow_hot)      | 86.4 mV        |                   | 101.4 mV   |
-| overshoot without FDR       | record          | 155.5 mV (slow_hot)      | 87.9 mV        |                   | 140.2 mV   |
-| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         |                   |            |
-| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.905 V        |                   |            |
-| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                |                   |            |
-| quiescent_current           | at most 600 uA  |                          | 346 uA         |                   |            |
-| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.913 V (typ) | 0.908 / 0.913 V |     |            |
-| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | +1.8 / +0.2 mV | |         |
-| comparator_decision         | at most 0.9 ns  | 0.707 ns (slow_cold)     | 0.437 ns       | 1.48 ns, not a row, missed |      |
-| trip_lo                     | within ±6 mV    | −1.3 mV (slow_hot)       | −0.3 mV        | +3.0 mV (fast_hot) |           |
-| trip_hi / lo1 / lo2         | within ±6 mV    | +2.7 (fast_cold) / −0.8 (slow_hot) / −1.7 mV (slow_cold) | +1.7 / −0.3 / −1.3 mV | | |
-| model_agreement             | at most 15 mV   | open, no model bench yet |                |                   |            |
-| controller rows             | 0 / 0 / 0 ns    | open, no benches yet     |                |                   |            |
+| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (previous landing) | Model, typ |
+|-----------------------------|-----------------|--------------------------|----------------|-------------------------|------------|
+| regulation_typ (8 mA)       | within ±25 mV   | +0.8 mV (typ)            | +0.8 mV        | +0.6 mV (typ)           | −0.7 mV    |
+| regulation (8 mA)           | within ±25 mV   | +6.1 mV (slow_hot)       | +0.8 mV        | −2.9 mV (fast_hot)      | −0.7 mV    |
+| dc_error_2ma                | within ±25 mV   | +6.8 mV (fast_hot)       | +0.5 mV        | +3.1 mV (fast_hot)      |            |
+| dc_error_16ma               | within ±25 mV   | +1.6 mV (fast_cold)      | +0.8 mV        | +2.6 mV (slow_cold)     | +0.7 mV    |
+| dc_error_2ma_mismatch       | within ±25 mV   | +9.7 mV (sample 1 of 10) |                | −8.1 mV (sample 5)      |            |
+| dc_error_16ma_mismatch      | within ±25 mV   | −13.0 mV (sample 9 of 10)|                | −9.9 mV (sample 5)      |            |
+| ripple_1ma                  | at most 40 mV   | 18.4 mV (fast_cold)      | 11.3 mV        | 18.3 mV (fast_cold)     | 8.0 mV     |
+| ripple_8ma                  | at most 40 mV   | 35.0 mV (slow_hot)       | 24.5 mV        | 25.0 mV (fast_hot)      | 9.4 mV     |
+| ripple_16ma                 | at most 40 mV   | 68.6 mV (fast_hot), missed | 9.3 mV       | 26.3 mV (fast_cold)     | 10.1 mV    |
+| ripple_without_fast_shift   | 0 captures      | 1 (fast_hot), missed     | 0              | 0                       | 0          |
+| ripple_stretch              | at most 20 mV   |                          | 24.5 mV, missed | 19.5 mV (typ)          |            |
+| undershoot                  | at most 120 mV  | 95.7 mV (slow_hot)       | 67.3 mV        | 92.8 mV (slow_hot)      | 62.6 mV    |
+| overshoot                   | at most 120 mV  | 113.8 mV (fast_cold)     | 104.3 mV       | 105.3 mV (typ)          | 66.3 mV    |
+| undershoot_stretch          | at most 90 mV   | 95.7 mV (slow_hot), missed | 67.3 mV      | 92.8 mV (slow_hot)      |            |
+| undershoot without FDR      | record          | 174.8 mV (slow_hot)      | 86.3 mV        | 174.5 mV (slow_hot)     | 101.4 mV   |
+| overshoot without FDR       | record          | 155.4 mV (slow_hot)      | 88.2 mV        | 155.5 mV (slow_hot)     | 140.2 mV   |
+| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         | 207 ns (slow_hot)       |            |
+| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.916 V        | 0.935 V (fast_cold)     |            |
+| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                | 12.9 uA (fast_hot)      |            |
+| quiescent_current           | at most 600 uA  |                          | 416 uA         | 346 uA (typ)            |            |
+| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.915 V (slow_hot) | 0.910 / 0.913 V | 0.917 V (fast_cold) / 0.913 V (typ) | |
+| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.3 mV (fast_cold) / −1.4 mV (slow_hot) | +3.8 / +0.5 mV | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | |
+| comparator_decision (schematic comparator) | at most 0.9 ns | 0.806 ns (slow_cold) | 0.436 ns | 0.707 ns (slow_cold)  |            |
+| decision_drawn (drawn comparator, sense_core) | at most 0.9 ns | 0.885 ns (slow_cold) | 0.543 ns |                  |            |
+| trip_lo                     | within ±6 mV    | +1.0 mV (fast_hot)       | +0.5 mV        | −1.3 mV (slow_hot)      |            |
+| trip_hi / lo1 / lo2         | within ±6 mV    | −2.3 (slow_hot) / +1.5 (fast_hot) / +1.5 mV (fast_hot) | −1.5 / +0.5 / +0.2 mV | +2.7 (fast_cold) / −0.8 (slow_hot) / −1.7 mV (slow_cold) | |
+| model_agreement             | at most 15 mV   | open, no model bench yet |                |                         |            |
+| controller rows             | 0 / 0 / 0 ns    | open, no benches yet     |                |                         |            |
 
 The load-step rows come from a sequence with releases 20 and 27.5 ns after a
 rise and rises 17.5 and 27.5 ns after a release, which the loop model's dwell
 sweep found worst, besides the settled steps. The model reads that release
-lower than the transistors (doc/loop_model.rst, section 9). The extracted
-decision time comes from a separate deck on the drawn core at slow_cold
-(doc/notes/extracted_comparator.rst), not from a row. The controller's timing
+lower than the transistors (doc/loop_model.rst, section 9). The 16 mA ripple
+window starts 100 ns after its step (doc/notes/step_sets_off_hi.rst). The drawn
+comparator's own decision row, decision_drawn, runs the comparator cell that
+layout/sense_core.tcl writes with its ports labelled. The controller's timing
 check, outside the rows until its flow run exists, gives +0.111 ns of setup
 slack at slow and +0.072 ns of hold slack at fast (`make timing`,
 doc/controller_timing.rst). The crossed corners are in doc/crossed_corners.rst.
@@ -110,7 +112,7 @@ are listed below.
 |-----------------|------------------------------------------------------------------------|
 | `make check`    | the sign-off above, which CI runs                                      |
 | `make demo`     | regulation run at typ with a plot of vout and the code                 |
-| `make layout`   | the sense core GDS in build/layout and its extracted netlist           |
+| `make layout`   | the sense core and comparator GDS in build/layout, and the extracted netlist |
 | `make timing`   | controller synthesis and setup and hold at slow and fast               |
 | `make model`    | tables and plots of the loop model                                     |
 | `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, outside CI             |
@@ -149,18 +151,20 @@ analysis time). The two configurations run at the same time.
 
 | Bench              | Simulated | Runs                       | CPU time a run   |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 830 ns    | 5 corners                  | 14.2 to 15.7 min |
-| loadstep           | 800 ns    | 5 corners                  | 11.0 to 12.0 min |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 3.5 to 7.8 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 5.3 to 5.6 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 8.4 to 9.3 min   |
-| quiescent          | 360 ns    | typ                        | 5.7 min          |
-| trip               | 880 ns    | 5 corners                  | 3.3 to 3.8 min   |
-| trip, drawn core   | 880 ns    | typ, slow_cold, fast_hot   | 8.9 to 9.7 min   |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 0.6 min          |
+| regulation         | 870 ns    | 5 corners                  | 14.6 to 17.0 min |
+| loadstep           | 800 ns    | 5 corners                  | 13.0 to 14.8 min |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 5.0 to 8.4 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 6.3 to 6.5 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 9.9 to 10.8 min  |
+| quiescent          | 360 ns    | typ                        | 6.9 min          |
+| trip               | 880 ns    | 5 corners                  | 5.0 to 7.3 min   |
+| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 8.3 to 9.8 min   |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.9 min          |
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
+| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
 
-The whole of .ci/run took 2067 s (34 min) of wall time, above the 30 minute
-aim (signoff/pending, ci_time). The five regulation runs are the longest
-chain, and the ten mismatch samples and the drawn core's trip runs fill the
+Every bench of signoff/maedro.toml now runs the extracted sense core. The
+whole of .ci/run took 2396 s (40 min) of wall time, above the 30 minute aim
+(signoff/pending, ci_time). The five regulation and five load-step runs are
+the longest chains, and the ten mismatch samples and the trip runs fill the
 cores beside them.
