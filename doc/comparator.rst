@@ -259,8 +259,12 @@ The 30 µA figure was a share of the plan's 400 µA design target, not a limit
 of its own. The quiescent row allows 600 µA for the analog blocks at typ. With
 the plan's shares for the clock (80 µA), the drivers (100 µA) and the ladder
 (90 µA), four comparators may draw 330 µA, so the budget is now 80 µA a
-comparator, toggling at typ. The comparator meets it with 78 µA, and the
-macro draws well inside the row (README, quiescent).
+comparator, toggling at typ. The schematic comparator meets it with 78 µA
+(74.0 µA with the 1 µm XME2, make check of this landing). The drawn comparator
+misses it with 88.8 µA, because its wiring adds to the charge moved each clock
+(comparator bench in signoff/sense_core.toml, extracted, make check of this
+landing), and this is listed in signoff/pending. The macro still draws well
+inside the row (README, quiescent).
 
 5.2 Offset
 ----------
@@ -378,16 +382,19 @@ slow_cold       0.885        10.9, 11.0   12.0, 12.1   4.8, 5.2     5.9, 4.7
 ==============  ===========  ===========  ===========  ===========  ===========
 
 The wiring figures are the extracted capacitance on each net, couplings
-included. The row decision_drawn of signoff/sense_core.toml holds the drawn
+included, from the extracted netlist of make check of this landing. The row
+decision_drawn of signoff/sense_core.toml holds the drawn
 comparator to the 0.9 ns budget at typ and slow_cold. The comparator rows of
 the macro stay on the schematic comparator, and the trip rows of the drawn
 core and every row of the whole macro run on the extracted sense core.
 
 In the sense core the drawn comparators trip 1.5 to 2.0 mV below the target
-on hi and 0.5 to 1.0 mV above it on lo (typ and fast_hot, trip bench), where
+on hi and 0.5 to 1.0 mV above it on lo (typ and fast_hot, trip bench in make
+check of this landing), where
 the schematic core read +1.7 to +2.5 mV and −0.3 to 0 mV. The difference has a
 part that follows the input polarity, about 2.5 mV at vout at fast_hot. Most
-of it is the comparator's own: in the comparator testbench at fast_hot the
+of it is the comparator's own: in a copy of the comparator testbench whose
+input was ramped ±4 mV over 60 periods each way (run by hand at fast_hot), the
 schematic comparator reads +1.4 mV and the drawn one −0.5 mV. The cause of
 the schematic's +1.4 mV was not traced. The hi trip point then sits closer to the load-step overshoot at
 fast_hot (doc/notes/step_sets_off_hi.rst).

@@ -234,8 +234,9 @@ marked pending is listed in signoff/pending until it exists.
        budget that the controller's timing uses
      - The comparator was drawn again with the output stage short, the pairs
        symmetric and shielded, and the core's input networks matched
-       (doc/comparator.rst, section 7). Extracted, it decides in 0.88 ns at
-       slow_cold, and every row of the macro runs on the extracted core.
+       (doc/comparator.rst, section 7). Extracted, it decides in 0.885 ns at
+       slow_cold (row decision_drawn, make check of this landing), and every
+       row of the macro runs on the extracted core.
      - Row decision_drawn and the trip row in signoff/sense_core.toml; every
        bench of signoff/maedro.toml on the extracted core.
    * - 23

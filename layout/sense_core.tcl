@@ -119,6 +119,16 @@ proc riser {channel net x y half_width} {
     lappend ::reach($channel,$net) $x
 }
 
+# Both tracks of a pair span the union of their extents
+proc pair_spans {channel pairs} {
+    foreach {p n} $pairs {
+        if {![info exists ::reach($channel,$p)] || ![info exists ::reach($channel,$n)]} continue
+        set xs [lsort -real [concat $::reach($channel,$p) $::reach($channel,$n)]]
+        lappend ::reach($channel,$p) [lindex $xs 0] [lindex $xs end]
+        lappend ::reach($channel,$n) [lindex $xs 0] [lindex $xs end]
+    }
+}
+
 proc draw_tracks {layer half_width} {
     foreach key [array names ::reach] {
         if {[llength $::reach($key)] == 0} continue
@@ -210,8 +220,9 @@ set comparator_stacks {
 }
 
 # Metal3 links between the rows, each over one stripe of its net or set
-# off from it. lp and ln keep 0.6 um clear of the gate lines beside them,
-# and sp and sn sit between the inverters and the tail.
+# off from it. lp and ln stand 0.6 um off their drain stripes, between the
+# latch pair and the inverters, and sp and sn between the inverters and the
+# tail.
 set comparator_links {
     {lp  XM3  1  0.6}
     {sp  XM12 1  1.05}
@@ -373,16 +384,14 @@ proc comparator {} {
             set twist [expr {$net eq "sn" ? 0.0 : ($offset > 0 ? -0.6 : 0.6)}]
             lappend xs [expr {$device(XMT,x) + $twist}]
         }
+        # a strap takes its link, but each half of sp and sn only the one
+        # that lands on it
         set xs [lsort -real $xs]
-        if {[info exists link($net)] && $link($net) > [lindex $xs 0] - 0.01 \
-                && $link($net) < [lindex $xs end] + 0.01} {
+        if {[info exists link($net)] && ($net ni {sp sn} || \
+                ($link($net) > [lindex $xs 0] && $link($net) < [lindex $xs end]))} {
             via 2 $link($net) $y
             lappend link_ys($net) $y
-        } elseif {[info exists link($net)] && $net ni {sp sn}} {
-            lappend xs $link($net)
-            via 2 $link($net) $y
-            lappend link_ys($net) $y
-            set xs [lsort -real $xs]
+            set xs [lsort -real [concat $xs $link($net)]]
         }
         set reach_x [expr {max(0.16, 0.25 - ([lindex $xs end] - [lindex $xs 0]) / 2.0)}]
         rect m2 [expr {[lindex $xs 0] - $reach_x}] [expr {$y - 0.16}] \
@@ -525,14 +534,7 @@ proc comparator {} {
         }
     }
 
-    foreach name {ngate} {
-        foreach {p n} $::comparator_pairs {
-            if {![info exists reach($name,$p)] || ![info exists reach($name,$n)]} continue
-            set xs [lsort -real [concat $reach($name,$p) $reach($name,$n)]]
-            lappend reach($name,$p) [lindex $xs 0] [lindex $xs end]
-            lappend reach($name,$n) [lindex $xs 0] [lindex $xs end]
-        }
-    }
+    pair_spans ngate $::comparator_pairs
 
     # tracks sharing a level must not meet
     foreach name $channels {
@@ -563,7 +565,6 @@ proc comparator {} {
     set ::comparator_tracks [array get track]
     return comparator
 }
-
 
 # ---------------------------------------------------------------------------
 # Top cell
@@ -783,11 +784,7 @@ foreach net $shields {
 # Each tap track and its reference span the same length. The tap caps stand
 # in a row, so a tap track would otherwise run 12.4 um further west than
 # its reference and carry about 1.5 fF more.
-foreach {tap reference} {t_hi r_hi t_0 r_0 t_1 r_1 t_2 r_2} {
-    set xs [lsort -real [concat $reach(tap,$tap) $reach(tap,$reference)]]
-    lappend reach(tap,$tap) [lindex $xs 0] [lindex $xs end]
-    lappend reach(tap,$reference) [lindex $xs 0] [lindex $xs end]
-}
+pair_spans tap {t_hi r_hi t_0 r_0 t_1 r_1 t_2 r_2}
 foreach key [array names reach tap,*] {
     set xs [lsort -real $reach($key)]
     rect m4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($key) - 0.25}] \
@@ -829,7 +826,6 @@ flush_cuts
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-file mkdir $build
 select top cell
 puts "sense_core bounding box [box values]"
 gds write $build/sense_core.gds

@@ -20,7 +20,8 @@ internal net of the comparator.
 The comparator was then drawn alone and extracted into the comparator bench
 (``benches/comparator.sp`` at slow_cold, with the drawn comparator in place of
 the schematic). Capacitors were stripped from the extracted netlist in groups
-to find the sensitive nets:
+to find the sensitive nets (edited copies of the run folder's netlist, run by
+hand with ngspice):
 
 ==========================================  ============  ==============
 Capacitors removed                           decision, ns  follow errors
@@ -84,8 +85,8 @@ Hysteresis, slow_cold                      none
 Follow errors              6               0
 =========================  ==============  ==============
 
-The offset and hysteresis come from a ramp of ±4 mV over 60 periods each way
-in the same bench. At fast_hot the drawn comparator misses the first −1 mV
+The offset and hysteresis come from a copy of the bench's deck with the input
+ramped ±4 mV over 60 periods each way, run by hand with ngspice. At fast_hot the drawn comparator misses the first −1 mV
 decision after three +1 mV ones. Its offset there is −0.47 mV with no
 hysteresis, and the schematic comparator in the same ramp reads +1.4 mV and
 misses two decisions, so the bench's source networks set most of that miss.

@@ -4,15 +4,15 @@
 
 With the drawn sense core in the loop, the regulation bench gave 43.1 mV of
 ripple at 16 mA at fast_cold, 37.4 mV at slow_hot and 53.6 to 100 mV at
-fast_hot, against the 40 mV row. The schematic core had given 26.3, 29.8 and
-24.2 mV there (``signoff sim signoff/maedro.toml regulation``, one corner a
-run).
+fast_hot, against the 40 mV row (``signoff sim signoff/maedro.toml
+regulation``, one corner a run). The schematic core had given 26.3, 21.7 and
+24.2 mV there (make check of the previous landing).
 
 Cause
 =====
 
-Two things were found in runs at fast_hot that saved the comparator outputs
-and the switch code.
+Two things were found in copies of the fast_hot run folder, run by hand with
+ngspice, that saved the comparator outputs and the switch code.
 
 The 16 mA window started 60 ns after the 8 to 16 mA step and took in the end
 of the step's settle. After the step the code climbs at one switch every
@@ -26,8 +26,9 @@ At fast_hot the loop then runs a slow orbit at 16 mA with no fast move: the
 code swings between 1 and 6 switches and vout between 0.868 and 0.933 V, with
 a period of about 50 ns. At this corner a single switch carries about 4 mA, so
 16 mA needs only three to four. The schematic core orbits at 24 mV there. The
-reason for the larger orbit with the drawn core was not found. Removing the tap
-nets' wiring from the extracted netlist did not change the fast_cold ripple
+reason for the larger orbit with the drawn core was not found. In edited
+copies of the fast_cold run folder, run by hand, removing the tap nets' wiring
+from the extracted netlist did not change the ripple
 (43.1 mV), and removing the comparators' internal wiring made it worse
 (104 mV with 17 fast moves).
 
@@ -36,8 +37,8 @@ Fix
 
 The 16 mA window of benches/regulation.sp starts 100 ns after its step, and
 the run ends at 870 ns. The ripple rows are steady ripple, and the 1 and 8 mA
-windows keep their 60 ns. With that window fast_cold gives 25.5 mV and slow_hot
-17.2 mV at 16 mA, with no fast move.
+windows keep their 60 ns. With that window fast_cold gives 25.4 mV and slow_hot
+14.9 mV at 16 mA, with no fast move (make check of this landing).
 
 fast_hot stays open. The four recorded runs of the regulation bench there on
 the drawn core, each with a change to the drawing or the window, gave:
