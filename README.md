@@ -151,20 +151,22 @@ analysis time). The two configurations run at the same time.
 
 | Bench              | Simulated | Runs                       | CPU time a run   |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 870 ns    | 5 corners                  | 14.6 to 17.0 min |
-| loadstep           | 800 ns    | 5 corners                  | 13.0 to 14.8 min |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 5.0 to 8.4 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 6.3 to 6.5 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 9.9 to 10.8 min  |
-| quiescent          | 360 ns    | typ                        | 6.9 min          |
-| trip               | 880 ns    | 5 corners                  | 5.0 to 7.3 min   |
-| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 8.3 to 9.8 min   |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 0.9 min          |
+| regulation         | 870 ns    | 5 corners                  | 15.6 to 18.4 min |
+| loadstep           | 800 ns    | 5 corners                  | 12.0 to 15.0 min |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 6.1 to 8.1 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 5.1 to 5.2 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 10.5 to 11.9 min |
+| quiescent          | 360 ns    | typ                        | 5.6 min          |
+| trip               | 880 ns    | 5 corners                  | 6.3 to 7.9 min   |
+| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 7.7 to 9.0 min   |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.8 min          |
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
 | comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
 
 Every bench of signoff/maedro.toml now runs the extracted sense core. The
-whole of .ci/run took 2396 s (40 min) of wall time, above the 30 minute aim
-(signoff/pending, ci_time). The five regulation and five load-step runs are
-the longest chains, and the ten mismatch samples and the trip runs fill the
-cores beside them.
+whole of .ci/run took 2559 s (43 min) of wall time, above the 30 minute aim
+(signoff/pending, ci_time). An earlier clean-clone run of this landing, before
+the layout script was tidied to the same geometry, took 2396 s and gave the
+same figures. The five regulation and five load-step runs are the longest
+chains, and the ten mismatch samples and the trip runs fill the cores beside
+them.
