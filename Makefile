@@ -11,6 +11,8 @@ all: rtl
 include rtl/build.mk
 include flow/timing.mk
 include benches/crossed/crossed.mk
+include model/model.mk
+include flow/flow.mk
 
 # ---------------------------------------------------------------------------
 # Unit tests of the model, the measurements and the controller link
@@ -47,7 +49,7 @@ demo: rtl
 	$(PYTHON) benches/demo.py --out doc/plots/regulation_typ.png
 
 model:
-	$(PYTHON) model/loop.py report
+	$(PYTHON) model/report.py report
 
 # ---------------------------------------------------------------------------
 # Sense core layout: Magic draws it, KLayout adds the EXTBlock marker, and

@@ -74,52 +74,81 @@ showed (doc/loop_model.rst).
   read low one sample after a six-switch move had landed, which added six
   more. The guard holds lo2 for two captures.
 
-3. Timing check
-===============
+3. Flow run
+===========
 
-``make timing`` synthesises the controller with Yosys onto the kit's standard
-cells (slow Liberty, 1.08 V, 125 C, ABC mapped for delay with a 1.2 ns
-target and buffered at a fanout of six), repairs it with the OpenROAD resizer (``repair_design`` and
-``repair_timing``, the flow's wire RC, no placement) and times it with OpenSTA
-at the slow and fast Liberty corners (``flow/controller_timing.tcl``). The
-constraints are listed below.
+``flow/run_flow.py`` (``make flow``, and the flow bench of signoff) takes the
+controller through the kit's stock OpenROAD flow, from synthesis (slang, N_I =
+2, M = 8, mapped at the slow Liberty) to routing and the final report, with
+CORNERS = slow fast. The settings are in ``flow/config.mk`` and the
+constraints in ``flow/controller.sdc``. After the flow the routed design is
+timed once more at the typical Liberty. The constraints are listed below.
 
 =====================  =======================================================
 Constraint             Value
 =====================  =======================================================
-clk                    2.5 ns, ideal
-hi, lo, lo1, lo2       0.9 ns after the rising edge at most (the decision
+clk_g                  2.5 ns on the clk port, propagated after the tree
+hi, lo1, lo2           0.9 ns after the rising edge at most (the decision
                        budget at slow_cold), 0 ns at least
+lo                     0.95 ns at most (1 mV decided in 0.938 ns at slow_cold
+                       in the extracted core with the P segment's drivers on
+                       lo, model bench), 0 ns at least
 input transition       0.1 ns
-fdr_en, rst_n          false paths (static pin, and the reset synchroniser)
-on[23:0] load          20 fF each
+fdr_en, rst_n          one period at most, no hold check (static pin, and the
+                       reset synchroniser)
+on[23:0]               0.80 ns from the rising edge at the clk port at most,
+                       20 fF each, pins in bit order on one edge
 derate                 1.05 late, 0.95 early
 =====================  =======================================================
 
-The slacks below come from ``make timing`` on the present RTL.
+The comparators take clk_g from the net that feeds the clk port, so their
+decisions count from the edge at the port. The controller's own clock tree
+(0.35 ns at slow) therefore adds to the setup margin of the decisions and takes
+from the on[] budget. The on[] budget is the loop's latency, so it was made as
+tight as the flow would close, in a few runs of the flow: 0.75 ns closed with
++0.0005 ns, and 0.80 ns is taken for a margin of 30 ps. Without it the slowest
+bit took 1.45 ns at slow.
 
-=======  ===============  ==============  ===================================
-Corner   Setup slack, ns  Hold slack, ns  Worst setup path
-=======  ===============  ==============  ===================================
-slow     +0.111           +0.155          a decision to an on[] flop, 6 cells
-fast     +0.962           +0.072          a decision to an on[] flop
-=======  ===============  ==============  ===================================
+The figures below come from one run of ``python3 flow/run_flow.py``, which
+repeats exactly, on the RTL of this landing (die 118 by 123 µm, 377 cells).
 
-The setup slack at slow rests on the 0.9 ns decision budget. The schematic
-comparator decides 1 mV in 0.71 ns at slow_cold (comparator bench,
-``signoff run``), but the drawn one takes 1.48 ns
-(doc/notes/extracted_comparator.rst), which this check does not cover. The
-slack moved by up to 0.15 ns between equivalent forms of the same logic and
-between ABC scripts, so a change of the rules needs this check again. The check has no
-wires, clock tree or placement. The controller's own OpenROAD flow run, with
-routing and the capture edge in its constraints, replaces it.
+=======  ===============  ==============  ================================
+Corner   Setup slack, ns  Hold slack, ns  clk to on[], slowest and fastest
+                                          bit, ns
+=======  ===============  ==============  ================================
+slow     +0.030           +0.181          0.770, 0.709
+typ      +0.280           +0.109          0.520, 0.472
+fast     +0.445           +0.065          0.355, 0.322
+=======  ===============  ==============  ================================
+
+The worst setup path at slow is on[20], the flop's clock through two buf_16
+stages (0.35 ns) and its clock to output (0.42 ns). The worst hold path at
+fast is the reset synchroniser. Detailed routing gave no violation, and
+no net breaks the antenna, slew, capacitance or fanout limits. The flow's LVS
+(``make lvs``) fails as installed and was not run. Its DRC was run once by
+hand outside the flow bench and reported 15 density and fill errors, which
+chip-level fill covers, so metal fill is off.
+
+``make timing`` keeps the earlier quick check without placement or wires
+(``flow/controller_timing.tcl``: +0.111 ns setup at slow, +0.072 ns hold at
+fast). It has no output budget.
 
 4. Loop latency
 ===============
 
 A decision sampled at the rising edge t_k moves the register at
-t_k + 2.5 ns + 0.35 ns (clock to output and the on[] wiring) + the switch
-delay, 2.89 to 2.98 ns in all, against 1.64 to 1.73 ns with the falling-edge
-capture. The P segment still follows lo within the clock, at about 0.8 ns.
-In the d_cosim top level the bridges carry 0.149 ns in and 0.2 ns plus half of
-a 0.151 ns ramp out, the typical standard-cell figures.
+t_k + 2.5 ns + the controller's clk to on[] + the switch delay. The top level
+takes clk to on[] from the flow run above, for the slowest bit at each timing
+corner: the d_cosim delay (``spice/maedro.spice``) is the routed figure less
+the bridges' 0.149 ns input delay and half of their 0.151 ns output ramp, so
+that clk_g to on[] is 0.771 ns at the slow corners, 0.521 ns at typ and
+0.356 ns at the fast corners. The loop model takes the same figure as t_logic from the
+model bench. The P segment still follows lo within the clock, at about
+0.8 ns. Rows controller_on_delay_slow, _typ and _fast fail when the flow gives
+a slower bit than the top level takes.
+
+Before this figure was taken from the flow the top level assumed 0.43 ns at
+every corner. With 1.45 ns, the unconstrained routed figure at slow, the
+load-step and regulation benches at slow_hot gave 94.1 mV of undershoot and
+29.6 mV of ripple at 8 mA (one run each on a copy of the tree, extracted
+core), against 95.7 and 35.0 mV with 0.43 ns.

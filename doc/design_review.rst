@@ -11,8 +11,9 @@ loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
 The capture change of finding 12 went through the same review once more, with
 only the specification and the changed design as input and cases worked in a
-cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19, 22 and 23
-come from the loop model, the benches and the crossed corners. Each is carried with
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 24
+come from the loop model, the benches, the crossed corners and the
+controller's own bench. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -160,9 +161,14 @@ marked pending is listed in signoff/pending until it exists.
      - Second review of the plan. A signed model error passes the agreement
        row however far the model is too optimistic.
      - Would void the model_agreement row
-     - The model bench will print the absolute difference of the two
-       undershoots.
-     - Not built yet (model bench pending).
+     - The model bench prints undershoot_error_mv as the absolute
+       difference of the model's and the transistors' undershoots for the
+       same settled 1 to 16 mA step, so an optimistic model fails the row
+       as surely as a pessimistic one.
+     - tests/test_model_bench.py, with the model 40 mV above and below the
+       transistors, a factor of 2 either way, and missing or garbled
+       figures, which fail the bench; model bench at typ (row
+       model_agreement).
    * - 16
      - Found with the loop model after the capture moved. Removing six
        switches on hi at the new latency locks the loop into a hi and lo2
@@ -255,3 +261,18 @@ marked pending is listed in signoff/pending until it exists.
        section 5.2).
      - Regulation bench, rows ripple_16ma and ripple_without_fast_shift at
        every corner (extracted core).
+   * - 24
+     - Controller's cocotb bench in Icarus. The move function read
+       registered state beside its arguments, and its continuous assignment
+       was evaluated again only when a decision changed. Icarus follows that
+       rule, so a stale wake-exit move reloaded the guard and a later lo2
+       added three switches where the model added six. Verilator and Yosys
+       treat the assignment as plain logic, so d_cosim and synthesis never
+       showed it.
+     - Would make Icarus, the reset test's simulator, disagree with the
+       netlist
+     - The move is computed in always_comb.
+     - Controller bench (row controller_bench, directed sequence
+       held_after_exit), 3082 mismatches over 24775 cycles before the fix
+       and none after.
+

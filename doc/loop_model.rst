@@ -12,10 +12,12 @@ conduct, and feeds the load:
 .. math::
 
    C \frac{dv}{dt} = n \, I_u(v_{in}, v) - I_L(t) \, \mathrm{clamp}\!\left(\frac{v}{0.3\ \mathrm{V}}, 0, 1\right),
-   \qquad v_{in} = V_{DD} - R_{in} \, n \, I_u(v_{in}, v)
+   \qquad v_{in} = V_{DD}(t) - R_{in} \, n \, I_u(v_{in}, v)
 
 n is the register code plus P while the P segment is on, and I_u is the unit
-switch current of section 2. The load is a current that follows its
+switch current of section 2. V_DD is the corner's supply, or a piecewise-linear
+profile (``Supply``, the ``supply`` argument of ``simulate``) for the input-step
+record of section 11. The load is a current that follows its
 piecewise-linear profile (1 ns edges) and falls linearly to zero below 0.3 V, so
 that a collapsed vout is never driven negative. The benches use the same form.
 
@@ -61,6 +63,16 @@ falling-edge capture of the first controller for comparison.
 The comparators are ideal thresholds, each with its own offset at vout (0 by
 default). The tap n units from the bottom of the 100-unit ladder trips at
 vout = 0.72 V × 100 / n, so t_0 (n = 80) trips at 0.9 V.
+
+Each comparator adds its own Gaussian noise to vout before every decision, with
+the rms value ``Design.noise_v`` at vout (0 by default). The four draws of a
+sample are independent, and they come from a generator seeded per run
+(``seed``, 1 by default). With noise_v = 0 nothing is drawn and the run is
+exactly that of the noiseless model. The noise figure of a characterisation
+file (section 10) is an estimate from a .noise analysis, because ngspice has no
+periodic noise analysis for the clocked comparator. The transient runs on the
+transistors are noiseless, so the model is the only place where this noise
+acts.
 
 1.2 Power-down and enable
 -------------------------
@@ -141,6 +153,8 @@ ripple p-p            max − min of vout between the first and last sample at
 mean error            time mean of vout over the same whole orbits, minus 0.9 V
 peak above            orbit maximum − 0.9 V (the lo trip point)
 trough below          0.9 V − orbit minimum
+orbit period          mean time between the samples at which lo rises, over the
+                      same whole orbits
 fast moves            count of 3- and 6-switch moves (rules a, b and c)
 ripple after steps    max − min of vout from 1 µs to 1.5 µs after a load step
                       (1 mA to 2, 4 ... 16 mA and 16 mA to 1, 4, 8 and 12 mA),
@@ -183,7 +197,7 @@ wide_slow is the slow_hot table scaled to a fifth of fast_cold's unit. Each keep
 the supply and capacitance of the corner it is scaled from. The kit corners
 themselves span 4.47:1.
 
-The table below gives the unit figures (``python3 model/loop.py report``, from
+The table below gives the unit figures (``python3 model/report.py report``, from
 the schematic of the switch cell).
 
 .. table: switch
@@ -233,7 +247,7 @@ held               off               rule d adds while a droop lasts
 
 P and N_I were swept over P = 1, 2 and N_I = 1 to 4 at every load from 1 to
 16 mA in 1 mA steps, with fdr_en low so that the orbit itself is seen. The
-worst steady ripple of each pair is listed below (``python3 model/loop.py
+worst steady ripple of each pair is listed below (``python3 model/report.py
 choose``, from the model, 7 min 41 s on one core).
 
 ==  ===  ==============================  ===================================
@@ -273,7 +287,7 @@ below it (fast_cold, 10 mA, ``orbit --corner fast_cold --load-ma 10 --no-fdr``).
 hi at n = 77 (35.1 mV) then clears by 17.1 mV and lo1 at n = 83 (32.5 mV) by
 17.5 mV, so both meet the budgeted margin and both fall short of the measured
 one. The table below gives the clearance at 1, 8 and 16 mA and the largest σ at
-vout that it allows, (clearance − 2 mV) / 3√2 (``python3 model/loop.py report``,
+vout that it allows, (clearance − 2 mV) / 3√2 (``python3 model/report.py report``,
 from the model).
 
 .. table: margins
@@ -334,7 +348,7 @@ Variants of the rules and N_I were compared at the kit corners, each behind a
 steady orbits at 1, 8 and 16 mA and the orbits after steps (section 1.4, four
 step times), the runs among the latter that still make fast moves, the worst
 wake, and the largest overshoot of a release after 5 to 100 ns at 16 mA
-(section 8, 2.5 ns steps, four rise times) (``python3 model/loop.py rules
+(section 8, 2.5 ns steps, four rise times) (``python3 model/report.py rules
 --workers 2``, from the model, about 7 min with two processes). The rows from
 −4 to "half, at least 3" change rule a alone. Each row after them adds one
 change to the row above it, up to the chosen set.
@@ -443,9 +457,9 @@ capture).
 ===============
 
 The table below gives the steady orbit at 1, 8 and 16 mA with fdr_en high
-(``python3 model/loop.py report``, from the model with the switch table of
+(``python3 model/report.py report``, from the model with the switch table of
 section 2). It can be repeated for one case by, for example,
-``python3 model/loop.py orbit --corner fast_cold --load-ma 1``.
+``python3 model/report.py orbit --corner fast_cold --load-ma 1``.
 
 .. table: orbit
 
@@ -618,7 +632,7 @@ sweep was made while held still ended when lo fell, and was not run again.
 
 The table below gives the worst wake over eight phases of en against the clock,
 with fdr_en high (``report``, from the model). One case can be repeated by, for
-example, ``python3 model/loop.py wake --corner fast_cold --load-ma 2 --start-v 0``.
+example, ``python3 model/report.py wake --corner fast_cold --load-ma 2 --start-v 0``.
 
 .. table: wake
 
@@ -677,7 +691,7 @@ wide_slow  430              0.9162
 
 The table below gives the 1 → 16 → 1 mA step with 1 ns edges, with and without
 the 3- and 6-switch moves (``report``, from the model). One corner can be repeated
-by ``python3 model/loop.py step --corner slow_hot`` (add ``--no-fdr`` for the
+by ``python3 model/report.py step --corner slow_hot`` (add ``--no-fdr`` for the
 second pair).
 
 .. table: step
@@ -713,7 +727,7 @@ carry no limit.
 
 en is held low for 20 ns from near an orbit peak. The table below gives the worst
 of five start times (``report``, from the model). One case can be repeated by
-``python3 model/loop.py glitch --corner slow_hot --load-ma 16``.
+``python3 model/report.py glitch --corner slow_hot --load-ma 16``.
 
 .. table: glitch
 
@@ -758,7 +772,7 @@ precharged to 0.9 V, en rising at 5 ns, 1 mA until the first edge, 1 ns edges):
 
 The overshoot and undershoot are taken from vout after the first rise. The
 tables below give the worst case of each corner with fdr_en high and low
-(``python3 model/loop.py dwell --corner kit --workers 2``, from the model,
+(``python3 model/report.py dwell --corner kit --workers 2``, from the model,
 8 min 25 s with two processes; ``--corner slow_hot`` runs one corner).
 
 .. table: dwell release
@@ -834,9 +848,9 @@ bench's own sequence, with the rules before the two-capture guard, the model
 read the release after a short dwell 33 mV lower than the schematic at typ
 (94 against 127 mV, doc/notes/release_after_dwell.rst).
 
-- The comparators are ideal thresholds with a fixed decision time, without
-  noise, metastability, memory of the last decision or a dependence of the
-  decision time on overdrive.
+- The comparators are ideal thresholds with a fixed decision time and white
+  noise, without metastability, memory of the last decision or a dependence of
+  the decision time on overdrive.
 - The comparators see vout itself. The lag of each tap's filter (about 0.3 ns)
   is left out, and it is what made lo2 read low one sample late on a fast
   recovery.
@@ -846,32 +860,141 @@ read the release after a short dwell 33 mV lower than the schematic at typ
   is not modelled.
 - The clock has no jitter, and the clock gate and synchroniser have fixed
   delays.
-- Comparator offsets are set per run (section 4), not drawn at random.
+- Comparator offsets are set per run (section 4) and drawn at random only in
+  the limit-cycle record (section 11).
+- The input supply steps the switch current only. The supply dependence of the
+  switch delays, the comparators and the reference is left out.
 
-10. Commands
+10. Characterised corners
+=========================
+
+The model bench (``model/bench.py``, run by signoff at one corner) writes the
+parameters of its corner into a JSON file from block simulations on the
+transistors. ``model/characterised.py`` reads such a file with ``read(path)``
+and builds the plant with ``plant(data)`` and the design with
+``design(data, base)``. The design keeps every field of ``base`` except the
+offsets, the decision time and the noise. ``read`` checks the whole file, and a
+missing file, a missing or unknown key, a value that is not a finite number or
+a corner whose conditions differ from the locked ones raises an error. No value
+is ever defaulted. The keys are listed below.
+
+==============  ==========================================================  ===========================
+Key             Content                                                     Used as
+==============  ==========================================================  ===========================
+corner          typ, slow_cold, slow_hot, fast_cold or fast_hot             plant name
+vdd_v, temp_c   supply and temperature, the locked values of the corner     ``Plant.vdd``
+c_out_factor    cap_carea of the corner (1.0 typ, 1.1 slow, 0.9 fast)       C = 2 nF × factor
+switch_rows     rows with the columns and quantities of                     ``Plant.table``
+                ``model/switch_table.csv``, all for this corner
+t_decide_ns     comparator decision time                                    ``Design.t_decide``
+trip_error_v    measured minus design trip point at vout, for hi, lo, lo1   ``Design.offset_hi`` to
+                and lo2                                                     ``offset_lo2``
+noise_v         rms input-referred noise per decision at vout (.noise)      ``Design.noise_v``
+offset_sigma_v  mismatch, one sigma at vout (32-sample Monte Carlo of       offset draws of section 11
+                doc/comparator.rst)
+source          object naming the bench and the netlist                     record headers
+==============  ==========================================================  ===========================
+
+``tests/cases/characterisation_typ.json`` is a test case, written by
+``python3 model/characterised.py example`` from the typ rows of the switch
+table. Its decision time (0.436 ns) and offset sigma (4.6 mV) are the schematic
+comparator's figures at typ from doc/comparator.rst. Its trip errors and noise
+(0.4 mV) are test values, not measurements. The plant built from it is the
+same as the plant of the typ table.
+
+11. Records
+===========
+
+Three sweeps are too long for CI and run as make targets (``model/model.mk``)
+on the characterisation files of the five corners, which the make variable
+CHARACTERISATION lists. Each writes a record into ``doc/records/`` that names
+its command and its files, with the first digits of each file's SHA-256. Every
+sweep has a fixed count and fixed seeds, so a record repeats exactly for any
+number of worker processes (RECORD_WORKERS, 2 by default). The sweeps are
+listed below.
+
+===================  ================================  ====================================================
+Target               Record                            Sweep
+===================  ================================  ====================================================
+record-limit-cycles  ``doc/records/limit_cycles.rst``  orbit at 1 to 16 mA in 1 mA steps for 20 draws of
+                                                       the four offsets from N(0, offset_sigma_v), added to
+                                                       the trip errors: ripple, period, mean error and fast
+                                                       moves, worst and median over the draws
+record-load-steps    ``doc/records/load_steps.rst``    1 mA to 2, 4, 8, 12 and 16 mA and back after 1 µs,
+                                                       edges of 1, 5 and 20 ns, eight clock phases
+                                                       2.8125 ns apart, fdr_en 1 and 0: worst undershoot
+                                                       and overshoot
+record-input-step    ``doc/records/input_step.rst``    supply up by 100 mV in 1 ns and back after 1 µs, at
+                                                       2 and 16 mA and eight clock phases: peak deviation
+                                                       and recovery into 0.9 V ± 25 mV
+===================  ================================  ====================================================
+
+Every record runs with the corner's noise and trip errors. The supply step
+runs from 50 mV below the corner's supply to 50 mV above it, so that vin stays
+on the ±5 % grid of the switch table. A step from the corner's supply itself
+would need the table extrapolated by up to 50 mV.
+
+The records were run once on the test case alone, with two workers
+(``make records CHARACTERISATION=tests/cases/characterisation_typ.json``). The
+table below gives the time of each. A record of five corners takes about five
+times the CPU time.
+
+===================  ==================  ===============
+Target               CPU time, typ (s)   Wall time (s)
+===================  ==================  ===============
+record-limit-cycles  169                 88
+record-load-steps    50                  26
+record-input-step    6                   4
+===================  ==================  ===============
+
+12. Commands
 ============
 
+The model is split over the files below.
+
+==========================  ===========================================================
+File                        Content
+==========================  ===========================================================
+``model/loop.py``           constants, controller, design, switch table, plant, load,
+                            supply and the loop simulation
+``model/scenarios.py``      measures of section 1.4, orbit, wake, step, glitch, load
+                            sequences and supply step
+``model/design_search.py``  choice of P, N_I, taps, M and dV2, offset margins, rule
+                            variants and load-sequence tables
+``model/report.py``         report tables, plots and the command line
+``model/tables.py``         reStructuredText tables
+``model/characterised.py``  characterisation files (section 10)
+``model/records.py``        records (section 11)
+``model/model.mk``          make targets of the records
+``model/switch_table.py``   switch table (section 2)
+==========================  ===========================================================
+
 The model is driven by the following commands. The orbit, wake, step and glitch
-commands print their figures as ``name = value`` lines.
+commands print their figures as ``name = value`` lines, as do the checks of
+characterisation files and the records.
 
-=================================================================  ================================================
-Command                                                            Action
-=================================================================  ================================================
-``python3 model/switch_table.py``                                  regenerate the switch table (ngspice, 5 corners)
-``python3 model/loop.py orbit --corner C --load-ma I``             steady orbit
-``python3 model/loop.py wake --corner C --load-ma I --start-v V``  wake over eight clock phases
-``python3 model/loop.py step --corner C [--no-fdr]``               1 → 16 → 1 mA step
-``python3 model/loop.py glitch --corner C --load-ma I``            20 ns low pulse on en
-``python3 model/loop.py dwell --corner C|kit [--workers N]``       load sequences of section 8
-``python3 model/loop.py rules [--workers N]``                      rule comparison of section 3.3
-``python3 model/loop.py choose``                                   sweep of section 3.1
-``python3 model/loop.py report [--out FILE]``                      tables of this note and doc/plots/loop_*.png
-``python3 -m pytest tests/test_loop.py``                           unit tests of the model and its measures
-=================================================================  ================================================
+========================================================================  =================================================
+Command                                                                   Action
+========================================================================  =================================================
+``python3 model/switch_table.py``                                         regenerate the switch table (ngspice, 5 corners)
+``python3 model/report.py orbit --corner C --load-ma I``                  steady orbit
+``python3 model/report.py wake --corner C --load-ma I --start-v V``       wake over eight clock phases
+``python3 model/report.py step --corner C [--no-fdr]``                    1 → 16 → 1 mA step
+``python3 model/report.py glitch --corner C --load-ma I``                 20 ns low pulse on en
+``python3 model/report.py dwell --corner C|kit [--workers N]``            load sequences of section 8
+``python3 model/report.py rules [--workers N]``                           rule comparison of section 3.3
+``python3 model/report.py choose``                                        sweep of section 3.1
+``python3 model/report.py report [--out FILE]``                           tables of this note and doc/plots/loop_*.png
+``python3 model/characterised.py check FILE ...``                         read characterisation files, print their figures
+``python3 model/records.py R --characterisation FILE ... [--workers N]``  record R (limit-cycles, load-steps or input-step)
+``make records CHARACTERISATION="FILE ..."``                              all three records
+``python3 -m pytest tests/test_loop.py``                                  unit tests of the model and its measures
+========================================================================  =================================================
 
-``--as-specified`` runs any of them with the rules as specified (no early exit).
-``--p``, ``--n-i``, ``--m``, ``--tap-hi``, ``--tap-1``, ``--tap-2``,
-``--hi-move`` (down6, down4, down3, half, half_min3), ``--guard``, ``--quiet``
-and ``--t-capture`` override the chosen parameters. The corners are typ,
-slow_cold, slow_hot, fast_cold and fast_hot, plus the synthetic wide_fast and
-wide_slow. ``report`` takes 3 min 16 s on one core.
+``--as-specified`` runs any of the report commands with the rules as specified
+(no early exit). ``--p``, ``--n-i``, ``--m``, ``--tap-hi``, ``--tap-1``,
+``--tap-2``, ``--hi-move`` (down6, down4, down3, half, half_min3), ``--guard``,
+``--quiet`` and ``--t-capture`` override the chosen parameters. The corners are
+typ, slow_cold, slow_hot, fast_cold and fast_hot, plus the synthetic wide_fast
+and wide_slow. ``report`` took 2 min 25 s to 3 min 11 s on one core in its
+three last runs, which gave the tables of this note unchanged.

@@ -112,7 +112,11 @@ module controller #(
         return MOVE_HOLD;
     endfunction
 
-    assign move      = move_for(hi, lo, lo1, lo2);
+    // The function reads registered state beside its arguments. A continuous
+    // assignment would be re-evaluated only when an argument changes, which
+    // Icarus follows, so the move is computed in always_comb.
+    always_comb move = move_for(hi, lo, lo1, lo2);
+
     assign wake_exit = !wake_done && move == MOVE_DOWN6;
     assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6 || move == MOVE_HALF;
     assign fast_move = six_move || move == MOVE_UP3;

@@ -12,8 +12,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-import loop          # noqa: E402
-import switch_table  # noqa: E402
+import design_search  # noqa: E402
+import loop           # noqa: E402
+import scenarios      # noqa: E402
+import switch_table   # noqa: E402
 
 from loop import Inputs, Params, State, next_state, RESET  # noqa: E402
 
@@ -56,11 +58,12 @@ def triangle(low, high, rise, fall, periods, start=0.0):
 # ---------------------------------------------------------------------------
 def test_orbit_of_triangle():
     times, volts, marks = triangle(0.89, 0.93, 2.0, 8.0, 5)
-    figures = loop.orbit_figures(times, volts, marks)
+    figures = scenarios.orbit_figures(times, volts, marks)
     assert figures["ripple_pp"] == pytest.approx(0.040, abs=1e-9)
     assert figures["mean"] == pytest.approx(0.910, abs=1e-9)
     assert figures["peak"] == pytest.approx(0.93)
     assert figures["trough"] == pytest.approx(0.89)
+    assert figures["period"] == pytest.approx(10.0)
 
 
 def test_orbit_mean_is_time_weighted():
@@ -74,7 +77,7 @@ def test_orbit_mean_is_time_weighted():
     times.append(40.0)
     volts.append(0.85)
     marks.append(40.0)
-    figures = loop.orbit_figures(times, volts, marks)
+    figures = scenarios.orbit_figures(times, volts, marks)
     assert figures["mean"] == pytest.approx(0.88, abs=2e-4)
     assert figures["ripple_pp"] == pytest.approx(0.10)
 
@@ -83,39 +86,39 @@ def test_orbit_window_excludes_the_settling():
     times, volts, marks = triangle(0.89, 0.91, 1.0, 1.0, 6, start=10.0)
     times = [0.0, 5.0] + times
     volts = [0.3, 0.99] + volts
-    figures = loop.orbit_figures(times, volts, marks)
+    figures = scenarios.orbit_figures(times, volts, marks)
     assert figures["ripple_pp"] == pytest.approx(0.02)
 
 
 def test_undershoot_and_overshoot_of_a_step():
     times = [0.0, 10.0, 15.0, 30.0, 40.0, 45.0, 60.0]
     volts = [0.90, 0.90, 0.81, 0.90, 0.90, 0.97, 0.90]
-    assert loop.undershoot(times, volts, 10.0, 40.0) == pytest.approx(0.090)
-    assert loop.overshoot(times, volts, 40.0, 60.0) == pytest.approx(0.070)
+    assert scenarios.undershoot(times, volts, 10.0, 40.0) == pytest.approx(0.090)
+    assert scenarios.overshoot(times, volts, 40.0, 60.0) == pytest.approx(0.070)
     # the release peak lies outside the step window and must not count
-    assert loop.overshoot(times, volts, 10.0, 40.0) == pytest.approx(0.0)
+    assert scenarios.overshoot(times, volts, 10.0, 40.0) == pytest.approx(0.0)
 
 
 def test_settle_time():
     times = [0.0, 100.0, 300.0, 320.0, 800.0]
     volts = [0.0, 0.5, 0.95, 0.90, 0.90]
     # last point outside 0.9 +- 25 mV is 300 ns, measured from 100 ns
-    assert loop.settle_time(times, volts, 100.0) == pytest.approx(200.0)
+    assert scenarios.settle_time(times, volts, 100.0) == pytest.approx(200.0)
 
 
 def test_settle_time_fails_when_never_settled():
     times = [0.0, 100.0, 200.0]
     volts = [0.0, 0.5, 0.7]
     with pytest.raises(ValueError):
-        loop.settle_time(times, volts, 0.0)
+        scenarios.settle_time(times, volts, 0.0)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_picks_the_largest_in_either_order(order):
     values = {"a": {"x": 0.030}, "b": {"x": 0.012}}
     results = {name: values[name] for name in order}
-    assert loop.worst(results, "x") == ("a", 0.030)
-    assert loop.worst(results, "x", min) == ("b", 0.012)
+    assert scenarios.worst(results, "x") == ("a", 0.030)
+    assert scenarios.worst(results, "x", min) == ("b", 0.012)
 
 
 @pytest.mark.parametrize("times, volts", [
@@ -126,23 +129,23 @@ def test_worst_picks_the_largest_in_either_order(order):
 ])
 def test_garbled_waveform_raises(times, volts):
     with pytest.raises(ValueError):
-        loop.undershoot(times, volts, 0.0, 1.0)
+        scenarios.undershoot(times, volts, 0.0, 1.0)
 
 
 def test_orbit_needs_two_whole_orbits():
     times, volts, marks = triangle(0.89, 0.93, 2.0, 8.0, 1)
     with pytest.raises(ValueError):
-        loop.orbit_figures(times, volts, marks)
+        scenarios.orbit_figures(times, volts, marks)
 
 
 def test_window_outside_waveform_raises():
     with pytest.raises(ValueError):
-        loop.undershoot([0.0, 1.0], [0.9, 0.9], 0.0, 5.0)
+        scenarios.undershoot([0.0, 1.0], [0.9, 0.9], 0.0, 5.0)
 
 
 def test_worst_of_nothing_raises():
     with pytest.raises(ValueError):
-        loop.worst({}, "x")
+        scenarios.worst({}, "x")
 
 
 # ---------------------------------------------------------------------------
@@ -268,7 +271,7 @@ def test_step_too_coarse_does_not_move_the_orbit():
     for step in (1.0, 0.1):
         trace = loop.simulate(plant, design, loop.Load.constant(8e-3), 600.0,
                               state=loop.running_state(2), step_ns=step)
-        figures.append(loop.orbit_figures(trace.times, trace.volts, trace.lo_rises(300.0)))
+        figures.append(scenarios.orbit_figures(trace.times, trace.volts, trace.lo_rises(300.0)))
     assert figures[0]["ripple_pp"] == pytest.approx(figures[1]["ripple_pp"], abs=2e-4)
 
 
@@ -536,31 +539,31 @@ def test_capture_skips_the_edges_while_en_is_low():
 def test_chosen_orbit_has_no_fast_move():
     rows = loop.read_table()
     for corner, load in (("fast_cold", 1e-3), ("slow_hot", 16e-3)):
-        figures = loop.orbit(loop.make_plant(corner, rows), loop.Design(), load)
+        figures = scenarios.orbit(loop.make_plant(corner, rows), loop.Design(), load)
         assert figures["fast_moves"] == 0
         assert figures["ripple_pp"] < 0.040
 
 
 def test_taps_clear_the_margin():
     design = loop.Design()
-    assert loop.trip(design.tap_hi) - loop.TARGET_V > loop.MARGIN_V
-    assert loop.TARGET_V - loop.trip(design.tap_1) > loop.MARGIN_V
-    assert loop.MARGIN_V == pytest.approx(0.01473, abs=1e-5)
-    assert math.isclose(loop.hi_tap(0.0188), 77)
-    assert loop.lo1_tap(0.0139) == 83
+    assert loop.trip(design.tap_hi) - loop.TARGET_V > design_search.MARGIN_V
+    assert loop.TARGET_V - loop.trip(design.tap_1) > design_search.MARGIN_V
+    assert design_search.MARGIN_V == pytest.approx(0.01473, abs=1e-5)
+    assert math.isclose(design_search.hi_tap(0.0188), 77)
+    assert design_search.lo1_tap(0.0139) == 83
 
 
 # ---------------------------------------------------------------------------
 # Load sequences
 # ---------------------------------------------------------------------------
 def test_pwl_of_a_release_after_a_dwell():
-    edges = loop.release_edges(25.0, 0)
+    edges = scenarios.release_edges(25.0, 0)
     assert edges == [(150.0, 16), (175.0, 1)]
-    assert loop.pwl(edges) == "PWL(0n 1 150n 1 151n 16 175n 16 176n 1)"
+    assert scenarios.pwl(edges) == "PWL(0n 1 150n 1 151n 16 175n 16 176n 1)"
 
 
 def test_return_edges_place_both_dwells():
-    edges = loop.return_edges(100.0, 11, 12.5, 2)
+    edges = scenarios.return_edges(100.0, 11, 12.5, 2)
     assert edges == [pytest.approx((156.6, 16)), pytest.approx((256.6, 11)),
                      pytest.approx((269.1, 16))]
 
@@ -570,13 +573,98 @@ def test_sequence_overshoot_grows_with_a_short_dwell():
     # still near 24, so the overshoot exceeds that of a settled release
     plant = loop.make_plant("slow_hot", loop.read_table())
     design = replace(loop.Design(), hi_move="down6", quiet=0, guard=1, hi_guard=True, windup=True)
-    short = loop.sequence(plant, design, loop.release_edges(25.0, 0))
-    settled = loop.sequence(plant, design, loop.release_edges(600.0, 0))
+    short = scenarios.sequence(plant, design, scenarios.release_edges(25.0, 0))
+    settled = scenarios.sequence(plant, design, scenarios.release_edges(600.0, 0))
     assert short["overshoot"] > settled["overshoot"] + 0.015
     assert 0.040 < settled["overshoot"] < 0.120
 
 
 def test_offset_margin_and_its_inverse():
-    assert loop.margin(0.0046) == pytest.approx(0.02152, abs=1e-5)
-    assert loop.allowed_sigma(loop.margin(0.003)) == pytest.approx(0.003)
-    assert loop.allowed_sigma(0.0171) == pytest.approx(0.00356, abs=1e-5)
+    assert design_search.margin(0.0046) == pytest.approx(0.02152, abs=1e-5)
+    assert design_search.allowed_sigma(design_search.margin(0.003)) == pytest.approx(0.003)
+    assert design_search.allowed_sigma(0.0171) == pytest.approx(0.00356, abs=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Comparator noise
+# ---------------------------------------------------------------------------
+def noisy_run(noise_v, seed, design=None, stop=400.0):
+    plant = loop.make_plant("typ", loop.read_table())
+    design = replace(design or loop.Design(), noise_v=noise_v)
+    return loop.simulate(plant, design, loop.Load.constant(8e-3), stop,
+                         state=loop.running_state(4), seed=seed)
+
+
+def same(first, second):
+    return (first.times, first.volts, first.cycles, first.edges, first.units) == \
+        (second.times, second.volts, second.cycles, second.edges, second.units)
+
+
+def test_zero_noise_ignores_the_seed():
+    assert same(noisy_run(0.0, 1), noisy_run(0.0, 7))
+    assert loop.Design().noise_v == 0.0
+
+
+def test_noise_repeats_with_its_seed_only():
+    assert same(noisy_run(2e-3, 3), noisy_run(2e-3, 3))
+    assert not same(noisy_run(2e-3, 3), noisy_run(2e-3, 4))
+    assert not same(noisy_run(2e-3, 3), noisy_run(0.0, 3))
+
+
+def test_noise_is_drawn_for_each_comparator():
+    # lo1 and lo2 moved onto the lo trip point: without noise the three
+    # decisions always agree, with noise they part near 0.9 V
+    design = loop.Design()
+    aligned = replace(design, offset_lo1=loop.trip(80) - loop.trip(design.tap_1),
+                      offset_lo2=loop.trip(80) - loop.trip(design.tap_2))
+    quiet = noisy_run(0.0, 1, aligned)
+    noisy = noisy_run(2e-3, 1, aligned)
+    assert all(lo == lo1 == lo2 for _, _, _, lo, lo1, lo2 in quiet.cycles)
+    assert any(not lo == lo1 == lo2 for _, _, _, lo, lo1, lo2 in noisy.cycles)
+
+
+@pytest.mark.parametrize("noise_v", [-1e-3, float("nan"), float("inf")])
+def test_bad_noise_raises(noise_v):
+    with pytest.raises(ValueError):
+        loop.Design(noise_v=noise_v)
+
+
+# ---------------------------------------------------------------------------
+# Input supply
+# ---------------------------------------------------------------------------
+def test_constant_supply_is_the_corner_vdd():
+    plant = loop.make_plant("slow_hot", loop.read_table())
+    load = loop.Load.steps(1e-3, [(100.0, 16e-3)])
+    runs = [loop.simulate(plant, loop.Design(), load, 300.0, state=loop.running_state(1),
+                          supply=supply)
+            for supply in (None, loop.Supply.constant(plant.vdd))]
+    assert same(*runs)
+
+
+def test_supply_droops_through_r_in():
+    plant = loop.make_plant("typ", loop.read_table())
+    high = plant.switch_current(8, 0.9, 1.25)
+    assert high > plant.switch_current(8, 0.9)
+    undrooped = plant.scale * plant.table.current(8, 1.25, 0.9)
+    assert high < undrooped
+    assert high == pytest.approx(plant.table.current(8, 1.25 - plant.r_in * undrooped, 0.9))
+
+
+def test_higher_supply_needs_fewer_switches():
+    plant = loop.make_plant("typ", loop.read_table())
+    supply = loop.Supply.steps(1.15, [(600.0, 1.25)])
+    trace = loop.simulate(plant, loop.Design(), loop.Load.constant(16e-3), 1200.0,
+                          state=loop.running_state(8), supply=supply)
+
+    def mean_code(start, stop):
+        codes = [code for t, code, _ in trace.edges if start <= t < stop]
+        return sum(codes) / len(codes)
+
+    assert mean_code(1000.0, 1200.0) < mean_code(300.0, 600.0) - 0.5
+
+
+def test_supply_out_of_order_raises():
+    with pytest.raises(ValueError):
+        loop.Supply([(5.0, 1.2), (1.0, 1.3)])
+    with pytest.raises(ValueError):
+        loop.Supply([(0.0, float("nan"))])

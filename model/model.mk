@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# model.mk                 long records of the characterised loop model
+# ---------------------------------------------------------------------------
+CORNERS           = typ slow_cold slow_hot fast_cold fast_hot
+CHARACTERISED     = build/characterisation
+CHARACTERISATION ?= $(wildcard $(CHARACTERISED)/*.json)
+RECORD_WORKERS   ?= 2
+RECORD_FLAGS      = $(foreach file,$(CHARACTERISATION),--characterisation $(file)) \
+                    --workers $(RECORD_WORKERS)
+
+.PHONY: characterise plots records record-limit-cycles record-load-steps record-input-step \
+        record-rows
+
+# ---------------------------------------------------------------------------
+# Model bench at every corner, one signoff run folder each
+# ---------------------------------------------------------------------------
+# Each corner's characterisation is copied out of its run folder, because
+# signoff empties a run folder when it starts.
+characterise: rtl layout
+	@mkdir -p $(CHARACTERISED)
+	@for corner in $(CORNERS); do \
+	  ( signoff sim signoff/maedro.toml model --corner $$corner --samples 0 \
+	      --out build/signoff/model_$$corner > $(CHARACTERISED)/$$corner.log 2>&1 \
+	    && cp build/signoff/model_$$corner/spec/model/$$corner/characterisation.json \
+	          $(CHARACTERISED)/$$corner.json ) & \
+	done; wait
+	@for corner in $(CORNERS); do \
+	  test -f $(CHARACTERISED)/$$corner.json \
+	    || { tail -5 $(CHARACTERISED)/$$corner.log; echo "no characterisation at $$corner"; exit 1; }; \
+	  grep "^model $$corner:" $(CHARACTERISED)/$$corner.log; \
+	done
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+records: record-limit-cycles record-load-steps record-input-step record-rows
+
+# The records always run, because a file target would keep a record made
+# from other characterisation files whenever those are older than it.
+record-limit-cycles:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/records.py limit-cycles $(RECORD_FLAGS)
+
+record-load-steps:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/records.py load-steps $(RECORD_FLAGS)
+
+record-input-step:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/records.py input-step $(RECORD_FLAGS)
+
+record-rows:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/records.py rows $(RECORD_FLAGS)
+
+# ---------------------------------------------------------------------------
+# Datasheet curves from the model bench's run folder at typ
+# ---------------------------------------------------------------------------
+plots:
+	@test -f build/signoff/model_typ/spec/model/typ/characterisation.json \
+	  || { echo "run make characterise first"; exit 1; }
+	$(PYTHON) doc/plots/datasheet_plots.py --run build/signoff/model_typ/spec/model/typ

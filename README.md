@@ -39,8 +39,11 @@ The loop is shown below.
 | maedro      | spice/maedro.spice      | top level, controller through d_cosim and Verilator          |
 | layout      | layout/sense_core.tcl   | Magic script of the sense core and, on the way, the comparator alone, built into build/ by make |
 
-The loop model (model/loop.py) chose the proportional segment, N_I, M and the
-taps (doc/loop_model.rst). The design review findings and the run that covers
+The loop model (model/loop.py, written as its equations) chose the
+proportional segment, N_I, M and the taps (doc/loop_model.rst), and its model
+bench (model/bench.py) now takes its parameters from block simulations at the
+corner it runs at and compares its load step with the transistors'. The
+datasheet is doc/datasheet.rst. The design review findings and the run that covers
 each are in doc/design_review.rst, and each design failure met on the way has a
 note in doc/notes/ or doc/comparator.rst.
 
@@ -114,7 +117,11 @@ are listed below.
 | `make demo`     | regulation run at typ with a plot of vout and the code                 |
 | `make layout`   | the sense core and comparator GDS in build/layout, and the extracted netlist |
 | `make timing`   | controller synthesis and setup and hold at slow and fast               |
-| `make model`    | tables and plots of the loop model                                     |
+| `make model`    | tables and plots of the loop model from its design-time switch table   |
+| `make flow`     | the controller through the kit's OpenROAD flow, slow, typ and fast     |
+| `make characterise` | the model bench at every corner, into build/characterisation      |
+| `make records`  | the model's long records of doc/records from that characterisation     |
+| `make plots`    | the datasheet's transistor and model curves                            |
 | `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, outside CI             |
 
 ```
@@ -131,13 +138,14 @@ The project needs the following tools.
 | signoff     | the sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45  | every bench, with XSPICE d_cosim and vlnggen                     |
 | Verilator   | the controller library for d_cosim, and lint                     |
-| Icarus      | compile check of the controller                                  |
+| Icarus      | compile check, the cocotb bench and the reset test of the controller |
+| cocotb 2.1  | the controller's self-checking bench against the model (PyPI)    |
 | Yosys       | synthesis of the controller (read_slang)                         |
-| OpenROAD    | the resizer and OpenSTA for `make timing`                        |
+| OpenROAD    | the kit's stock flow for the controller ($FLOW_HOME), and OpenSTA for `make timing` |
 | Magic       | the sense core layout                                            |
 | KLayout     | the EXTBlock marker and the layout plot ($PYTHON_EXE)             |
 | IHP SG13G2  | the PDK under $PDK_ROOT                                          |
-| Python 3    | the loop model, the unit tests and the demo (numpy, pytest, matplotlib) |
+| Python 3    | the loop model, the unit tests and the demo (numpy, pytest, matplotlib, cocotb) |
 | GNU make    | the targets above                                                |
 
 .ci/run checks that the tools are present, installs the Python packages and
