@@ -46,8 +46,8 @@ vss      supply     ground
 vout     output     regulated 0.9 V rail, with 2 nF of decoupling at the load
 vref     input      0.72 V reference, from a source of up to 1 kohm
 clk      input      400 MHz clock, gated inside the macro
-en       input      enable, asynchronous; low powers the macro down
-fdr_en   input      static; high enables the 3- and 6-switch moves and the
+en       input      asynchronous enable, low powers the macro down
+fdr_en   input      static, high enables the 3- and 6-switch moves and the
                     halving on hi
 =======  =========  ==========================================================
 
@@ -74,7 +74,155 @@ Corners                     typ (tt, 1.2 V, 27 C), slow_cold and slow_hot
 4. Electrical characteristics
 =============================
 
-ELECTRICAL_TABLE
+The table below gives every row of the specification with its limit and its
+worst figure over the five corners, on the schematic of the sense core, on the
+extracted drawn core and in the loop model, with the corner of each in
+parentheses. The extracted figures come from ``make check`` on a clean clone
+of this landing, and the schematic figures from the same command on commit
+0284982, whose benches ran the schematic of the sense core with the controller
+delay of that time. The model figures come from ``make records``
+(doc/records/rows.rst), which runs the model on each bench's own sequence
+from the model bench's characterisation of the corner, with the measured trip
+errors and without offset draws or noise. Every figure is untrimmed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 18 18 18
+
+   * - Row
+     - Limit
+     - Schematic core
+     - Extracted core
+     - Model
+   * - DC error at 2 mA (regulation bench)
+     - ±25 mV
+     - +3.1 mV (fast_hot)
+     - +6.5 mV (fast_hot)
+     - +4.4 mV (slow_hot)
+   * - DC error at 16 mA (regulation bench)
+     - ±25 mV
+     - +2.6 mV (slow_cold)
+     - +1.7 mV (fast_cold)
+     - +2.8 mV (fast_hot)
+   * - DC error at 2 and 16 mA, ten mismatch samples at typ (dc_error bench)
+     - ±25 mV
+     - −8.1 and −9.9 mV (sample 5)
+     - +10.0 mV (sample 1) and −13.9 mV (sample 7)
+     - not run
+   * - Mean error at 8 mA (regulation bench)
+     - ±25 mV
+     - −2.9 mV (fast_hot)
+     - +2.0 mV (slow_hot)
+     - +2.2 mV (slow_cold)
+   * - Ripple at 1 mA
+     - 40 mV
+     - 18.3 mV (fast_cold)
+     - 18.5 mV (fast_cold)
+     - 19.0 mV (fast_cold)
+   * - Ripple at 8 mA
+     - 40 mV
+     - 25.0 mV (fast_hot)
+     - 33.4 mV (slow_cold)
+     - 22.0 mV (slow_cold)
+   * - Ripple at 16 mA
+     - 40 mV
+     - 26.3 mV (fast_cold)
+     - 68.7 mV (fast_hot), missed
+     - 15.9 mV (fast_cold)
+   * - 3- and 6-switch shifts in the ripple windows
+     - 0
+     - 0
+     - 2 (fast_hot), missed
+     - 0
+   * - Undershoot, 1 to 16 mA (load-step bench)
+     - 120 mV
+     - 92.8 mV (slow_hot)
+     - 96.9 mV (slow_hot)
+     - 81.4 mV (slow_hot)
+   * - Overshoot, 16 to 1 mA (load-step bench)
+     - 120 mV
+     - 105.3 mV (typ)
+     - 113.8 mV (fast_cold)
+     - 91.8 mV (typ)
+   * - Undershoot and overshoot with the 3 and 6 shifts off (record)
+     - none
+     - 174.5 and 155.5 mV (slow_hot)
+     - 176.1 and 155.6 mV (slow_hot)
+     - 171.3 mV (slow_hot) and 187.9 mV (typ)
+   * - Wake-up to ±25 mV at 2 mA
+     - 1 µs
+     - 207 ns (slow_hot)
+     - 207 ns (slow_hot)
+     - 207 ns (slow_hot)
+   * - Wake-up peak at 2 mA
+     - 0.95 V
+     - 0.935 V (fast_cold)
+     - 0.935 V (fast_cold)
+     - 0.927 V (fast_hot)
+   * - Power-down input current, fast_hot
+     - 30 µA
+     - 12.9 µA
+     - 12.9 µA
+     - not modelled
+   * - Quiescent current at 2 mA, typ
+     - 600 µA
+     - 346 µA
+     - 416 µA
+     - not modelled
+   * - Model undershoot against the transistors', typ (model bench)
+     - 15 mV
+     - not run
+     - 6.3 mV (model 57.1 mV, transistors 63.4 mV)
+     -
+   * - Stretch: undershoot at every corner
+     - 90 mV
+     - 92.8 mV (slow_hot), missed
+     - 96.9 mV (slow_hot), missed
+     - 81.4 mV (slow_hot)
+   * - Stretch: ripple at typ
+     - 20 mV
+     - 19.5 mV
+     - 24.3 mV, missed
+     - 12.9 mV
+
+The 16 mA ripple at fast_hot and its fast shifts are open after four recorded
+runs (doc/notes/step_sets_off_hi.rst). The ripple rows reach 16 mA from 8 mA.
+From 1 mA the transistors at typ keep an orbit of about 110 mV after the step,
+which no row catches (section 6, doc/notes/lock_in_after_full_step.rst).
+
+The rows of the controller, all met, are listed below. They come from the same
+``make check``.
+
+========================================  ==============  =========================
+Row                                       Limit           Figure
+========================================  ==============  =========================
+Cycles that differ from the model         0               0 of 24775 (cocotb, Icarus)
+Unknown outputs after reset               0               0 (Icarus)
+Routing violations in the stock flow      0               0
+Worst setup slack, slow and fast, 5%      0 ns or more    +0.030 ns (slow)
+derate
+Worst hold slack, slow and fast, 5%       0 ns or more    +0.065 ns (fast)
+derate
+========================================  ==============  =========================
+
+The model bench measured the parameters below at each corner on the transistors
+with the extracted sense core (``make characterise``, this landing, with the
+controller's d_cosim delay 1 ps shorter than the landed one). The run at typ in
+make check gave the same 57.1 mV against 63.4 mV. The noise is an estimate,
+because ngspice has no periodic noise analysis: the white floor of the .noise
+input density of the lo comparator's input pair, held in integration, over the
+noise bandwidth of an integration window of half the decision time.
+
+=========  =============  ==============  ==============  ======================  =========  =========  ==================
+Corner     Unit switch    Switch on, off  Decision, 1 mV  Trip errors, hi, lo,    Noise at   clk_g to   Undershoot, model
+           at 0.9 V (mA)  (ns)            at lo (ns)      lo1, lo2 (mV)           vout (mV)  on[] (ns)  / transistors (mV)
+=========  =============  ==============  ==============  ======================  =========  =========  ==================
+typ        2.09           0.082, 0.049    0.549           −1.5, +0.5, +0.5, +0.2  0.42       0.52       57.1 / 63.4
+slow_cold  1.05           0.127, 0.061    0.938           −1.0, 0.0, 0.0, −0.8    0.30       0.77       73.6 / 77.5
+slow_hot   0.93           0.125, 0.071    0.890           −2.3, 0.0, +0.3, 0.0    0.41       0.77       70.3 / 83.3
+fast_cold  4.15           0.061, 0.036    0.344           −1.0, +0.7, +1.0, +0.7  0.45       0.36       28.6 / 34.6
+fast_hot   3.60           0.066, 0.040    0.417           −2.0, +1.0, +1.5, +1.2  0.54       0.36       35.5 / 41.2
+=========  =============  ==============  ==============  ======================  =========  =========  ==================
 
 5. Power-down and wake-up
 =========================
@@ -100,12 +248,55 @@ the wake from the voltage that vout has kept.
 5.2 Wake time and peak
 ----------------------
 
-WAKE_TABLE
+The table below gives the wake from 0 V at 2 mA at every corner, from the
+regulation bench (en rising at 10 ns, extracted core, ``make check`` of this
+landing) and from the loop model on the same sequence (doc/records/rows.rst).
+The wake time is the last time vout crosses 0.9 V ± 25 mV after en rises.
+
+=========  =================  =================  ===========  ===========
+Corner     Time, transistors  Peak, transistors  Time, model  Peak, model
+           (ns)               (V)                (ns)         (V)
+=========  =================  =================  ===========  ===========
+typ        135                0.916              135          0.906
+slow_cold  197                0.914              197          0.906
+slow_hot   207                0.909              207          0.924
+fast_cold  101                0.935              94           0.926
+fast_hot   107                0.934              102          0.927
+=========  =================  =================  ===========  ===========
+
+With en low the analog blocks draw 12.9 µA at fast_hot (powerdown bench, vout
+held at 0 V by the load). An en pulse low for 20 ns while regulating peaks at
+0.917 V at 1 mA and fast_cold and recovers to +6.3 mV of mean error, and at
+16 mA and typ peaks at 0.912 V (glitch benches, extracted core).
 
 6. Load step, ripple and wake
 =============================
 
-PLOTS
+The curves below come from transistor runs with the extracted sense core at
+typical, with the loop model beside them on the characterisation of the same
+run folder (``make characterise``, then ``make plots``, doc/plots/datasheet_plots.py).
+The load step is the model bench's own 1 to 16 mA step, settled at 1 mA from a
+start precharged at 0.9 V.
+
+.. figure:: plots/datasheet_step.png
+
+   Settled 1 to 16 mA step at typical, transistors and model.
+
+The first trough agrees within the model bench's 6.3 mV. After it the two
+part. The model settles within about 60 ns, while the transistors overshoot
+past hi, halve the code, fall back to lo2 and keep an orbit of hi and lo2
+moves, 0.837 to 0.947 V with a period of about 50 ns, to the end of the run
+(signoff/pending, doc/notes/lock_in_after_full_step.rst).
+
+.. figure:: plots/datasheet_wake.png
+
+   Wake from 0 V at 2 mA and the orbit at 8 mA, typical, transistors and
+   model.
+
+The wake ramp and its exit agree closely. At 8 mA the transistors orbit at
+about 24 mV peak to peak and the model at about 8 mV, because the model's
+comparators have no decision memory and see vout without the taps' lag
+(doc/loop_model.rst, section 9).
 
 7. Layout
 =========
@@ -140,7 +331,39 @@ every corner from 0 V.
 9. Records from the loop model
 ==============================
 
-RECORDS
+The records below are too long for CI. They run the loop model on the
+characterisation that the model bench wrote at each corner (``make
+characterise``, then ``make records``, once, on the design of this landing),
+and each record names its command and its characterisation files. The model's
+comparators carry the trip errors measured on the extracted core, the noise
+estimate of section 4 and, in the limit-cycle record, offsets drawn from the
+mismatch sigma of the schematic comparator (4.6 mV at vout). The figures come
+from the model, not from transistors.
+
+===============================  ==========================================  =====================================
+Record                           Case                                        Worst figure
+===============================  ==========================================  =====================================
+Limit cycles                     1 to 16 mA, 20 offset draws a corner        50.1 mV of ripple and 3 fast moves
+(doc/records/limit_cycles.rst)                                               at fast_cold and 12 mA in 1 of 20
+                                                                             draws; at most 39.6 mV and no fast
+                                                                             move in every other draw and corner
+Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       83.3 mV undershoot (slow_hot),
+(doc/records/load_steps.rst)     20 ns, eight clock phases, fdr_en 1 and 0   69.1 mV overshoot (typ), with fdr_en
+                                                                             high; 176.3 and 139.0 mV with it low
+Input step                       100 mV in 1 ns, up and down, at 2 and       −73.6 mV (slow_hot, 16 mA, up); at
+(doc/records/input_step.rst)     16 mA, eight clock phases                   slow_cold and 16 mA the loop does not
+                                                                             return within ±25 mV in 1 µs
+Rows (doc/records/rows.rst)      the regulation and load-step benches'       the model column of section 4
+                                 sequences, offsets off
+===============================  ==========================================  =====================================
+
+A supply step up of 100 mV in 1 ns at 16 mA raises vout past hi at the slow
+corners. hi then halves the code, and the undershoot that follows sets off lo2.
+At slow_cold four of the eight clock phases leave the loop in a lasting orbit
+of hi and lo2 moves, 0.834 to 0.947 V, until the supply steps back (loop
+model). This case is listed as open in signoff/pending. The undershoot of the
+record is the deepest excursion after the step up, which is why it is
+negative.
 
 10. What was run and what was not
 =================================

@@ -11,9 +11,9 @@ loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
 The capture change of finding 12 went through the same review once more, with
 only the specification and the changed design as input and cases worked in a
-cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 24
-come from the loop model, the benches, the crossed corners and the
-controller's own bench. Each is carried with
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 27
+come from the loop model, the benches, the crossed corners, the
+controller's own bench and flow, and the model bench. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -41,8 +41,8 @@ marked pending is listed in signoff/pending until it exists.
      - lo1 adds 3 once per excursion and re-arms when lo falls. lo2 and hi
        act at most every second clock.
      - Controller d_cosim smoke test (tests/test_controller_cosim.py); model
-       load-step sweep; load-step bench at every corner. The cocotb
-       sequences are pending.
+       load-step sweep; load-step bench at every corner; the cocotb
+       bench's lo1 re-arm and alternating sequences (row controller_bench).
    * - 3
      - A fixed wake code either stalls at slow_hot or peaks above 0.95 V at
        fast_cold.
@@ -91,8 +91,8 @@ marked pending is listed in signoff/pending until it exists.
        the next rising edge, where the SR latches still hold the previous
        decision, since the earliest new one lands 0.28 ns after the edge.
      - Comparator bench at typ and slow_cold (row comparator_decision);
-       ``make timing`` hold slack with a 0 ns minimum input delay. The
-       flow's run is pending.
+       the flow run's hold slack with a 0 ns minimum input delay (row
+       controller_hold, +0.065 ns at fast).
    * - 8
      - Per-load runs at five corners and faults rerunning rows exceed the CI
        time aim.
@@ -137,9 +137,9 @@ marked pending is listed in signoff/pending until it exists.
        decision only enters the last gates of the move selects. This adds
        1.25 ns to the loop latency (doc/controller_timing.rst), which the
        rules of findings 16 to 18 take up.
-     - ``make timing``: +0.111 ns setup at slow, +0.072 ns hold at fast,
-       with ABC's and the resizer's buffering and no wires. The OpenROAD
-       flow run is pending.
+     - The controller's run through the kit's OpenROAD flow, routed, at
+       slow and fast with a 5% derate: +0.030 ns setup, +0.065 ns hold (rows
+       controller_setup and controller_hold).
    * - 13
      - Second review of the plan. Power-down current measured with vout near
        0.3 V would hide switch leakage that grows with vin - vout.
@@ -229,7 +229,7 @@ marked pending is listed in signoff/pending until it exists.
      - The budget stays 0.9 ns at slow_cold, and the flow's constraints use
        it.
      - Comparator bench at slow_cold (row comparator_decision);
-       ``make timing``; the controller's flow run is pending.
+       the controller's flow run (row controller_setup).
    * - 22
      - Drawn sense core. Its first extraction put 22 to 36 fF of wiring on
        the comparators' internal nets, and the lo comparator then took
@@ -275,4 +275,36 @@ marked pending is listed in signoff/pending until it exists.
      - Controller bench (row controller_bench, directed sequence
        held_after_exit), 3082 mismatches over 24775 cycles before the fix
        and none after.
+   * - 25
+     - Controller's flow run. Routed without an output budget, the slowest
+       on[] bit took 1.45 ns from the clk port at slow and 0.61 ns at fast,
+       where the top level and the model took 0.43 ns at every corner.
+     - Understated the loop latency at slow by up to 1 ns
+     - An on[] budget of 0.80 ns in the flow's constraints (pins in bit
+       order on one edge, a smaller core, no output buffers), and the top
+       level's d_cosim delay and the model's t_logic take the routed figure
+       of the slowest bit at each timing corner: 0.771, 0.521 and 0.356 ns.
+       With 1.45 ns at slow_hot the load-step and regulation benches still
+       met their rows (doc/controller_timing.rst, section 4).
+     - Flow bench (rows controller_setup and controller_on_delay_slow, _typ
+       and _fast); every transistor bench with the routed delay.
+   * - 26
+     - Model bench's transistor run at typ. After a settled 1 to 16 mA step
+       the extracted core's loop overshoots past hi, halves the code and
+       keeps an orbit of hi and lo2 moves of about 110 mV (0.836 to
+       0.946 V, period about 50 ns) for at least 600 ns. The model reads the
+       first trough within 6.3 mV but its recovery stays below hi
+       (doc/notes/lock_in_after_full_step.rst).
+     - Breaks steady ripple at 16 mA when reached from a light load. The
+       ripple rows reach 16 mA from 8 mA and pass.
+     - None yet, listed in signoff/pending.
+     - A copy of the model bench's step deck run by hand to 700 ns, with the
+       routed and with the earlier controller delay.
+   * - 27
+     - Model's input-step record. A supply step up of 100 mV in 1 ns at
+       16 mA leaves the loop at slow_cold in a hi and lo2 orbit of 0.834 to
+       0.947 V at four of eight clock phases (doc/records/input_step.rst).
+     - Open, shown in the model only
+     - None yet, listed in signoff/pending.
+     - ``make records``, once.
 

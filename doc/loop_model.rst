@@ -842,11 +842,14 @@ also move the whole profile by a few nanoseconds.
 9. Limits of the model
 ======================
 
-The model leaves the following effects out. Its figures have not been
-compared with the transistors by the model bench yet. On the load-step
-bench's own sequence, with the rules before the two-capture guard, the model
-read the release after a short dwell 33 mV lower than the schematic at typ
-(94 against 127 mV, doc/notes/release_after_dwell.rst).
+The model leaves the following effects out. The model bench compares its
+undershoot for a settled 1 to 16 mA step with the transistors' (extracted core)
+at the corner it runs at. In ``make characterise`` the model read 3.9 to
+13.0 mV less than the transistors at the five corners (6.3 mV at typ, 13.0 mV
+at slow_hot), so it is optimistic on undershoot. On the load-step bench's own
+sequence, with the rules before the two-capture guard, the model read the
+release after a short dwell 33 mV lower than the schematic at typ (94 against
+127 mV, doc/notes/release_after_dwell.rst).
 
 - The comparators are ideal thresholds with a fixed decision time and white
   noise, without metastability, memory of the last decision or a dependence of
@@ -854,8 +857,9 @@ read the release after a short dwell 33 mV lower than the schematic at typ
 - The comparators see vout itself. The lag of each tap's filter (about 0.3 ns)
   is left out, and it is what made lo2 read low one sample late on a fast
   recovery.
-- The switch current comes from one cell, scaled by the code. The power stage's
-  own table (wiring, shared wells) can be added under the code column.
+- The switch current comes from the power stage at codes 1, 6, 12 and 24 in
+  the model bench (from one cell, scaled by the code, in the design-time
+  table), with no wiring between the cells.
 - A switch turns on or off in one step after its delay. The drivers' edge rate
   is not modelled.
 - The clock has no jitter, and the clock gate and synchroniser have fixed
@@ -887,6 +891,8 @@ c_out_factor    cap_carea of the corner (1.0 typ, 1.1 slow, 0.9 fast)       C = 
 switch_rows     rows with the columns and quantities of                     ``Plant.table``
                 ``model/switch_table.csv``, all for this corner
 t_decide_ns     comparator decision time                                    ``Design.t_decide``
+t_logic_ns      clk_g to on[] of the top level, the routed controller's     ``Design.t_logic``
+                delay of the corner's timing corner plus the bridges
 trip_error_v    measured minus design trip point at vout, for hi, lo, lo1   ``Design.offset_hi`` to
                 and lo2                                                     ``offset_lo2``
 noise_v         rms input-referred noise per decision at vout (.noise)      ``Design.noise_v``
@@ -905,7 +911,7 @@ same as the plant of the typ table.
 11. Records
 ===========
 
-Three sweeps are too long for CI and run as make targets (``model/model.mk``)
+Four sweeps are too long for CI and run as make targets (``model/model.mk``)
 on the characterisation files of the five corners, which the make variable
 CHARACTERISATION lists. Each writes a record into ``doc/records/`` that names
 its command and its files, with the first digits of each file's SHA-256. Every
@@ -927,17 +933,23 @@ record-load-steps    ``doc/records/load_steps.rst``    1 mA to 2, 4, 8, 12 and 1
 record-input-step    ``doc/records/input_step.rst``    supply up by 100 mV in 1 ns and back after 1 µs, at
                                                        2 and 16 mA and eight clock phases: peak deviation
                                                        and recovery into 0.9 V ± 25 mV
+record-rows          ``doc/records/rows.rst``          the regulation and load-step benches' own sequences
+                                                       once, noise off, trip errors only: the model's figure
+                                                       for each row of the specification
 ===================  ================================  ====================================================
 
-Every record runs with the corner's noise and trip errors. The supply step
+Every record but record-rows runs with the corner's noise and trip errors. The supply step
 runs from 50 mV below the corner's supply to 50 mV above it, so that vin stays
 on the ±5 % grid of the switch table. A step from the corner's supply itself
 would need the table extrapolated by up to 50 mV.
 
-The records were run once on the test case alone, with two workers
-(``make records CHARACTERISATION=tests/cases/characterisation_typ.json``). The
-table below gives the time of each. A record of five corners takes about five
-times the CPU time.
+The records in ``doc/records/`` were made once with ``make records`` on the
+five files that ``make characterise`` wrote on this landing, two workers.
+Those files were made with the controller's d_cosim delay 1 ps shorter than
+the landed one. The table below gives the time of each record on the test
+case alone (``make records
+CHARACTERISATION=tests/cases/characterisation_typ.json``). The limit-cycle
+record of the five corners took 327 s of wall time.
 
 ===================  ==================  ===============
 Target               CPU time, typ (s)   Wall time (s)

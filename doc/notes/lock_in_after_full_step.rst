@@ -1,0 +1,40 @@
+=============================================
+hi and lo2 orbit after a full 1 to 16 mA step
+=============================================
+
+The model bench's transistor run at typ (extracted sense core, a settled 1 to
+16 mA step from a start precharged at 0.9 V) showed that vout does not settle
+after the step. After the first trough of 0.839 V it overshoots to 0.946 V,
+above the hi trip point, falls back to 0.836 V and keeps that orbit of about
+110 mV peak to peak with a period of about 50 ns. A copy of that deck run by
+hand to 700 ns kept the orbit for the whole 600 ns after the step (0.836 to
+0.946 V in every 25 ns window). A second copy with the controller's d_cosim
+delay at the earlier 0.2 ns gave the same orbit, so the routed controller delay
+of this landing did not cause it.
+
+Cause
+=====
+
+The recovery from the first trough overshoots past hi, so hi halves the code
+from about 16 to 8 switches, the undershoot that follows reaches lo2, and lo2
+and lo1 add nine switches again before the first additions have reached vout.
+The loop model reads the same first trough within 6.3 mV, but its recovery
+peaks at 0.929 V, below the hi trip point, so the orbit never starts in the
+model. Why the transistors overshoot 17 mV further was not traced. The lag of
+the lo2 tap on a fast-rising vout and the comparators' memory of their last
+decision, which the model leaves out (doc/loop_model.rst, section 9), are the
+first suspects. Only vout was saved in these runs.
+
+The rows of the specification do not catch it. The regulation bench reaches
+16 mA from 8 mA, whose overshoot at typ stays below hi (9.3 mV of ripple at
+16 mA), and the load-step bench measures the deepest trough, which the orbit
+repeats at the same depth as the first (63.4 mV).
+
+Fix
+===
+
+None yet. The orbit breaks the steady-ripple requirement at 16 mA when 16 mA
+is reached from a light load, and it is listed in signoff/pending
+(lock_in_after_full_step). A fix must keep hi from firing on the recovery, or
+keep the halving from setting off lo2, and it needs transistor runs, because
+the model does not show the orbit.

@@ -52,56 +52,67 @@ note in doc/notes/ or doc/comparator.rst.
 The table gives every row of the specification and of the project with its
 worst figure over the five corners (or the mismatch run where the row says
 so), its figure at the typical corner (tt, 1.2 V, 27 C), the worst figure of
-the previous landing, whose benches ran the schematic of the sense core, and
-the loop model's figure for the same case where it has one. Every bench of
-signoff/maedro.toml now runs the extracted netlist of the drawn sense core
-(Magic, capacitance only), so the first two columns are extracted figures.
-They come from `make check` in a clean clone of this landing (`signoff run`,
-whole, on signoff/maedro.toml and signoff/sense_core.toml). The schematic
-column comes from the same command on the previous landing (commit 0284982). The model figures
-come from `python3 model/loop.py report` with the chosen rules.
+an earlier landing whose benches ran the schematic of the sense core, and the
+loop model's worst figure for the same bench sequence. Every bench of
+signoff/maedro.toml runs the extracted netlist of the drawn sense core
+(Magic, capacitance only) and the controller with its routed clk to on[]
+delay, so the first two columns are extracted figures. They come from `make
+check` in a clean clone of this landing (`signoff run`, whole, on
+signoff/maedro.toml and signoff/sense_core.toml). The schematic column comes
+from the same command on commit 0284982. The model column comes from
+`make records` (doc/records/rows.rst) on the characterisation that the model
+bench wrote at each corner (`make characterise`, this landing), with the
+measured trip errors and no offset draws. The datasheet, doc/datasheet.rst,
+gives the same figures by corner.
 
-| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (previous landing) | Model, typ |
+| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (0284982) | Model, worst |
 |-----------------------------|-----------------|--------------------------|----------------|-------------------------|------------|
-| regulation_typ (8 mA)       | within ±25 mV   | +0.8 mV (typ)            | +0.8 mV        | +0.6 mV (typ)           | −0.7 mV    |
-| regulation (8 mA)           | within ±25 mV   | +6.1 mV (slow_hot)       | +0.8 mV        | −2.9 mV (fast_hot)      | −0.7 mV    |
-| dc_error_2ma                | within ±25 mV   | +6.8 mV (fast_hot)       | +0.5 mV        | +3.1 mV (fast_hot)      |            |
-| dc_error_16ma               | within ±25 mV   | +1.6 mV (fast_cold)      | +0.8 mV        | +2.6 mV (slow_cold)     | +0.7 mV    |
-| dc_error_2ma_mismatch       | within ±25 mV   | +9.7 mV (sample 1 of 10) |                | −8.1 mV (sample 5)      |            |
-| dc_error_16ma_mismatch      | within ±25 mV   | −13.0 mV (sample 9 of 10)|                | −9.9 mV (sample 5)      |            |
-| ripple_1ma                  | at most 40 mV   | 18.4 mV (fast_cold)      | 11.3 mV        | 18.3 mV (fast_cold)     | 8.0 mV     |
-| ripple_8ma                  | at most 40 mV   | 35.0 mV (slow_hot)       | 24.5 mV        | 25.0 mV (fast_hot)      | 9.4 mV     |
-| ripple_16ma                 | at most 40 mV   | 68.6 mV (fast_hot), missed | 9.3 mV       | 26.3 mV (fast_cold)     | 10.1 mV    |
-| ripple_without_fast_shift   | 0 captures      | 1 (fast_hot), missed     | 0              | 0                       | 0          |
-| ripple_stretch              | at most 20 mV   |                          | 24.5 mV, missed | 19.5 mV (typ)          |            |
-| undershoot                  | at most 120 mV  | 95.7 mV (slow_hot)       | 67.3 mV        | 92.8 mV (slow_hot)      | 62.6 mV    |
-| overshoot                   | at most 120 mV  | 113.8 mV (fast_cold)     | 104.3 mV       | 105.3 mV (typ)          | 66.3 mV    |
-| undershoot_stretch          | at most 90 mV   | 95.7 mV (slow_hot), missed | 67.3 mV      | 92.8 mV (slow_hot)      |            |
-| undershoot without FDR      | record          | 174.8 mV (slow_hot)      | 86.3 mV        | 174.5 mV (slow_hot)     | 101.4 mV   |
-| overshoot without FDR       | record          | 155.4 mV (slow_hot)      | 88.2 mV        | 155.5 mV (slow_hot)     | 140.2 mV   |
-| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         | 207 ns (slow_hot)       |            |
-| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.916 V        | 0.935 V (fast_cold)     |            |
+| regulation_typ (8 mA)       | within ±25 mV   | +0.7 mV (typ)            | +0.7 mV        | +0.6 mV (typ)           | +0.1 mV (typ) |
+| regulation (8 mA)           | within ±25 mV   | +2.0 mV (slow_hot)       | +0.7 mV        | −2.9 mV (fast_hot)      | +2.2 mV (slow_cold) |
+| dc_error_2ma                | within ±25 mV   | +6.5 mV (fast_hot)       | +0.5 mV        | +3.1 mV (fast_hot)      | +4.4 mV (slow_hot) |
+| dc_error_16ma               | within ±25 mV   | +1.7 mV (fast_cold)      | +0.8 mV        | +2.6 mV (slow_cold)     | +2.8 mV (fast_hot) |
+| dc_error_2ma_mismatch       | within ±25 mV   | +10.0 mV (sample 1 of 10)|                | −8.1 mV (sample 5)      |            |
+| dc_error_16ma_mismatch      | within ±25 mV   | −13.9 mV (sample 7 of 10)|                | −9.9 mV (sample 5)      |            |
+| ripple_1ma                  | at most 40 mV   | 18.5 mV (fast_cold)      | 11.2 mV        | 18.3 mV (fast_cold)     | 19.0 mV (fast_cold) |
+| ripple_8ma                  | at most 40 mV   | 33.4 mV (slow_cold)      | 24.3 mV        | 25.0 mV (fast_hot)      | 22.0 mV (slow_cold) |
+| ripple_16ma                 | at most 40 mV   | 68.7 mV (fast_hot), missed | 9.1 mV       | 26.3 mV (fast_cold)     | 15.9 mV (fast_cold) |
+| ripple_without_fast_shift   | 0 captures      | 2 (fast_hot), missed     | 0              | 0                       | 0          |
+| ripple_stretch              | at most 20 mV   |                          | 24.3 mV, missed | 19.5 mV (typ)          |            |
+| undershoot                  | at most 120 mV  | 96.9 mV (slow_hot)       | 67.3 mV        | 92.8 mV (slow_hot)      | 81.4 mV (slow_hot) |
+| overshoot                   | at most 120 mV  | 113.8 mV (fast_cold)     | 104.5 mV       | 105.3 mV (typ)          | 91.8 mV (typ) |
+| undershoot_stretch          | at most 90 mV   | 96.9 mV (slow_hot), missed | 67.3 mV      | 92.8 mV (slow_hot)      |            |
+| undershoot without FDR      | record          | 176.1 mV (slow_hot)      | 86.5 mV        | 174.5 mV (slow_hot)     | 171.3 mV (slow_hot) |
+| overshoot without FDR       | record          | 155.6 mV (slow_hot)      | 88.6 mV        | 155.5 mV (slow_hot)     | 187.9 mV (typ) |
+| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         | 207 ns (slow_hot)       | 207 ns (slow_hot) |
+| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.916 V        | 0.935 V (fast_cold)     | 0.927 V (fast_hot) |
 | powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                | 12.9 uA (fast_hot)      |            |
 | quiescent_current           | at most 600 uA  |                          | 416 uA         | 346 uA (typ)            |            |
-| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.915 V (slow_hot) | 0.910 / 0.913 V | 0.917 V (fast_cold) / 0.913 V (typ) | |
-| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.3 mV (fast_cold) / −1.4 mV (slow_hot) | +3.8 / +0.5 mV | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | |
+| model_agreement             | at most 15 mV   |                          | 6.3 mV (model 57.1, transistors 63.4 mV) |     |            |
+| controller_bench            | 0 mismatches    | 0 of 24775 cycles        |                |                         |            |
+| controller_reset            | 0 unknown       | 0                        |                |                         |            |
+| controller_routing          | 0 violations    | 0                        |                |                         |            |
+| controller_setup / _hold    | at least 0 ns   | +0.030 ns (slow) / +0.065 ns (fast) |     |                         |            |
+| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.912 V (typ) | 0.910 / 0.912 V | 0.917 V (fast_cold) / 0.913 V (typ) | |
+| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.3 mV (fast_cold) / +0.5 mV (typ) | +3.7 / +0.5 mV | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | |
 | comparator_decision (schematic comparator) | at most 0.9 ns | 0.806 ns (slow_cold) | 0.436 ns | 0.707 ns (slow_cold)  |            |
 | decision_drawn (drawn comparator, sense_core) | at most 0.9 ns | 0.885 ns (slow_cold) | 0.543 ns |                  |            |
 | trip_lo                     | within ±6 mV    | +1.0 mV (fast_hot)       | +0.5 mV        | −1.3 mV (slow_hot)      |            |
 | trip_hi / lo1 / lo2         | within ±6 mV    | −2.3 (slow_hot) / +1.5 (fast_hot) / +1.5 mV (fast_hot) | −1.5 / +0.5 / +0.2 mV | +2.7 (fast_cold) / −0.8 (slow_hot) / −1.7 mV (slow_cold) | |
-| model_agreement             | at most 15 mV   | open, no model bench yet |                |                         |            |
-| controller rows             | 0 / 0 / 0 ns    | open, no benches yet     |                |                         |            |
+| model_undershoot            | at most 120 mV  |                          |                |                         | 73.3 mV (slow_cold) |
+| controller_on_delay_slow / _typ / _fast | at most 0.771 / 0.521 / 0.356 ns | 0.770 / 0.520 / 0.355 ns | |          |            |
 
 The load-step rows come from a sequence with releases 20 and 27.5 ns after a
 rise and rises 17.5 and 27.5 ns after a release, which the loop model's dwell
-sweep found worst, besides the settled steps. The model reads that release
-lower than the transistors (doc/loop_model.rst, section 9). The 16 mA ripple
-window starts 100 ns after its step (doc/notes/step_sets_off_hi.rst). The drawn
-comparator's own decision row, decision_drawn, runs the comparator cell that
-layout/sense_core.tcl writes with its ports labelled. The controller's timing
-check, outside the rows until its flow run exists, gives +0.111 ns of setup
-slack at slow and +0.072 ns of hold slack at fast (`make timing`,
-doc/controller_timing.rst). The crossed corners are in doc/crossed_corners.rst.
+sweep found worst, besides the settled steps. The 16 mA ripple window starts
+100 ns after its step (doc/notes/step_sets_off_hi.rst). The model bench
+compares the model's and the transistors' undershoot for one settled 1 to
+16 mA step at typ. The model read 3.9 to 13.0 mV less than the transistors at
+the five corners in `make characterise`, so it is optimistic. After that
+step the transistors keep an orbit of hi and lo2 moves of about 110 mV at typ,
+which the model does not show and the rows do not catch
+(doc/notes/lock_in_after_full_step.rst, listed in signoff/pending). The
+controller figures come from its cocotb bench and reset test in Icarus and its
+run through the kit's stock OpenROAD flow (doc/controller_timing.rst).
 
 ## 3. Commands
 
@@ -153,28 +164,31 @@ calls `make check`.
 
 ## 5. Run time
 
-The CPU time of each bench run, one ngspice thread a run, is given below from
-the same `make check` in a clean clone on the 8-core machine (ngspice's total
-analysis time). The two configurations run at the same time.
+The time of each bench run, one ngspice thread a run, is given below from the
+same `make check` in a clean clone on the 8-core machine (ngspice's total
+analysis time, or the wall time of a command bench). The two configurations
+run at the same time.
 
 | Bench              | Simulated | Runs                       | CPU time a run   |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 870 ns    | 5 corners                  | 15.6 to 18.4 min |
-| loadstep           | 800 ns    | 5 corners                  | 12.0 to 15.0 min |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 6.1 to 8.1 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 5.1 to 5.2 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 10.5 to 11.9 min |
-| quiescent          | 360 ns    | typ                        | 5.6 min          |
-| trip               | 880 ns    | 5 corners                  | 6.3 to 7.9 min   |
-| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 7.7 to 9.0 min   |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 0.8 min          |
+| regulation         | 870 ns    | 5 corners                  | 13.7 to 16.4 min |
+| loadstep           | 800 ns    | 5 corners                  | 13.5 to 16.2 min |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 5.5 to 8.0 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 6.9 to 7.2 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 10.4 to 12.3 min |
+| quiescent          | 360 ns    | typ                        | 7.2 min          |
+| trip               | 880 ns    | 5 corners                  | 6.6 to 8.1 min   |
+| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 7.4 to 8.3 min   |
+| model              | five decks, 40 to 230 ns | typ         | 7.7 min (wall)   |
+| model_step         | switch sweeps and the model | 5 corners, and the fault | 1.0 to 1.1 min (wall) |
+| flow               | OpenROAD flow | once                   | 5.4 min (wall)   |
+| controller, reset  | Icarus    | once each, and the fault   | under 0.3 min    |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 1.0 min          |
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
 | comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
 
-Every bench of signoff/maedro.toml now runs the extracted sense core. The
-whole of .ci/run took 2559 s (43 min) of wall time, above the 30 minute aim
-(signoff/pending, ci_time). An earlier clean-clone run of this landing, before
-the layout script was tidied to the same geometry, took 2396 s and gave the
-same figures. The five regulation and five load-step runs are the longest
-chains, and the ten mismatch samples and the trip runs fill the cores beside
-them.
+The whole of .ci/run took 2738 s (46 min) of wall time, above the 30 minute
+aim (signoff/pending, ci_time). Two hand runs of one ngspice thread each ran
+beside it for part of that time. The five regulation and five load-step runs
+are the longest chains, and the ten mismatch samples and the trip runs fill the
+cores beside them.
