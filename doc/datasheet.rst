@@ -112,7 +112,7 @@ errors and without offset draws or noise. Every figure is untrimmed.
    * - Mean error at 8 mA (regulation bench)
      - ±25 mV
      - −2.9 mV (fast_hot)
-     - +2.0 mV (slow_hot)
+     - −2.0 mV (fast_hot)
      - +2.2 mV (slow_cold)
    * - Ripple at 1 mA
      - 40 mV
@@ -361,7 +361,9 @@ A supply step up of 100 mV in 1 ns at 16 mA raises vout past hi at the slow
 corners. hi then halves the code, and the undershoot that follows sets off lo2.
 At slow_cold four of the eight clock phases leave the loop in a lasting orbit
 of hi and lo2 moves, 0.834 to 0.947 V, until the supply steps back (loop
-model). This case is listed as open in signoff/pending. The undershoot of the
+model). One transistor run at one of those phases (extracted core, settled at
+16 mA, run by hand) kept an orbit of 0.821 to 0.949 V for the 500 ns to its
+end. This case is listed as open in signoff/pending. The undershoot of the
 record is the deepest excursion after the step up, which is why it is
 negative.
 
@@ -392,8 +394,11 @@ signoff/sense_core.toml.
 
 Run outside CI, once each: the model bench at every corner (``make
 characterise``), the records of section 9 (``make records``), the plots of
-section 6 (``make plots``), and the crossed corners of doc/crossed_corners.rst
-(``make -j2 crossed``, on the schematic sense core of an earlier landing).
+section 6 (``make plots``), the crossed corners of doc/crossed_corners.rst
+(``make -j2 crossed``, on the schematic sense core of an earlier landing), and
+three copies of transistor decks run by hand: the model bench's step at typ to
+700 ns, the same step with the earlier controller delay, and the supply step
+at slow_cold.
 
 Not run or not covered:
 
@@ -410,5 +415,5 @@ Not run or not covered:
   delay.
 - The flow's LVS fails as installed and was not run. Its DRC reported density
   and fill errors only, which chip-level fill covers.
-- Supply steps are run on the model alone, where only the switch current
-  follows vin.
+- Supply steps are run on the model, where only the switch current follows
+  vin, and once on the transistors at slow_cold, by hand.

@@ -304,7 +304,10 @@ marked pending is listed in signoff/pending until it exists.
      - Model's input-step record. A supply step up of 100 mV in 1 ns at
        16 mA leaves the loop at slow_cold in a hi and lo2 orbit of 0.834 to
        0.947 V at four of eight clock phases (doc/records/input_step.rst).
-     - Open, shown in the model only
+       One transistor run at one of those phases kept an orbit of 0.821 to
+       0.949 V for the 500 ns to its end.
+     - Breaks steady ripple at 16 mA after a supply step
      - None yet, listed in signoff/pending.
-     - ``make records``, once.
+     - ``make records``, once; one transistor run by hand at slow_cold
+       (extracted core, 1 µs).
 

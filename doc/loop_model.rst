@@ -430,7 +430,7 @@ every capture brings the worst release to 97.5 mV and every step overshoot to
 or without held on rule d, then stops the rise from overfilling the code. On
 the transistors, where the lo2 tap lags a rising vout, the two-capture guard
 is what brought the release at typ from 127 mV to about 100 mV
-(doc/notes/release_after_dwell.rst). The transistors also ruled held out.
+(doc/notes/release_after_dwell.rst). The transistors also ruled out the held option.
 Ended when lo fell, it stalled vout between lo2 and lo at slow_hot and 16 mA,
 and the loop cycled through lo2 and hi with 54 mV of ripple (regulation bench,
 schematic). Ended when lo1 fell, it left one mismatch sample settled 45.8 mV

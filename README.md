@@ -68,7 +68,7 @@ gives the same figures by corner.
 | Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (0284982) | Model, worst |
 |-----------------------------|-----------------|--------------------------|----------------|-------------------------|------------|
 | regulation_typ (8 mA)       | within ±25 mV   | +0.7 mV (typ)            | +0.7 mV        | +0.6 mV (typ)           | +0.1 mV (typ) |
-| regulation (8 mA)           | within ±25 mV   | +2.0 mV (slow_hot)       | +0.7 mV        | −2.9 mV (fast_hot)      | +2.2 mV (slow_cold) |
+| regulation (8 mA)           | within ±25 mV   | −2.0 mV (fast_hot)       | +0.7 mV        | −2.9 mV (fast_hot)      | +2.2 mV (slow_cold) |
 | dc_error_2ma                | within ±25 mV   | +6.5 mV (fast_hot)       | +0.5 mV        | +3.1 mV (fast_hot)      | +4.4 mV (slow_hot) |
 | dc_error_16ma               | within ±25 mV   | +1.7 mV (fast_cold)      | +0.8 mV        | +2.6 mV (slow_cold)     | +2.8 mV (fast_hot) |
 | dc_error_2ma_mismatch       | within ±25 mV   | +10.0 mV (sample 1 of 10)|                | −8.1 mV (sample 5)      |            |
