@@ -24,7 +24,7 @@ test: rtl
 # Sign-off: every configuration, whole and at the same time, then the open
 # items
 # ---------------------------------------------------------------------------
-check: rtl rtl-lint test timing layout
+check: rtl rtl-lint test layout
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

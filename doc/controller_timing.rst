@@ -131,7 +131,8 @@ chip-level fill covers, so metal fill is off.
 
 ``make timing`` keeps the earlier quick check without placement or wires
 (``flow/controller_timing.tcl``: +0.111 ns setup at slow, +0.072 ns hold at
-fast). It has no output budget.
+fast, on an earlier landing). It has no output budget and is no longer part of
+``make check``.
 
 4. Loop latency
 ===============

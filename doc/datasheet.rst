@@ -144,7 +144,8 @@ errors and without offset draws or noise. Every figure is untrimmed.
      - 105.3 mV (typ)
      - 113.8 mV (fast_cold)
      - 91.8 mV (typ)
-   * - Undershoot and overshoot with the 3 and 6 shifts off (record)
+   * - Undershoot and overshoot with the 3 and 6 shifts off (record, from a
+       16 mA stretch that has not always settled, signoff/pending)
      - none
      - 174.5 and 155.5 mV (slow_hot)
      - 176.1 and 155.6 mV (slow_hot)
@@ -267,7 +268,8 @@ fast_hot   107                0.934              102          0.927
 With en low the analog blocks draw 12.9 µA at fast_hot (powerdown bench, vout
 held at 0 V by the load). An en pulse low for 20 ns while regulating peaks at
 0.917 V at 1 mA and fast_cold and recovers to +6.3 mV of mean error, and at
-16 mA and typ peaks at 0.912 V (glitch benches, extracted core).
+16 mA and typ peaks at 0.912 V (glitch benches, extracted core). Both figures
+come from ``make check`` of this landing.
 
 6. Load step, ripple and wake
 =============================

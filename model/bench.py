@@ -410,29 +410,35 @@ def comparator_noise(env, folder, lo_error, t_decide_ns):
 # ---------------------------------------------------------------------------
 # Transistor load step
 # ---------------------------------------------------------------------------
-def step_deck(env, vdd):
+def macro_deck(env, vdd, title, en_ns, profile, start_v, stop_ns, control):
+    """The macro on the bench's supply, clock, reference and 2 nF, with a load
+    profile in mA (PWL points) cut below 0.3 V and vout starting at start_v.
+    vout is written to vout.raw for the datasheet plots."""
     top = inline(ROOT / "spice" / "maedro.spice", netlist_cells(env["SIGNOFF_NETLIST"]))
-    t_up = STEP_AT_NS
-    return (deck_head(env, "model bench: 1 to 16 mA step on the transistors") + top
-            + f".param vdd={vdd}\n" + sources(scenarios.BENCH_EN_NS) + f"""Vfdr   fdrsrc 0   {vdd}
+    return (deck_head(env, title) + top + f".param vdd={vdd}\n" + sources(en_ns) + f"""Vfdr   fdrsrc 0   {vdd}
 Rfdr   fdrsrc fdr_en 200
 XDUT   vin 0 vout vref clk en fdr_en maedro
 XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
-Vprof  prof   0   PWL(0 1 {t_up:g}n 1 {t_up + 1:g}n 16)
+Vprof  prof   0   PWL({profile})
 Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
-.ic v(vout)=0.9
+.ic v(vout)={start_v:g}
 .save v(vout)
-.tran 250p {STEP_STOP_NS:g}n
-
-* vout is kept for the datasheet plots
+.tran 250p {stop_ns:g}n
 .control
 run
-meas tran low min v(vout) from={t_up:g}n to={STEP_STOP_NS:g}n
-set filetype=ascii
-write step.raw v(vout)
+{control}set filetype=ascii
+write vout.raw v(vout)
 .endc
 .end
 """)
+
+
+def step_deck(env, vdd):
+    t_up = STEP_AT_NS
+    return macro_deck(env, vdd, "model bench: 1 to 16 mA step on the transistors",
+                      scenarios.BENCH_EN_NS, f"0 1 {t_up:g}n 1 {t_up + 1:g}n 16",
+                      loop.TARGET_V, STEP_STOP_NS,
+                      f"meas tran low min v(vout) from={t_up:g}n to={STEP_STOP_NS:g}n\n")
 
 
 def transistor_undershoot(env, folder):

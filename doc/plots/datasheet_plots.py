@@ -5,7 +5,7 @@
 """Write doc/plots/datasheet_step.png and doc/plots/datasheet_wake.png.
 
 The load step is read from the transistor run of the model bench at typ
-(step/step.raw in its run folder). The wake and the 8 mA orbit are run here on
+(step/vout.raw in its run folder). The wake and the 8 mA orbit are run here on
 the transistors, with the header and the netlist of that same run folder, and
 the loop model runs both sequences from the characterisation in that folder.
 """
@@ -66,24 +66,10 @@ def read_raw(path):
 # Transistor wake run
 # ---------------------------------------------------------------------------
 def wake_deck(env, vdd):
-    top = bench.inline(ROOT / "spice" / "maedro.spice", bench.netlist_cells(env["SIGNOFF_NETLIST"]))
-    return (bench.deck_head(env, "datasheet: wake at 2 mA, then 8 mA") + top
-            + f".param vdd={vdd}\n" + bench.sources(WAKE_EN_NS) + f"""Vfdr   fdrsrc 0   {vdd}
-Rfdr   fdrsrc fdr_en 200
-XDUT   vin 0 vout vref clk en fdr_en maedro
-XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
-Vprof  prof   0   PWL(0 {WAKE_LOAD_MA} {ORBIT_AT_NS:g}n {WAKE_LOAD_MA} {ORBIT_AT_NS + 1:g}n {ORBIT_MA})
-Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
-.ic v(vout)=0
-.save v(vout)
-.tran 250p {WAKE_STOP_NS:g}n
-.control
-run
-set filetype=ascii
-write wake.raw v(vout)
-.endc
-.end
-""")
+    profile = (f"0 {WAKE_LOAD_MA} {ORBIT_AT_NS:g}n {WAKE_LOAD_MA} "
+               f"{ORBIT_AT_NS + 1:g}n {ORBIT_MA}")
+    return bench.macro_deck(env, vdd, "datasheet: wake at 2 mA, then 8 mA", WAKE_EN_NS,
+                            profile, 0.0, WAKE_STOP_NS, "")
 
 
 # ---------------------------------------------------------------------------
@@ -109,7 +95,7 @@ def main(argv=None):
     out = Path(args.out)
 
     # load step
-    step = read_raw(run / "step" / "step.raw")
+    step = read_raw(run / "step" / "vout.raw")
     model = scenarios.sequence(plant, design, [(bench.STEP_AT_NS, 16)], keep=True)["trace"]
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.plot([t * 1e9 - bench.STEP_AT_NS for t in step["time"]], step["v(vout)"],
@@ -129,7 +115,7 @@ def main(argv=None):
     # wake and 8 mA orbit
     folder = run.parent / "datasheet_wake"
     bench.run_deck(folder, "wake", wake_deck(env, data["vdd_v"]))
-    wake = read_raw(folder / "wake.raw")
+    wake = read_raw(folder / "vout.raw")
     load = loop.Load.steps(WAKE_LOAD_MA * 1e-3, [(ORBIT_AT_NS, ORBIT_MA * 1e-3)])
     model = loop.simulate(plant, design, load, WAKE_STOP_NS, v_start=0.0, en_start=0,
                           en_edges=(WAKE_EN_NS,))

@@ -117,17 +117,18 @@ run through the kit's stock OpenROAD flow (doc/controller_timing.rst).
 ## 3. Commands
 
 `make check` builds the controller library from source, lints the RTL
-(Verilator, Icarus, Yosys), runs the unit tests, times the controller, draws
-and extracts the sense core, runs `signoff run` whole on every configuration
-in signoff/ at the same time, and prints signoff/pending. The other targets
-are listed below.
+(Verilator, Icarus, Yosys), runs the unit tests, draws and extracts the sense
+core, runs `signoff run` whole on every configuration in signoff/ at the same
+time, and prints signoff/pending. signoff runs the controller's bench, reset
+test and flow as benches of signoff/maedro.toml. The other targets are listed
+below.
 
 | Target          | Action                                                                 |
 |-----------------|------------------------------------------------------------------------|
 | `make check`    | the sign-off above, which CI runs                                      |
 | `make demo`     | regulation run at typ with a plot of vout and the code                 |
 | `make layout`   | the sense core and comparator GDS in build/layout, and the extracted netlist |
-| `make timing`   | controller synthesis and setup and hold at slow and fast               |
+| `make timing`   | quick controller synthesis and timing without placement, outside CI    |
 | `make model`    | tables and plots of the loop model from its design-time switch table   |
 | `make flow`     | the controller through the kit's OpenROAD flow, slow, typ and fast     |
 | `make characterise` | the model bench at every corner, into build/characterisation      |
