@@ -273,8 +273,8 @@ marked pending is listed in signoff/pending until it exists.
        netlist
      - The move is computed in always_comb.
      - Controller bench (row controller_bench, directed sequence
-       held_after_exit), 3082 mismatches over 24775 cycles before the fix
-       and none after.
+       held_after_exit). Run by hand on the RTL before the fix it gave 3082
+       mismatches over 24775 cycles, and none after it in make check.
    * - 25
      - Controller's flow run. Routed without an output budget, the slowest
        on[] bit took 1.45 ns from the clk port at slow and 0.61 ns at fast,

@@ -188,8 +188,10 @@ run at the same time.
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
 | comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
 
-The whole of .ci/run took 2738 s (46 min) of wall time, above the 30 minute
-aim (signoff/pending, ci_time). Two hand runs of one ngspice thread each ran
-beside it for part of that time. The five regulation and five load-step runs
+The whole of .ci/run took 3029 s (50 min) of wall time on a clean clone of
+2ed4ace, above the 30 minute aim (signoff/pending, ci_time). An earlier
+clean-clone run of fe992a9, with two hand runs of one ngspice thread each
+beside it for part of the time, took 2738 s and gave the same figures. The
+times in the table come from that earlier run. The five regulation and five load-step runs
 are the longest chains, and the ten mismatch samples and the trip runs fill the
 cores beside them.
