@@ -67,6 +67,8 @@ class Params:
     quiet:      int  = 0
     hi_guard:   bool = True      # the guard also holds rule a
     windup:     bool = True      # rule d may add while a fast up-move's excursion lasts
+    hi_hold:    int  = 0         # captures after rule a that ignore hi
+    take_back:  int  = 0         # switches removed when vout first crosses up after rule b or c
 
     def __post_init__(self):
         if not 1 <= self.n_i <= 4:
@@ -79,6 +81,10 @@ class Params:
             raise ValueError("guard must be 0 to 3")
         if not 0 <= self.quiet <= 3:
             raise ValueError("quiet must be 0 to 3")
+        if not 0 <= self.hi_hold <= 3:
+            raise ValueError("hi_hold must be 0 to 3")
+        if not 0 <= self.take_back <= 6:
+            raise ValueError("take_back must be 0 to 6")
 
 
 @dataclass(frozen=True)
@@ -101,13 +107,16 @@ class State:
     guard:     int = 0
     quiet:     int = 0
     held:      int = 0
+    hi_wait:   int = 0
+    owed:      int = 0
     sync1:     int = 0
     sync2:     int = 0
+    sync3:     int = 0
     rule:      str = ""      # rule that acted on this edge, for counting only
 
 
 RESET = State()
-FAST_RULES = ("a", "b", "c")
+FAST_RULES = ("a", "b", "c", "t")
 
 
 def saturate(code):
@@ -133,9 +142,9 @@ def next_state(state, inputs, params):
     if not inputs.rst_n:
         return RESET
 
-    # reset synchroniser: registers act from the third edge after rst_n rises
-    if not state.sync2:
-        return replace(RESET, sync1=1, sync2=state.sync1)
+    # reset synchroniser: registers act from the fourth edge after rst_n rises
+    if not state.sync3:
+        return replace(RESET, sync1=1, sync2=state.sync1, sync3=state.sync2)
 
     hi, lo, lo1, lo2, fdr = inputs.hi, inputs.lo, inputs.lo1, inputs.lo2, inputs.fdr_en
     code, wake, ramp, rule = state.code, state.wake, state.ramp, ""
@@ -153,12 +162,14 @@ def next_state(state, inputs, params):
     # normal rules, first that applies
     else:
         wake = 0
-        if hi and fdr and not (params.hi_guard and state.guard):
+        if hi and fdr and not (params.hi_guard and state.guard) and not state.hi_wait:
             code, rule = hi_target(code, params.hi_move), "a"
         elif lo2 and fdr and not state.guard:
             code, rule = saturate(code + 6), "b"
         elif lo1 and fdr and state.lo1_armed:
             code, rule = saturate(code + 3), "c"
+        elif not lo and fdr and state.owed:
+            code, rule = saturate(code - params.take_back), "t"
         elif state.div == params.n_i - 1 and not state.quiet and not (
                 lo and state.held and not params.windup):
             code, rule = saturate(code + (1 if lo else -1)), "d"
@@ -170,12 +181,20 @@ def next_state(state, inputs, params):
     else:
         lo1_armed = state.lo1_armed
 
+    if rule in ("b", "c"):
+        owed = int(params.take_back > 0)
+    elif rule in ("a", "t", "exit"):
+        owed = 0
+    else:
+        owed = state.owed
+
     return State(code=code, wake=wake, lo1_armed=lo1_armed,
                  div=(state.div + 1) % params.n_i, ramp=ramp,
                  guard=params.guard if rule in ("a", "b", "exit") else max(0, state.guard - 1),
-                 quiet=params.quiet if rule in ("a", "b", "c", "exit") else max(0, state.quiet - 1),
+                 quiet=params.quiet if rule in ("a", "b", "c", "t", "exit") else max(0, state.quiet - 1),
                  held=int(bool(lo1) and (state.held or rule in ("b", "c"))),
-                 sync1=1, sync2=1, rule=rule)
+                 hi_wait=params.hi_hold if rule == "a" else max(0, state.hi_wait - 1),
+                 owed=owed, sync1=1, sync2=1, sync3=1, rule=rule)
 
 
 # ---------------------------------------------------------------------------
@@ -190,11 +209,13 @@ class Design:
     tap_1:      int   = 83
     tap_2:      int   = 85
     early_exit: bool  = True
-    hi_move:    str   = "half_min3"
+    hi_move:    str   = "down6"
     guard:      int   = 2
     quiet:      int   = 2
     hi_guard:   bool  = False
     windup:     bool  = True
+    hi_hold:    int   = 0
+    take_back:  int   = 3
     offset_hi:  float = 0.0
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
@@ -222,7 +243,8 @@ class Design:
     def controller(self):
         return Params(n_i=self.n_i, m=self.m, early_exit=self.early_exit,
                       hi_move=self.hi_move, guard=self.guard, quiet=self.quiet,
-                      hi_guard=self.hi_guard, windup=self.windup)
+                      hi_guard=self.hi_guard, windup=self.windup,
+                      hi_hold=self.hi_hold, take_back=self.take_back)
 
     @property
     def next_edge_capture(self):
@@ -231,7 +253,7 @@ class Design:
 
 def running_state(code):
     """Out of reset and out of the wake ramp, as after a long settled run."""
-    return replace(RESET, code=code, wake=0, sync1=1, sync2=1)
+    return replace(RESET, code=code, wake=0, sync1=1, sync2=1, sync3=1)
 
 
 # ---------------------------------------------------------------------------
@@ -555,7 +577,7 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
         # clk rising, passed by the gate when en was high at its setup time
         if kind == "clock":
             if en_at(time - design.t_gate):
-                if design.next_edge_capture and (sampled or not state.sync2):
+                if design.next_edge_capture and (sampled or not state.sync3):
                     capture(time)
                 sample = decide(v)
                 sampled = True

@@ -38,16 +38,24 @@ module controller #(
     // Reset synchroniser
     // -----------------------------------------------------------------------
 
+    // The ladder taps float up to vout while en is low and take several ns
+    // to recover, so the evaluation that the clock gate starts first after
+    // en rises can read vout tens of mV high. A third stage keeps the
+    // registers in reset until the capture that reads the evaluation of the
+    // third edge, which starts at least two periods after en.
     logic reset_meta;
+    logic reset_wait;
     logic reset_sync_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta   <= 1'b0;
+            reset_wait   <= 1'b0;
             reset_sync_n <= 1'b0;
         end else begin
             reset_meta   <= 1'b1;
-            reset_sync_n <= reset_meta;
+            reset_wait   <= reset_meta;
+            reset_sync_n <= reset_wait;
         end
     end
 
@@ -63,12 +71,17 @@ module controller #(
     // A fast move reaches vout about 2.9 ns after its sample, so the
     // one-switch rule would still act on the stale error of the next two
     // samples. quiet holds it off for those two captures. The guard holds
-    // lo2 off for two captures after a six-switch move or a halving, since
-    // the lagging tap can still read below lo2 one sample later, but hi
-    // acts on every capture, so that a release soon after a rise is cut
-    // again before the first cut has reached vout.
+    // lo2 off for two captures after a six-switch move, since the lagging
+    // tap can still read below lo2 one sample later, but hi acts on every
+    // capture, so that a release soon after a rise is cut again before the
+    // first cut has reached vout.
+    // A fast up-move is sized for the droop it sees, and the register keeps
+    // adding while vout recovers, so the code crosses the target well above
+    // the load. owed remembers a lo1 or lo2 move, and the first capture with
+    // lo low takes three switches back.
     logic                  wake_done;
     logic                  lo1_spent;
+    logic                  owed;
     logic [1:0]            guard;
     logic [1:0]            quiet;
     logic [DIV_WIDTH-1:0]  div;
@@ -80,8 +93,8 @@ module controller #(
         MOVE_DOWN1,
         MOVE_UP3,
         MOVE_UP6,
-        MOVE_DOWN6,
-        MOVE_HALF
+        MOVE_DOWN3,
+        MOVE_DOWN6
     } move_t;
 
     move_t move;
@@ -99,11 +112,13 @@ module controller #(
         if (!wake_done)
             return MOVE_DOWN6;
         if (hi_in && fdr_en)
-            return MOVE_HALF;
+            return MOVE_DOWN6;
         if (lo2_in && fdr_en && guard == 2'd0)
             return MOVE_UP6;
         if (lo1_in && fdr_en && !lo1_spent)
             return MOVE_UP3;
+        if (!lo_in && fdr_en && owed)
+            return MOVE_DOWN3;
         if (div == DIV_LAST && quiet == 2'd0) begin
             if (lo_in)
                 return MOVE_UP1;
@@ -118,8 +133,8 @@ module controller #(
     always_comb move = move_for(hi, lo, lo1, lo2);
 
     assign wake_exit = !wake_done && move == MOVE_DOWN6;
-    assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6 || move == MOVE_HALF;
-    assign fast_move = six_move || move == MOVE_UP3;
+    assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6;
+    assign fast_move = six_move || move == MOVE_UP3 || move == MOVE_DOWN3;
 
     // -----------------------------------------------------------------------
     // Next code
@@ -130,47 +145,39 @@ module controller #(
     // gates of the select in front of the shift muxes.
     logic ramping;
     logic ramp_step;
-    logic half_allowed;
+    logic hi_allowed;
     logic six_allowed;
     logic three_allowed;
+    logic back_allowed;
     logic one_allowed;
 
     assign ramping       = !wake_done;
     assign ramp_step     = ramp == RAMP_LAST;
-    assign half_allowed  = wake_done && fdr_en;
+    assign hi_allowed    = wake_done && fdr_en;
     assign six_allowed   = wake_done && fdr_en && guard == 2'd0;
     assign three_allowed = wake_done && fdr_en && !lo1_spent;
+    assign back_allowed  = wake_done && fdr_en && owed;
     assign one_allowed   = wake_done && div == DIV_LAST && quiet == 2'd0;
 
     logic six_taken;
     logic fast_taken;
-    logic sel_half;
     logic sel_up6;
     logic sel_down6;
     logic sel_up3;
+    logic sel_down3;
     logic sel_up1;
     logic sel_down1;
 
-    assign six_taken  = (half_allowed && hi) || (six_allowed && lo2);
-    assign fast_taken = six_taken || (three_allowed && lo1);
-    assign sel_half   = half_allowed && hi;
+    assign six_taken  = (hi_allowed && hi) || (six_allowed && lo2);
+    assign fast_taken = six_taken || (three_allowed && lo1) || (back_allowed && !lo);
     assign sel_up6    = six_allowed && !hi && lo2;
-    assign sel_down6  = ramping && (hi || !lo1);
+    assign sel_down6  = (ramping && (hi || !lo1)) || (hi_allowed && hi);
     assign sel_up3    = three_allowed && lo1 && !six_taken;
+    assign sel_down3  = back_allowed && !lo && !six_taken && !(three_allowed && lo1);
     assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (one_allowed && lo && !fast_taken);
     assign sel_down1  = one_allowed && !lo && !fast_taken;
-    // hi takes the code to min(code / 2, code - 3), which bit i of the
-    // thermometer code gives as on[2i + 1] & on[i + 3]
-    logic [23:0] half;
-    logic [23:0] on_next;
 
-    for (genvar i = 0; i < 24; i++) begin : gen_half
-        if (i < 12) begin : gen_low
-            assign half[i] = on[2*i + 1] & on[i + 3];
-        end else begin : gen_high
-            assign half[i] = 1'b0;
-        end
-    end
+    logic [23:0] on_next;
 
     // A thermometer bit can only rise on an up-move and only fall on a
     // down-move, so a bit keeps its value unless a move of its own sense
@@ -182,8 +189,8 @@ module controller #(
                    | ({24{sel_up3}}   & {on[20:0], 3'b111})
                    | ({24{sel_up6}}   & {on[17:0], 6'b111111});
     assign fall    = ({24{sel_down1}} & ~{1'b0, on[23:1]})
-                   | ({24{sel_down6}} & ~{6'b000000, on[23:6]})
-                   | ({24{sel_half}}  & ~half);
+                   | ({24{sel_down3}} & ~{3'b000, on[23:3]})
+                   | ({24{sel_down6}} & ~{6'b000000, on[23:6]});
     assign on_next = (on & ~fall) | (~on & rise);
 
     // -----------------------------------------------------------------------
@@ -200,6 +207,7 @@ module controller #(
             on        <= '0;
             wake_done <= 1'b0;
             lo1_spent <= 1'b0;
+            owed      <= 1'b0;
             guard     <= '0;
             quiet     <= '0;
             div       <= '0;
@@ -208,6 +216,8 @@ module controller #(
             on        <= on_next;
             wake_done <= wake_done || wake_exit;
             lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
+            owed      <= (move == MOVE_UP3 || move == MOVE_UP6)
+                      || (owed && move != MOVE_DOWN6 && move != MOVE_DOWN3);
             guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
             div       <= (div == DIV_LAST) ? '0 : div + 1'b1;

@@ -23,8 +23,8 @@ PARAMETERS = Path("build/rtl/controller_parameters.spice")
 VDD = 1.2
 PERIOD_NS = 2.5
 EDGE0_NS = 3.025
-EN_RISE_NS = (6.25, EDGE0_NS + 123 * PERIOD_NS + 0.725)
-EN_LOW_LAST = (1, 123)
+EN_RISE_NS = (3.75, EDGE0_NS + 122 * PERIOD_NS + 0.725)
+EN_LOW_LAST = (0, 122)
 LAST_EDGE = 164
 EXIT_LO1_EDGE = 69
 EXIT_HI_EDGE = 159
@@ -37,6 +37,7 @@ JUMP_EDGES = {
     "exit_lo1_jump":    69,
     "exit_guard_jump":  70,
     "lo1_spent_jump":   74,
+    "back_jump":        77,
     "lo1_rearm_jump":   80,
     "lo2_jump":         86,
     "lo2_guard_jump":   87,
@@ -179,7 +180,7 @@ def test_first_switch_after_reset_release(smoke):
     # release on the second capture edge, then one switch after M more
     m = smoke["m"]
     for name, en_rise, edge in zip(("first_on", "rewake_first_on"), EN_RISE_NS, EN_LOW_LAST):
-        expected = EDGE0_NS + (edge + 2 + m) * PERIOD_NS + LATENCY_NS - en_rise
+        expected = EDGE0_NS + (edge + 3 + m) * PERIOD_NS + LATENCY_NS - en_rise
         assert measure(smoke, name) * 1e9 == pytest.approx(expected, abs=TOLERANCE_NS)
 
 
@@ -212,9 +213,9 @@ def test_bit_order(smoke):
     assert measure(smoke, "on0_ramp") == pytest.approx(VDD, abs=0.01)
     on23_ramp = VDD if codes[68] == 24 else 0.0
     assert measure(smoke, "on23_ramp") == pytest.approx(on23_ramp, abs=0.01)
-    assert codes[89] == 24
-    assert measure(smoke, "on21_full") == pytest.approx(VDD, abs=0.01)
-    assert measure(smoke, "on23_full") == pytest.approx(VDD, abs=0.01)
+    assert codes[89] == 20
+    assert measure(smoke, "on19_top") == pytest.approx(VDD, abs=0.01)
+    assert measure(smoke, "on20_top") == pytest.approx(0.0, abs=0.01)
 
 
 def test_reset_is_asynchronous(smoke):
@@ -224,10 +225,11 @@ def test_reset_is_asynchronous(smoke):
 
 
 def test_model_known_answers(smoke):
-    # the rules for N_I = 2, M = 8 on the same inputs. The guard holds lo2 on
-    # edge 88 after the six-move of edge 86, and lo2 on edge 89 saturates
-    # the code at 24. The first hi edge takes 24 to min(24 // 2, 24 - 3) = 12
-    # and the second, which the guard does not hold, to min(6, 9) = 6.
+    # the rules for N_I = 2, M = 8 on the same inputs. Each lo1 move is taken
+    # back by three on the first edge with lo low (77, 84, 91). The guard
+    # holds lo2 on edge 88 after the six-move of edge 86, and lo2 on edge 89
+    # adds six more. Each hi edge removes six, and the guard does not hold
+    # the second.
     codes = model_codes(smoke["trace"], 2, 8)
     assert codes[:12] == [0] * 11 + [1]
     assert codes[19] == 2
@@ -237,10 +239,11 @@ def test_model_known_answers(smoke):
         "exit_lo1_jump":    -6,
         "exit_guard_jump":  3,
         "lo1_spent_jump":   0,
+        "back_jump":        -3,
         "lo1_rearm_jump":   3,
         "lo2_jump":         6,
         "lo2_guard_jump":   3,
-        "hi_jump":          -12,
+        "hi_jump":          -6,
         "hi_guard_jump":    -6,
         "fdr_off_lo2_jump": 0,
         "fdr_off_lo2_next": 1,
@@ -248,8 +251,8 @@ def test_model_known_answers(smoke):
         "fdr_off_hi_next":  0,
         "exit_hi_jump":     -4,
     }
-    assert codes[89] == 24
-    assert codes[120] == 4
+    assert codes[89] == 20
+    assert codes[120] == 3
     assert codes[121] == 0
     assert codes[158] == 4
     assert codes[164] == 1

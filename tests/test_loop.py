@@ -25,7 +25,7 @@ from loop import Inputs, Params, State, next_state, RESET  # noqa: E402
 # ---------------------------------------------------------------------------
 def released(code=0, **fields):
     """Register state right after the synchroniser has let go."""
-    return replace(RESET, code=code, sync1=1, sync2=1, **fields)
+    return replace(RESET, code=code, sync1=1, sync2=1, sync3=1, **fields)
 
 
 def run(state, samples, params):
@@ -279,14 +279,14 @@ def test_step_too_coarse_does_not_move_the_orbit():
 # Controller
 # ---------------------------------------------------------------------------
 def test_reset_clears_everything():
-    busy = State(code=17, wake=0, lo1_armed=0, div=1, ramp=3, guard=1, sync1=1, sync2=1)
+    busy = State(code=17, wake=0, lo1_armed=0, div=1, ramp=3, guard=1, sync1=1, sync2=1, sync3=1)
     assert next_state(busy, Inputs(lo=1, rst_n=0), Params()) == RESET
 
 
-def test_synchroniser_holds_two_edges():
+def test_synchroniser_holds_three_edges():
     params = Params(n_i=1, m=1)
-    state, codes = run(RESET, [LO] * 4, params)
-    assert codes == [0, 0, 1, 2]
+    state, codes = run(RESET, [LO] * 5, params)
+    assert codes == [0, 0, 0, 1, 2]
 
 
 def test_wake_ramp_every_m():
@@ -508,18 +508,18 @@ def test_capture_on_the_falling_edge_as_landed():
 
 
 @pytest.mark.parametrize("t_capture, edges", [
-    (2.5,  [5.0, 7.5, 10.0, 12.5]),
-    (1.25, [6.25, 8.75, 11.25, 13.75]),
+    (2.5,  [5.0, 7.5, 10.0, 12.5, 15.0]),
+    (1.25, [6.25, 8.75, 11.25, 13.75, 16.25]),
 ])
 def test_capture_only_on_gated_edges(t_capture, edges):
     # en rises at 3 ns, so the gate passes the edges from 5 ns on and the
-    # synchroniser lets the third capture move the code
+    # synchroniser lets the fourth capture move the code
     plant = loop.make_plant("fast_cold", loop.read_table())
     design = replace(loop.Design(), m=1, t_capture=t_capture)
-    trace = loop.simulate(plant, design, loop.Load.constant(1e-3), 14.0, v_start=0.0,
+    trace = loop.simulate(plant, design, loop.Load.constant(1e-3), 17.0, v_start=0.0,
                           en_start=0, en_edges=(3.0,))
     assert [t for t, _, _ in trace.edges] == pytest.approx(edges)
-    assert [code for _, code, _ in trace.edges] == [0, 0, 1, 2]
+    assert [code for _, code, _ in trace.edges] == [0, 0, 0, 1, 2]
 
 
 def test_capture_skips_the_edges_while_en_is_low():

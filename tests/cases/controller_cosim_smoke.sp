@@ -25,9 +25,9 @@ Cclk   clk_g 0 5f
 * ---------------------------------------------------------------------------
 
 Ven    en_source 0 PWL(0 0
-+                   6.225n 0        6.275n {vdd}
++                   3.725n 0        3.775n {vdd}
 +                 304.200n {vdd}  304.250n 0
-+                 311.225n 0      311.275n {vdd})
++                 308.725n 0      308.775n {vdd})
 Ren    en_source en 1k
 Cen    en 0 5f
 
@@ -46,12 +46,14 @@ Cfdr   fdr_en 0 5f
 *   4-68     wake ramp, lo2 clears on the way
 *   69       lo1 clears, the wake ends with six off
 *   70       lo2 and lo1 under the guard
-*   74-85    lo1 spent, then re-armed by lo
-*   86-89    lo2 together with lo1, up to saturation
-*   91-105   lo low, hi on 92-93 (two halvings), then the code falls
+*   74-85    lo1 spent, then re-armed by lo, each lo1 move taken back
+*            by three when lo falls (77, 84)
+*   86-89    lo2 together with lo1
+*   91-105   lo low, three taken back, hi on 92-93 (six off each), then
+*            the code falls
 *   108-164  fdr_en low
 *   110-117  the same lo2 and hi pattern
-*   121-123  en low
+*   121-122  en low
 *   124-159  second wake, ended by hi
 * hi rises on edge 159 with lo1 still high, which the rail cannot do, so that
 * the hi term of the wake exit is seen on its own.
@@ -165,8 +167,8 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 + + v(on16) + v(on17) + v(on18) + v(on19) + v(on20) + v(on21) + v(on22) + v(on23))/{vdd}
 
 * wake ramp and decay
-* The decay is timed after the two hi edges, which halve the code to 12 and
-* then to 6. Only the one-switch rule acts from then until edge 106.
+* The decay is timed after the two hi edges, which take the code from 17 to
+* 11 and then to 5. Only the one-switch rule acts from then until edge 106.
 .meas tran first_on    TRIG v(en) VAL={vdd*0.5} RISE=1 TARG v(code) VAL=0.5 RISE=1
 .meas tran ramp_step   TRIG v(code) VAL=1.5 RISE=1 TARG v(code) VAL=2.5 RISE=1
 .meas tran decay_step  TRIG v(code) VAL=4.5 FALL=1 TD={after(93)}
@@ -175,8 +177,8 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 * bit order
 .meas tran on0_ramp    FIND v(on0)  AT={after(68)}
 .meas tran on23_ramp   FIND v(on23) AT={after(68)}
-.meas tran on23_full   FIND v(on23) AT={after(89)}
-.meas tran on21_full   FIND v(on21) AT={after(89)}
+.meas tran on19_top   FIND v(on19) AT={after(89)}
+.meas tran on20_top   FIND v(on20) AT={after(89)}
 
 * moves at chosen edges
 .meas tran code68      FIND v(code) AT={after(68)}
@@ -184,6 +186,8 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 .meas tran code70      FIND v(code) AT={after(70)}
 .meas tran code73      FIND v(code) AT={after(73)}
 .meas tran code74      FIND v(code) AT={after(74)}
+.meas tran code76      FIND v(code) AT={after(76)}
+.meas tran code77      FIND v(code) AT={after(77)}
 .meas tran code79      FIND v(code) AT={after(79)}
 .meas tran code80      FIND v(code) AT={after(80)}
 .meas tran code85      FIND v(code) AT={after(85)}
@@ -204,6 +208,7 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 .meas tran exit_lo1_jump     PARAM='code69-code68'
 .meas tran exit_guard_jump   PARAM='code70-code69'
 .meas tran lo1_spent_jump    PARAM='code74-code73'
+.meas tran back_jump         PARAM='code77-code76'
 .meas tran lo1_rearm_jump    PARAM='code80-code79'
 .meas tran lo2_jump          PARAM='code86-code85'
 .meas tran lo2_guard_jump    PARAM='code87-code86'
@@ -218,7 +223,7 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 * asynchronous clear and second wake
 .meas tran reset_code        FIND v(code) AT={edge0 + 120*period + 1.8n}
 .meas tran rewake_first_on   TRIG v(en) VAL={vdd*0.5} RISE=2
-+                            TARG v(code) VAL=0.5 RISE=1 TD={edge0 + 123*period}
++                            TARG v(code) VAL=0.5 RISE=1 TD={edge0 + 122*period}
 
 .control
 set num_threads=1

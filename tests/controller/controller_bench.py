@@ -21,7 +21,7 @@ SETTLE_PS      = 100        # after an rst_n fall, before on is read
 REPORT_LIMIT   = 10         # mismatches logged for each sequence
 SUMMARY        = "summary.json"
 MISMATCH_TABLE = "mismatches.csv"
-RULES          = ("ramp", "exit", "a", "b", "c", "d")
+RULES          = ("ramp", "exit", "a", "b", "c", "t", "d")
 
 
 def thermometer(code):
@@ -139,7 +139,7 @@ class Checker:
             return
         self.rules[state.rule or "none"] += 1
         up = state.rule in ("ramp", "b", "c") or (state.rule == "d" and step.lo)
-        down = state.rule in ("a", "exit") or (state.rule == "d" and not step.lo)
+        down = state.rule in ("a", "t", "exit") or (state.rule == "d" and not step.lo)
         if up and previous == CODES:
             self.saturated["full"] += 1
         if down and previous == 0:

@@ -23,7 +23,7 @@ from loop import Design  # noqa: E402
 
 SOURCE       = ROOT / "rtl" / "controller.sv"
 TOP          = "controller"
-RULES        = ("ramp", "exit", "a", "b", "c", "d")
+RULES        = ("ramp", "exit", "a", "b", "c", "t", "d")
 SIDES        = ("empty", "full")
 SHOWN        = 10
 
