@@ -14,7 +14,7 @@ Vref   refsrc 0   0.72
 Rref   refsrc vref 1k
 Ven    ensrc  0   PWL(0 0 5n 0 5.05n {vdd})
 Ren    ensrc  en  200
-Vfdr   fdrsrc 0   PWL(0 {vdd} 559.9n {vdd} 560n 0)
+Vfdr   fdrsrc 0   PWL(0 {vdd} 619.9n {vdd} 620n 0)
 Rfdr   fdrsrc fdr_en 200
 
 XDUT   vin 0 vout vref clk en fdr_en maedro
@@ -32,16 +32,17 @@ XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
 *   260 / 360      settled rise and settled release
 *   377.5          rise 17.5 ns after that release
 *   460 / 487.5    release, rise after 27.5 ns
-*   560 / 680      fdr_en low: settled release and settled rise
+*   620 / 740      fdr_en low: settled release and settled rise, the first
+*                  after 131.5 ns at 16 mA, twice the loop model's settle
 Vprof  prof   0   PWL(0 1 60n 1 61n 16 80n 16 81n 1 160n 1 161n 16 187.5n 16 188.5n 1
 +                     260n 1 261n 16 360n 16 361n 1 377.5n 1 378.5n 16 460n 16 461n 1
-+                     487.5n 1 488.5n 16 560n 16 561n 1 680n 1 681n 16)
++                     487.5n 1 488.5n 16 620n 16 621n 1 740n 1 741n 16)
 Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
 
 * start precharged so that the run begins near regulation
 .ic v(vout)=0.9
 .save v(vout)
-.tran 250p 800n
+.tran 250p 860n
 
 * ---------------------------------------------------------------------------
 * Figures, from the 0.9 V target
@@ -54,9 +55,9 @@ Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
 .meas tran high_c     max v(vout) from=360n   to=377.5n
 .meas tran low_d      min v(vout) from=377.5n to=460n
 .meas tran high_e     max v(vout) from=460n   to=487.5n
-.meas tran low_e      min v(vout) from=487.5n to=560n
-.meas tran high_plain max v(vout) from=560n   to=680n
-.meas tran low_plain  min v(vout) from=680n   to=800n
+.meas tran low_e      min v(vout) from=487.5n to=620n
+.meas tran high_plain max v(vout) from=620n   to=740n
+.meas tran low_plain  min v(vout) from=740n   to=860n
 .meas tran undershoot_mv param='(0.9 - min(min(min(low_a, low_b), min(low_c, low_d)), low_e))*1e3'
 .meas tran overshoot_mv  param='(max(max(high_a, high_b), max(high_c, high_e)) - 0.9)*1e3'
 .meas tran undershoot_without_fdr_mv param='(0.9 - low_plain)*1e3'

@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterised  # noqa: E402
-from loop import BAND_V, KIT_CORNERS, ROOT, TARGET_V, Load, simulate  # noqa: E402
+from loop import BAND_V, KIT_CORNERS, ROOT, TARGET_V, Load, Supply, simulate  # noqa: E402
 from scenarios import CLOCK_PHASE_NS, load_step, orbit, supply_step  # noqa: E402
 from tables import fmt, rst_table  # noqa: E402
 
@@ -43,30 +43,38 @@ SUPPLY_EDGE_NS  = 1.0
 REGULATION_DECK     = ROOT / "benches" / "regulation.sp"
 REGULATION_START_V  = 0.0
 REGULATION_EN_NS    = 10.0
-REGULATION_STOP_NS  = 870.0
-REGULATION_LOAD_MA  = ((0, 2), (350, 2), (351, 1), (510, 1), (511, 8), (670, 8), (671, 16))
+REGULATION_STOP_NS  = 1590.0
+REGULATION_LOAD_MA  = ((0, 2), (350, 2), (351, 1), (510, 1), (511, 8), (670, 8), (671, 16),
+                       (870, 16), (871, 1), (1130, 1), (1131, 16))
+# supply steps: 100 mV down first at a corner above 1.25 V, then 100 mV up
+REGULATION_SUPPLY   = ((0, "vdd"), (1331, "vdd"), (1332, "low"), (1391, "low"), (1392, "high"))
+SUPPLY_STEP_V       = 0.1
+SUPPLY_DOWN_ABOVE_V = 1.25
 REGULATION_MEASURES = {
     "wake_peak_v": ("max", 10, 350),
     "mean_2ma":    ("avg", 250, 350),
-    "mean_1ma":    ("avg", 410, 510),
     "mean_8ma":    ("avg", 570, 670),
     "mean_16ma":   ("avg", 770, 870),
-    "pp_1ma":      ("pp",  410, 510),
+    "pp_1ma_a":    ("pp",  410, 510),
+    "pp_1ma_b":    ("pp",  1030, 1130),
     "pp_8ma":      ("pp",  570, 670),
-    "pp_16ma":     ("pp",  770, 870),
+    "pp_16ma_a":   ("pp",  770, 870),
+    "pp_16ma_b":   ("pp",  1230, 1330),
+    "pp_16ma_c":   ("pp",  1490, 1590),
 }
 WAKE_WINDOW_NS      = (10, 350)
-FAST_WINDOWS_NS     = {"1ma": (410, 510), "8ma": (570, 670), "16ma": (770, 870)}
+FAST_WINDOWS_NS     = {"1ma_a": (410, 510), "1ma_b": (1030, 1130), "8ma": (570, 670),
+                       "16ma_a": (770, 870), "16ma_b": (1230, 1330), "16ma_c": (1490, 1590)}
 
 LOADSTEP_DECK       = ROOT / "benches" / "loadstep.sp"
 LOADSTEP_START_V    = 0.9
 LOADSTEP_EN_NS      = 5.0
-LOADSTEP_FDR_OFF_NS = 559.9
-LOADSTEP_STOP_NS    = 800.0
+LOADSTEP_FDR_OFF_NS = 619.9
+LOADSTEP_STOP_NS    = 860.0
 LOADSTEP_LOAD_MA    = (
     (0, 1), (60, 1), (61, 16), (80, 16), (81, 1), (160, 1), (161, 16), (187.5, 16),
     (188.5, 1), (260, 1), (261, 16), (360, 16), (361, 1), (377.5, 1), (378.5, 16), (460, 16),
-    (461, 1), (487.5, 1), (488.5, 16), (560, 16), (561, 1), (680, 1), (681, 16))
+    (461, 1), (487.5, 1), (488.5, 16), (620, 16), (621, 1), (740, 1), (741, 16))
 LOADSTEP_MEASURES   = {
     "low_a":      ("min", 60,    80),
     "high_a":     ("max", 80,    160),
@@ -76,9 +84,9 @@ LOADSTEP_MEASURES   = {
     "high_c":     ("max", 360,   377.5),
     "low_d":      ("min", 377.5, 460),
     "high_e":     ("max", 460,   487.5),
-    "low_e":      ("min", 487.5, 560),
-    "high_plain": ("max", 560,   680),
-    "low_plain":  ("min", 680,   800),
+    "low_e":      ("min", 487.5, 620),
+    "high_plain": ("max", 620,   740),
+    "low_plain":  ("min", 740,   860),
 }
 UNDERSHOOT_FROM     = ("low_a", "low_b", "low_c", "low_d", "low_e")
 OVERSHOOT_FROM      = ("high_a", "high_b", "high_c", "high_e")
@@ -186,9 +194,16 @@ def profile(points_ma):
     return Load([(t, ma * 1e-3) for t, ma in points_ma])
 
 
+def regulation_supply(vdd):
+    low = vdd - SUPPLY_STEP_V if vdd > SUPPLY_DOWN_ABOVE_V else vdd
+    level = {"vdd": vdd, "low": low, "high": low + SUPPLY_STEP_V}
+    return Supply([(t, level[name]) for t, name in REGULATION_SUPPLY])
+
+
 def regulation_run(plant, design):
     return simulate(plant, design, profile(REGULATION_LOAD_MA), REGULATION_STOP_NS,
-                    v_start=REGULATION_START_V, en_start=0, en_edges=(REGULATION_EN_NS,))
+                    v_start=REGULATION_START_V, en_start=0, en_edges=(REGULATION_EN_NS,),
+                    supply=regulation_supply(plant.vdd))
 
 
 def loadstep_run(plant, design):
@@ -311,7 +326,9 @@ def regulation_figures(trace):
     for load in ("2ma", "8ma", "16ma"):
         figures[f"dc_error_{load}_mv"] = 1e3 * (named[f"mean_{load}"] - TARGET_V)
     for load in ("1ma", "8ma", "16ma"):
-        figures[f"ripple_{load}_mv"] = 1e3 * named[f"pp_{load}"]
+        figures[f"ripple_{load}_mv"] = 1e3 * max(value for name, value in named.items()
+                                                 if name == f"pp_{load}"
+                                                 or name.startswith(f"pp_{load}_"))
     figures["ripple_worst_mv"] = max(figures[f"ripple_{load}_mv"]
                                      for load in ("1ma", "8ma", "16ma"))
     figures["fast_shifts"] = sum(fast_shifts(trace, *window)
@@ -498,6 +515,9 @@ def rows(paths, workers=1):
     windows = [f"{a} to {b} ns at {name[5:-2]} mA"
                for name, (_, a, b) in REGULATION_MEASURES.items() if name.startswith("mean_")]
     windows = ", ".join(windows[:-1]) + " and " + windows[-1]
+    ripples = ", ".join(f"{a} to {b} ns" for name, (_, a, b) in REGULATION_MEASURES.items()
+                        if name.startswith("pp_"))
+    step_at = REGULATION_SUPPLY[-1][0] - 1
     first, last = LOADSTEP_MEASURES["low_a"][1], LOADSTEP_MEASURES["low_plain"][2]
     text = (
         heading("1. Method")
@@ -511,13 +531,16 @@ def rows(paths, workers=1):
         + paragraph(
             f"The regulation sequence (benches/regulation.sp) starts with vout at 0 V and en "
             f"rising at {REGULATION_EN_NS:g} ns, at a load of {load} and 16 mA to the end at "
-            f"{REGULATION_STOP_NS:g} ns, with 1 ns edges. The load falls linearly to zero "
+            f"{REGULATION_STOP_NS:g} ns, with 1 ns edges. The supply steps 100 mV up at "
+            f"{step_at:g} ns, after a step 100 mV down at a corner above "
+            f"{SUPPLY_DOWN_ABOVE_V:g} V. The load falls linearly to zero "
             "below 0.3 V, as the bench's B source does. The DC errors are the time mean of "
-            f"vout minus 0.9 V over the bench's windows ({windows}), and the ripples are "
-            "the peak to peak over the same windows. The wake time runs from en to the last time in 10 to "
+            f"vout minus 0.9 V over the bench's windows ({windows}), and each ripple is "
+            f"the largest peak to peak over that load's windows ({ripples}). The wake time "
+            "runs from en to the last time in 10 to "
             "350 ns at which vout crosses 0.9 V ± 25 mV, and the wake peak is the largest "
             "vout in that span. The fast shifts are counted as the bench's probe counts them, "
-            "as the captures in the 1, 8 and 16 mA windows whose sample had hi, lo1 or lo2 "
+            "as the captures in the ripple windows whose sample had hi, lo1 or lo2 "
             "high. A lo1 that is not armed and a lo2 held by the guard therefore count, "
             "although the code then moves by one switch or not at all.")
         + paragraph(

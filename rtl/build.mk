@@ -2,15 +2,16 @@
 # build.mk               controller library for d_cosim
 # ---------------------------------------------------------------------------
 
-CONTROLLER_N_I ?= 2
-CONTROLLER_M   ?= 8
+CONTROLLER_N_I     ?= 2
+CONTROLLER_M       ?= 8
+CONTROLLER_HI_HOLD ?= 0
 
 RTL_BUILD      := build/rtl
 RTL_SOURCES    := rtl/controller.sv rtl/controller_cosim.sv
 RTL_PARAMETERS := $(RTL_BUILD)/controller_parameters.spice
 
 VLNGGEN_FLAGS  := --top-module controller_cosim \
-                  -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) \
+                  -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
                   --x-initial 0 -j 2
 
 .PHONY: rtl rtl-lint rtl-parameters
@@ -18,12 +19,12 @@ VLNGGEN_FLAGS  := --top-module controller_cosim \
 rtl: $(RTL_BUILD)/controller_cosim.so
 
 # parameter stamp
-# Rewritten only when N_I or M change, so the library rebuilds on a new
+# Rewritten only when N_I, M or HI_HOLD change, so the library rebuilds on a new
 # value. Decks can include it to learn what the library was built with.
 $(RTL_PARAMETERS): rtl-parameters
 	@mkdir -p $(@D)
-	@printf '* controller build parameters\n.param controller_n_i = %s\n.param controller_m   = %s\n' \
-		'$(CONTROLLER_N_I)' '$(CONTROLLER_M)' > $@.new
+	@printf '* controller build parameters\n.param controller_n_i     = %s\n.param controller_m       = %s\n.param controller_hi_hold = %s\n' \
+		'$(CONTROLLER_N_I)' '$(CONTROLLER_M)' '$(CONTROLLER_HI_HOLD)' > $@.new
 	@if cmp -s $@.new $@; then rm -f $@.new; else mv $@.new $@; fi
 
 # shared library
@@ -41,9 +42,12 @@ $(RTL_BUILD)/controller_cosim.so: rtl/controller.sv rtl/controller_cosim.sv $(RT
 
 # lint and synthesis check
 rtl-lint:
-	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) rtl/controller.sv
-	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) \
+	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
+		rtl/controller.sv
+	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
 		--top-module controller_cosim $(RTL_SOURCES)
-	iverilog -g2012 -o /dev/null -P controller.N_I=$(CONTROLLER_N_I) -P controller.M=$(CONTROLLER_M) rtl/controller.sv
-	yosys -q -p "read_slang rtl/controller.sv -G N_I=$(CONTROLLER_N_I) -G M=$(CONTROLLER_M); \
+	iverilog -g2012 -o /dev/null -P controller.N_I=$(CONTROLLER_N_I) -P controller.M=$(CONTROLLER_M) \
+		-P controller.HI_HOLD=$(CONTROLLER_HI_HOLD) rtl/controller.sv
+	yosys -q -p "read_slang rtl/controller.sv -G N_I=$(CONTROLLER_N_I) -G M=$(CONTROLLER_M) \
+		-G HI_HOLD=$(CONTROLLER_HI_HOLD); \
 		synth -top controller; check -assert"

@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 
 module controller #(
-    parameter int N_I = 2,
-    parameter int M   = 8
+    parameter int N_I     = 2,
+    parameter int M       = 8,
+    parameter int HI_HOLD = 0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,6 +33,10 @@ module controller #(
 
     if (M < 1 || M > 8) begin : gen_bad_m
         $error("controller: M must be 1 to 8");
+    end
+
+    if (HI_HOLD < 0 || HI_HOLD > 3) begin : gen_bad_hi_hold
+        $error("controller: HI_HOLD must be 0 to 3");
     end
 
     // -----------------------------------------------------------------------
@@ -84,6 +89,7 @@ module controller #(
     logic                  owed;
     logic [1:0]            guard;
     logic [1:0]            quiet;
+    logic [1:0]            hi_wait;
     logic [DIV_WIDTH-1:0]  div;
     logic [RAMP_WIDTH-1:0] ramp;
 
@@ -111,7 +117,7 @@ module controller #(
         end
         if (!wake_done)
             return MOVE_DOWN6;
-        if (hi_in && fdr_en)
+        if (hi_in && fdr_en && hi_wait == 2'd0)
             return MOVE_DOWN6;
         if (lo2_in && fdr_en && guard == 2'd0)
             return MOVE_UP6;
@@ -153,7 +159,7 @@ module controller #(
 
     assign ramping       = !wake_done;
     assign ramp_step     = ramp == RAMP_LAST;
-    assign hi_allowed    = wake_done && fdr_en;
+    assign hi_allowed    = wake_done && fdr_en && hi_wait == 2'd0;
     assign six_allowed   = wake_done && fdr_en && guard == 2'd0;
     assign three_allowed = wake_done && fdr_en && !lo1_spent;
     assign back_allowed  = wake_done && fdr_en && owed;
@@ -170,7 +176,7 @@ module controller #(
 
     assign six_taken  = (hi_allowed && hi) || (six_allowed && lo2);
     assign fast_taken = six_taken || (three_allowed && lo1) || (back_allowed && !lo);
-    assign sel_up6    = six_allowed && !hi && lo2;
+    assign sel_up6    = six_allowed && !(hi_allowed && hi) && lo2;
     assign sel_down6  = (ramping && (hi || !lo1)) || (hi_allowed && hi);
     assign sel_up3    = three_allowed && lo1 && !six_taken;
     assign sel_down3  = back_allowed && !lo && !six_taken && !(three_allowed && lo1);
@@ -210,6 +216,7 @@ module controller #(
             owed      <= 1'b0;
             guard     <= '0;
             quiet     <= '0;
+            hi_wait   <= '0;
             div       <= '0;
             ramp      <= '0;
         end else begin
@@ -220,6 +227,8 @@ module controller #(
                       || (owed && move != MOVE_DOWN6 && move != MOVE_DOWN3);
             guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
+            hi_wait   <= (wake_done && move == MOVE_DOWN6) ? 2'(HI_HOLD)
+                       : (hi_wait == 2'd0 ? 2'd0 : hi_wait - 2'd1);
             div       <= (div == DIV_LAST) ? '0 : div + 1'b1;
 
             if (!wake_done && lo1 && !hi)

@@ -5,8 +5,9 @@
 // vlnggen reorders ports, so the wrapper keeps exactly one input vector and
 // one output vector. d_cosim maps its node lists MSB first.
 module controller_cosim #(
-    parameter int N_I = 2,
-    parameter int M   = 8
+    parameter int N_I     = 2,
+    parameter int M       = 8,
+    parameter int HI_HOLD = 0
 ) (
     input  logic [6:0]  pins,
     output logic [23:0] on
@@ -23,8 +24,9 @@ module controller_cosim #(
     assign {clk_g, en, fdr_en, hi, lo, lo1, lo2} = pins;
 
     controller #(
-        .N_I (N_I),
-        .M   (M)
+        .N_I     (N_I),
+        .M       (M),
+        .HI_HOLD (HI_HOLD)
     ) core (
         .clk    (clk_g),
         .rst_n  (en),

@@ -170,6 +170,15 @@ def regulation_mismatches(text):
     if last_low(pwl(lines, "Ven")) != records.REGULATION_EN_NS:
         wrong.append("en edge")
     only(lines, r"^Vfdr\s+fdrsrc\s+0\s+\{vdd\}$")
+    names = {"vdd": "{vdd}", "low": "{vsup_low}", "high": "{vsup_high}"}
+    if pwl(lines, "Vsup") != [(float(t), names[x]) for t, x in records.REGULATION_SUPPLY]:
+        wrong.append(f"supply {pwl(lines, 'Vsup')}")
+    step = (f"{{vdd > {records.SUPPLY_DOWN_ABOVE_V:g} ? vdd - {records.SUPPLY_STEP_V:g} : vdd}}",
+            f"{{vsup_low + {records.SUPPLY_STEP_V:g}}}")
+    levels = (only(lines, r"^\.param\s+vsup_low\s*=\s*(.*)$").group(1),
+              only(lines, r"^\.param\s+vsup_high\s*=\s*(.*)$").group(1))
+    if levels != step:
+        wrong.append(f"supply levels {levels}")
     if start_and_stop(lines) != (records.REGULATION_START_V, records.REGULATION_STOP_NS):
         wrong.append(f"start and stop {start_and_stop(lines)}")
     expected = {name: (kind, float(a), float(b))
@@ -192,7 +201,7 @@ def regulation_mismatches(text):
     # fast-shift windows and their clock counts
     windows = {}
     for probe in ("fast_low", "clock_low"):
-        pattern = rf"^\.meas\s+tran\s+\w+_(\w+)\s+integ\s+v\({probe}\)\s+from=(\S+)\s+to=(\S+)$"
+        pattern = rf"^\.meas\s+tran\s+(?:fast|low)_(\w+)\s+integ\s+v\({probe}\)\s+from=(\S+)\s+to=(\S+)$"
         found = {m.group(1): (time_ns(m.group(2)), time_ns(m.group(3)))
                  for m in map(re.compile(pattern).match, lines) if m}
         windows[probe] = found
@@ -256,8 +265,12 @@ def test_loadstep_sequence_and_windows_match_the_deck():
     ("510n 1 511n 8", "520n 1 521n 8"),
     ("mean_2ma     avg v(vout) from=250n", "mean_2ma     avg v(vout) from=240n"),
     ("cross=last from=10n to=350n", "cross=last from=10n to=300n"),
-    ("fast_16ma    integ v(fast_low)  from=770n", "fast_16ma    integ v(fast_low)  from=760n"),
+    ("fast_16ma_a  integ v(fast_low)  from=770n", "fast_16ma_a  integ v(fast_low)  from=760n"),
     ("10n 0 10.05n", "20n 0 20.05n"),
+    ("1391n {vsup_low} 1392n", "1381n {vsup_low} 1382n"),
+    ("pp_16ma_c    pp v(vout) from=1490n", "pp_16ma_c    pp v(vout) from=1480n"),
+    ("vdd > 1.25 ? vdd - 0.1", "vdd > 1.35 ? vdd - 0.1"),
+    ("+ fast_count(fast_16ma_b, low_16ma_b, 40) + ", "+ fast_count(fast_16ma_b, low_16ma_a, 40) + "),
 ])
 def test_changed_regulation_deck_is_caught(old, new):
     # deliberate deck change, made on a copy of the text
@@ -267,7 +280,7 @@ def test_changed_regulation_deck_is_caught(old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("377.5n 1 378.5n 16", "380n 1 381n 16"),
-    ("559.9n {vdd} 560n 0", "459.9n {vdd} 460n 0"),
+    ("619.9n {vdd} 620n 0", "559.9n {vdd} 560n 0"),
     ("low_d      min v(vout) from=377.5n", "low_d      min v(vout) from=370n"),
     ("min(low_c, low_d)), low_e)", "min(low_c, low_d)), low_c)"),
     (".ic v(vout)=0.9", ".ic v(vout)=0"),

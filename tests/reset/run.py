@@ -60,7 +60,8 @@ def main():
     image.unlink(missing_ok=True)
 
     run(["iverilog", "-g2012", "-o", str(image), "-s", TOP,
-         f"-P{TOP}.N_I={design.n_i}", f"-P{TOP}.M={design.m}", f"-P{TOP}.CHECKED={CHECKED}",
+         f"-P{TOP}.N_I={design.n_i}", f"-P{TOP}.M={design.m}", f"-P{TOP}.HI_HOLD={design.hi_hold}",
+         f"-P{TOP}.CHECKED={CHECKED}",
          str(BENCH), str(SOURCE)], work / "iverilog.log")
     log = run(["vvp", "-n", str(image)], work / "vvp.log")
 
