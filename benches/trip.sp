@@ -24,13 +24,13 @@ Rref   refsrc vref 1k
 Ven    ensrc  0   PWL(0 0 5n 0 5.05n {vdd})
 Ren    ensrc  en  200
 
-* vout crosses each threshold at 0.2 mV/ns within 10 mV, rising and then
-* falling, so that the decision latency cancels in the mean of the two
-* crossings. It jumps between the windows in 10 ns.
-Vramp  rampsrc 0  PWL(0 0.83706 20n 0.83706 120n 0.85706 130n 0.85747 230n 0.87747
-+                     240n 0.89000 340n 0.91000 350n 0.92506 450n 0.94506 550n 0.92506
-+                     560n 0.91000 660n 0.89000 670n 0.87747 770n 0.85747 780n 0.85706
-+                     880n 0.83706)
+* vout crosses each threshold at 0.4 mV/ns within 10 mV, rising and then
+* falling, so that the decision latency and the taps' lag cancel in the mean
+* of the two crossings. It jumps between the windows in 10 ns.
+Vramp  rampsrc 0  PWL(0 0.83706 20n 0.83706 70n 0.85706 80n 0.85747 130n 0.87747
++                     140n 0.89000 190n 0.91000 200n 0.92506 250n 0.94506 300n 0.92506
++                     310n 0.91000 360n 0.89000 370n 0.87747 420n 0.85747 430n 0.85706
++                     480n 0.83706)
 Rramp  rampsrc vout 0.1
 
 XGATE  clk en clk_g vin 0 clock_gate
@@ -49,19 +49,19 @@ XLL2   lo2 0  cparasitic c=10f
 .option reltol=5e-4
 
 .save v(vout) v(hi) v(lo) v(lo1) v(lo2)
-.tran 250p 880n
+.tran 250p 480n
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran hi_up    find v(vout) when v(hi)='vdd/2'  rise=1 from=350n to=450n
-.meas tran hi_down  find v(vout) when v(hi)='vdd/2'  fall=1 from=450n to=550n
-.meas tran lo_up    find v(vout) when v(lo)='vdd/2'  fall=1 from=240n to=340n
-.meas tran lo_down  find v(vout) when v(lo)='vdd/2'  rise=1 from=560n to=660n
-.meas tran lo1_up   find v(vout) when v(lo1)='vdd/2' fall=1 from=130n to=230n
-.meas tran lo1_down find v(vout) when v(lo1)='vdd/2' rise=1 from=670n to=770n
-.meas tran lo2_up   find v(vout) when v(lo2)='vdd/2' fall=1 from=20n  to=120n
-.meas tran lo2_down find v(vout) when v(lo2)='vdd/2' rise=1 from=780n to=880n
+.meas tran hi_up    find v(vout) when v(hi)='vdd/2'  rise=1 from=200n to=250n
+.meas tran hi_down  find v(vout) when v(hi)='vdd/2'  fall=1 from=250n to=300n
+.meas tran lo_up    find v(vout) when v(lo)='vdd/2'  fall=1 from=140n to=190n
+.meas tran lo_down  find v(vout) when v(lo)='vdd/2'  rise=1 from=310n to=360n
+.meas tran lo1_up   find v(vout) when v(lo1)='vdd/2' fall=1 from=80n  to=130n
+.meas tran lo1_down find v(vout) when v(lo1)='vdd/2' rise=1 from=370n to=420n
+.meas tran lo2_up   find v(vout) when v(lo2)='vdd/2' fall=1 from=20n  to=70n
+.meas tran lo2_down find v(vout) when v(lo2)='vdd/2' rise=1 from=430n to=480n
 .meas tran hi_error_mv  param='((hi_up + hi_down)/2 - trip_hi_v)*1e3'
 .meas tran lo_error_mv  param='((lo_up + lo_down)/2 - trip_lo_v)*1e3'
 .meas tran lo1_error_mv param='((lo1_up + lo1_down)/2 - trip_lo1_v)*1e3'

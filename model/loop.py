@@ -69,6 +69,7 @@ class Params:
     windup:     bool = True      # rule d may add while a fast up-move's excursion lasts
     hi_hold:    int  = 0         # captures after rule a that ignore hi
     take_back:  int  = 0         # switches removed when vout first crosses up after rule b or c
+    back_twice: bool = False     # twice as many after two or more fast up-moves
 
     def __post_init__(self):
         if not 1 <= self.n_i <= 4:
@@ -169,7 +170,7 @@ def next_state(state, inputs, params):
         elif lo1 and fdr and state.lo1_armed:
             code, rule = saturate(code + 3), "c"
         elif not lo and fdr and state.owed:
-            code, rule = saturate(code - params.take_back), "t"
+            code, rule = saturate(code - params.take_back * state.owed), "t"
         elif state.div == params.n_i - 1 and not state.quiet and not (
                 lo and state.held and not params.windup):
             code, rule = saturate(code + (1 if lo else -1)), "d"
@@ -181,8 +182,8 @@ def next_state(state, inputs, params):
     else:
         lo1_armed = state.lo1_armed
 
-    if rule in ("b", "c"):
-        owed = int(params.take_back > 0)
+    if rule in ("b", "c") and params.take_back:
+        owed = min(state.owed + 1, 2 if params.back_twice else 1)
     elif rule in ("a", "t", "exit"):
         owed = 0
     else:
@@ -216,6 +217,7 @@ class Design:
     windup:     bool  = True
     hi_hold:    int   = 0
     take_back:  int   = 3
+    back_twice: bool  = False
     offset_hi:  float = 0.0
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
@@ -244,7 +246,8 @@ class Design:
         return Params(n_i=self.n_i, m=self.m, early_exit=self.early_exit,
                       hi_move=self.hi_move, guard=self.guard, quiet=self.quiet,
                       hi_guard=self.hi_guard, windup=self.windup,
-                      hi_hold=self.hi_hold, take_back=self.take_back)
+                      hi_hold=self.hi_hold, take_back=self.take_back,
+                      back_twice=self.back_twice)
 
     @property
     def next_edge_capture(self):

@@ -5,7 +5,8 @@
 module controller #(
     parameter int N_I     = 2,
     parameter int M       = 8,
-    parameter int HI_HOLD = 0
+    parameter int HI_HOLD    = 0,
+    parameter bit BACK_TWICE = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -82,11 +83,12 @@ module controller #(
     // first cut has reached vout.
     // A fast up-move is sized for the droop it sees, and the register keeps
     // adding while vout recovers, so the code crosses the target well above
-    // the load. owed remembers a lo1 or lo2 move, and the first capture with
-    // lo low takes three switches back.
+    // the load. owed counts the lo1 and lo2 moves of the excursion, and the
+    // first capture with lo low takes three switches back, or six after two
+    // or more moves when BACK_TWICE is set.
     logic                  wake_done;
     logic                  lo1_spent;
-    logic                  owed;
+    logic [1:0]            owed;
     logic [1:0]            guard;
     logic [1:0]            quiet;
     logic [1:0]            hi_wait;
@@ -99,7 +101,8 @@ module controller #(
         MOVE_DOWN1,
         MOVE_UP3,
         MOVE_UP6,
-        MOVE_DOWN3,
+        MOVE_BACK3,
+        MOVE_BACK6,
         MOVE_DOWN6
     } move_t;
 
@@ -123,8 +126,10 @@ module controller #(
             return MOVE_UP6;
         if (lo1_in && fdr_en && !lo1_spent)
             return MOVE_UP3;
-        if (!lo_in && fdr_en && owed)
-            return MOVE_DOWN3;
+        if (!lo_in && fdr_en && owed == 2'd1)
+            return MOVE_BACK3;
+        if (!lo_in && fdr_en && owed == 2'd2)
+            return MOVE_BACK6;
         if (div == DIV_LAST && quiet == 2'd0) begin
             if (lo_in)
                 return MOVE_UP1;
@@ -140,7 +145,7 @@ module controller #(
 
     assign wake_exit = !wake_done && move == MOVE_DOWN6;
     assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6;
-    assign fast_move = six_move || move == MOVE_UP3 || move == MOVE_DOWN3;
+    assign fast_move = six_move || move == MOVE_UP3 || move == MOVE_BACK3 || move == MOVE_BACK6;
 
     // -----------------------------------------------------------------------
     // Next code
@@ -162,7 +167,7 @@ module controller #(
     assign hi_allowed    = wake_done && fdr_en && hi_wait == 2'd0;
     assign six_allowed   = wake_done && fdr_en && guard == 2'd0;
     assign three_allowed = wake_done && fdr_en && !lo1_spent;
-    assign back_allowed  = wake_done && fdr_en && owed;
+    assign back_allowed  = wake_done && fdr_en && owed != 2'd0;
     assign one_allowed   = wake_done && div == DIV_LAST && quiet == 2'd0;
 
     logic six_taken;
@@ -170,6 +175,7 @@ module controller #(
     logic sel_up6;
     logic sel_down6;
     logic sel_up3;
+    logic sel_back;
     logic sel_down3;
     logic sel_up1;
     logic sel_down1;
@@ -177,9 +183,10 @@ module controller #(
     assign six_taken  = (hi_allowed && hi) || (six_allowed && lo2);
     assign fast_taken = six_taken || (three_allowed && lo1) || (back_allowed && !lo);
     assign sel_up6    = six_allowed && !(hi_allowed && hi) && lo2;
-    assign sel_down6  = (ramping && (hi || !lo1)) || (hi_allowed && hi);
+    assign sel_back   = back_allowed && !lo && !six_taken && !(three_allowed && lo1);
+    assign sel_down6  = (ramping && (hi || !lo1)) || (hi_allowed && hi) || (sel_back && owed[1]);
     assign sel_up3    = three_allowed && lo1 && !six_taken;
-    assign sel_down3  = back_allowed && !lo && !six_taken && !(three_allowed && lo1);
+    assign sel_down3  = sel_back && !owed[1];
     assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (one_allowed && lo && !fast_taken);
     assign sel_down1  = one_allowed && !lo && !fast_taken;
 
@@ -213,7 +220,7 @@ module controller #(
             on        <= '0;
             wake_done <= 1'b0;
             lo1_spent <= 1'b0;
-            owed      <= 1'b0;
+            owed      <= '0;
             guard     <= '0;
             quiet     <= '0;
             hi_wait   <= '0;
@@ -223,8 +230,10 @@ module controller #(
             on        <= on_next;
             wake_done <= wake_done || wake_exit;
             lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
-            owed      <= (move == MOVE_UP3 || move == MOVE_UP6)
-                      || (owed && move != MOVE_DOWN6 && move != MOVE_DOWN3);
+            if (move == MOVE_UP3 || move == MOVE_UP6)
+                owed <= (BACK_TWICE && owed != 2'd0) ? 2'd2 : 2'd1;
+            else if (move == MOVE_DOWN6 || move == MOVE_BACK3 || move == MOVE_BACK6)
+                owed <= '0;
             guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
             hi_wait   <= (wake_done && move == MOVE_DOWN6) ? 2'(HI_HOLD)

@@ -7,7 +7,8 @@
 module controller_cosim #(
     parameter int N_I     = 2,
     parameter int M       = 8,
-    parameter int HI_HOLD = 0
+    parameter int HI_HOLD    = 0,
+    parameter bit BACK_TWICE = 1'b0
 ) (
     input  logic [6:0]  pins,
     output logic [23:0] on
@@ -24,9 +25,10 @@ module controller_cosim #(
     assign {clk_g, en, fdr_en, hi, lo, lo1, lo2} = pins;
 
     controller #(
-        .N_I     (N_I),
-        .M       (M),
-        .HI_HOLD (HI_HOLD)
+        .N_I        (N_I),
+        .M          (M),
+        .HI_HOLD    (HI_HOLD),
+        .BACK_TWICE (BACK_TWICE)
     ) core (
         .clk    (clk_g),
         .rst_n  (en),

@@ -55,9 +55,10 @@ JUMP_EDGES = {
 # Loop model reference
 # ---------------------------------------------------------------------------
 
-def model_states(samples, n_i, m, hi_hold=0):
+def model_states(samples, n_i, m, hi_hold=0, back_twice=0):
     """Model state after every capture edge, from the inputs seen at that edge."""
-    params = replace(Design().controller, n_i=n_i, m=m, hi_hold=hi_hold)
+    params = replace(Design().controller, n_i=n_i, m=m, hi_hold=hi_hold,
+                     back_twice=bool(back_twice))
     state, states = RESET, []
 
     for sample in samples:
@@ -69,8 +70,8 @@ def model_states(samples, n_i, m, hi_hold=0):
     return states
 
 
-def model_codes(samples, n_i, m, hi_hold=0):
-    return [state.code for state in model_states(samples, n_i, m, hi_hold)]
+def model_codes(samples, n_i, m, hi_hold=0, back_twice=0):
+    return [state.code for state in model_states(samples, n_i, m, hi_hold, back_twice)]
 
 
 # ---------------------------------------------------------------------------
@@ -80,12 +81,12 @@ def model_codes(samples, n_i, m, hi_hold=0):
 def read_parameters():
     text = (ROOT / PARAMETERS).read_text()
     values = {}
-    for name in ("controller_n_i", "controller_m", "controller_hi_hold"):
+    for name in ("controller_n_i", "controller_m", "controller_hi_hold", "controller_back_twice"):
         found = re.search(r"^\.param\s+%s\s*=\s*(\d+)\s*$" % name, text, re.M)
         if found is None:
             pytest.fail(f"{name} not found in {PARAMETERS}")
         values[name] = int(found.group(1))
-    return values["controller_n_i"], values["controller_m"], values["controller_hi_hold"]
+    return tuple(values.values())
 
 
 def parse_log(log):
@@ -131,8 +132,9 @@ def smoke():
         assert marker not in log, log[-2000:]
 
     measures, trace = parse_log(log)
-    n_i, m, hi_hold = read_parameters()
-    return {"measures": measures, "trace": trace, "n_i": n_i, "m": m, "hi_hold": hi_hold}
+    n_i, m, hi_hold, back_twice = read_parameters()
+    return {"measures": measures, "trace": trace, "n_i": n_i, "m": m, "hi_hold": hi_hold,
+            "back_twice": back_twice}
 
 
 def measure(smoke, name):
@@ -142,7 +144,8 @@ def measure(smoke, name):
 
 
 def expected_codes(smoke):
-    return model_codes(smoke["trace"], smoke["n_i"], smoke["m"], smoke["hi_hold"])
+    return model_codes(smoke["trace"], smoke["n_i"], smoke["m"], smoke["hi_hold"],
+                       smoke["back_twice"])
 
 
 # ---------------------------------------------------------------------------
@@ -166,7 +169,7 @@ def test_trace_follows_model(smoke):
 def test_stimulus_reaches_both_wake_exits(smoke):
     # lo1 low alone with fdr_en high, then hi alone with fdr_en low
     trace = smoke["trace"]
-    states = model_states(trace, smoke["n_i"], smoke["m"], smoke["hi_hold"])
+    states = model_states(trace, smoke["n_i"], smoke["m"], smoke["hi_hold"], smoke["back_twice"])
     first, second = trace[EXIT_LO1_EDGE], trace[EXIT_HI_EDGE]
 
     assert (first["lo1"], first["hi"], first["fdr_en"]) == (0, 0, 1)

@@ -668,3 +668,52 @@ def test_supply_out_of_order_raises():
         loop.Supply([(5.0, 1.2), (1.0, 1.3)])
     with pytest.raises(ValueError):
         loop.Supply([(0.0, float("nan"))])
+
+
+# ---------------------------------------------------------------------------
+# Take-back and hi hold
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("back_twice, expected", [(False, [8, 11, 11, 12, 9, 9]),
+                                                    (True, [8, 11, 11, 12, 6, 6])])
+def test_take_back_on_the_first_capture_with_lo_low(back_twice, expected):
+    # lo2 adds six, lo1 three more and rule d one, then vout crosses the target
+    params = Params(n_i=4, m=1, quiet=0, guard=2, hi_guard=False, take_back=3, back_twice=back_twice)
+    samples = [Inputs(lo=1, lo1=1, lo2=1), Inputs(lo=1, lo1=1), LO, LO, HIGH, HIGH]
+    _, codes = run(released(2, wake=0), samples, params)
+    assert codes == expected
+
+
+def test_take_back_is_owed_only_after_a_fast_up_move():
+    params = Params(n_i=1, m=1, quiet=0, take_back=3)
+    _, codes = run(released(8, wake=0), [LO, HIGH, HIGH], params)
+    assert codes == [9, 8, 7]
+
+
+def test_hi_cancels_the_take_back():
+    params = Params(n_i=4, m=1, quiet=0, hi_guard=False, take_back=3, hi_move="down6")
+    samples = [Inputs(lo=1, lo1=1), Inputs(hi=1), HIGH, HIGH]
+    _, codes = run(released(4, wake=0), samples, params)
+    # rule d takes the last switch on the fourth capture
+    assert codes == [7, 1, 1, 0]
+
+
+def test_take_back_waits_for_fdr_en():
+    params = Params(n_i=4, m=1, quiet=0, take_back=3)
+    samples = [Inputs(lo=1, lo1=1), Inputs(lo=0, fdr_en=0), HIGH]
+    _, codes = run(released(4, wake=0), samples, params)
+    assert codes == [7, 7, 4]
+
+
+@pytest.mark.parametrize("hi_hold, expected", [(0, [18, 12, 6, 0]), (1, [18, 18, 12, 12]),
+                                                 (2, [18, 18, 18, 12])])
+def test_hi_hold_ignores_hi_after_its_move(hi_hold, expected):
+    # quiet keeps rule d out, so only rule a moves
+    params = Params(n_i=1, m=1, hi_move="down6", quiet=3, hi_guard=False, hi_hold=hi_hold)
+    _, codes = run(released(24, wake=0), [Inputs(hi=1)] * 4, params)
+    assert codes == expected
+
+
+def test_held_hi_lets_lo2_act():
+    params = Params(n_i=4, m=1, hi_move="down6", quiet=3, guard=0, hi_guard=False, hi_hold=2)
+    _, codes = run(released(12, wake=0), [Inputs(hi=1), Inputs(hi=1, lo2=1)], params)
+    assert codes == [6, 12]

@@ -55,7 +55,8 @@ def simulate(work, design):
     runner = get_runner("icarus")
     try:
         runner.build(sources=[SOURCE], hdl_toplevel=TOP,
-                     parameters={"N_I": design.n_i, "M": design.m, "HI_HOLD": design.hi_hold},
+                     parameters={"N_I": design.n_i, "M": design.m, "HI_HOLD": design.hi_hold,
+                                 "BACK_TWICE": int(design.back_twice)},
                      build_dir=work / "sim_build", timescale=("1ns", "1ps"),
                      always=True, log_file=build_log)
     except (Exception, SystemExit) as error:

@@ -61,6 +61,7 @@ def main():
 
     run(["iverilog", "-g2012", "-o", str(image), "-s", TOP,
          f"-P{TOP}.N_I={design.n_i}", f"-P{TOP}.M={design.m}", f"-P{TOP}.HI_HOLD={design.hi_hold}",
+         f"-P{TOP}.BACK_TWICE={int(design.back_twice)}",
          f"-P{TOP}.CHECKED={CHECKED}",
          str(BENCH), str(SOURCE)], work / "iverilog.log")
     log = run(["vvp", "-n", str(image)], work / "vvp.log")
