@@ -959,6 +959,89 @@ record-load-steps    50                  26
 record-input-step    6                   4
 ===================  ==================  ===============
 
+11.1 Starts and histories
+-------------------------
+
+``make histories`` (``model/histories.py``) runs the model at the five corners
+from a grid of start states and after load and supply steps, and writes
+``doc/records/histories.rst``. Each corner's plant comes from the design-time
+switch table with the default ``Design()``, or from the characterisation files
+that HISTORY_CHARACTERISATION names. HISTORY_WORKERS (8 by default) sets the
+worker processes, and the record repeats exactly for any number of them. The
+target is not part of ``make check``.
+
+The starts run 400 ns at 1, 8 and 16 mA with fdr_en high. A start is made of
+the values below.
+
+=================  ==============================================================
+Dimension          Values
+=================  ==============================================================
+code               0 to 24
+flags, counters    every combination of the ranges in ``flag_ranges``: lo1_armed
+                   and held 0 and 1, div 0 to N_I − 1, guard 0 to the design's
+                   guard, quiet 0 to its quiet (72 settings)
+vout               12 levels from 15 mV below the lo2 trip to 15 mV above the hi
+                   trip, with the design's taps and offsets
+lead               0 to 7 eighths of a period from the start to the first clk
+                   edge, with the start's switches conducting and nothing captured
+P segment          on or off during the lead
+=================  ==============================================================
+
+Each code runs every flag setting and every one of the 192 combinations of
+vout level, lead and P segment, which gives 192 starts a code and 4800 a
+corner and load. The combinations are paired with the settings at an offset
+that moves by a stride with the code. The search takes the smallest stride with
+which every setting meets every level and every lead and P state over the
+codes (5 as designed). The lead and the P segment only set vout at the first
+sample, by up to 53 mV at typ against levels 10.7 mV apart, so the full product
+with the flags (72 times as long) adds little. The wake ramp is left out
+because the wake benches cover it. The model's first edge captures nothing, so
+the latched decisions at the start need no dimension of their own.
+
+The figure of a start is the peak to peak of vout and the count of fast moves
+over its last 100 ns. A start with no switch conducting and vout above the lo
+trip at 300 ns is run again to 1200 ns, and its orbit figures are taken from
+that run's last 100 ns. At 1 mA a high starting code drives vout to as much as
+1.2 V at the fast corners, and the load alone needs some 550 ns to bring it
+back. During that fall every capture sees hi and counts as a fast move,
+although the code stays at 0.
+
+The load steps go from each of 1, 8 and 16 mA to each other with 1 ns edges,
+after 200 ns from a running state at the first load's equilibrium code. The
+supply steps go 100 mV up and down from the corner's supply at 16 mA, as far as
+1.08 to 1.32 V allows, and back 400 ns later. Both are taken at eight step
+times 2.8125 ns apart. Each edge gives the peak to peak from 300 to 400 ns
+after it, the settle time (the last crossing of 0.9 V ± 25 mV within the
+400 ns, or none if vout ends outside) and the time of the last fast move. The
+supply steps from 1.08 V and 1.32 V take the switch table extrapolated, by up
+to 46 mV beyond its ±5 % grid.
+
+When ``State`` gains a field, ``flag_settings`` fails until the field has a
+range in ``flag_ranges``, derived from ``Params`` or ``Design``, or is named in
+``NOT_FLAGS``. The stride and the size of the grid then follow from the new
+count of settings. New rules in ``next_state`` and new plant equations in
+``simulate`` need no change, because the search only calls them.
+
+The record of this landing was made with ``make histories HISTORY_WORKERS=3``
+on the design-time plant. It took 2140 s of CPU time and 1061 s of wall time
+with other runs sharing the 8 cores, so about 4.5 min is expected on 8 idle
+cores. The worst cases are listed below.
+
+=====================================  ==============================================
+Case                                   Worst
+=====================================  ==============================================
+starts, typ, 16 mA                     104.1 mV orbit with 12 fast moves in the last
+                                       100 ns, 464 of 4800 starts trapped (code 15,
+                                       0.886 V, lead 2/8)
+load step 1 to 16 mA, typ              104.1 mV from 300 to 400 ns, not settled,
+                                       last fast move 397.8 ns after the step
+supply 1.08 to 1.18 V, slow_hot        104.6 mV from 300 to 400 ns, not settled
+starts, any other corner and load      27.0 mV orbit (fast_hot, 16 mA), no fast move
+starts, fast corners, 1 mA, at 400 ns  55.5 mV, the fall from 1.2 V, 19.6 mV after it
+load and supply steps, others          27.0 mV (fast_hot, steps to 16 mA and the
+                                       supply back to 1.32 V), settled within 120 ns
+=====================================  ==============================================
+
 12. Commands
 ============
 
@@ -977,6 +1060,7 @@ File                        Content
 ``model/tables.py``         reStructuredText tables
 ``model/characterised.py``  characterisation files (section 10)
 ``model/records.py``        records (section 11)
+``model/histories.py``      search over starts and histories (section 11.1)
 ``model/model.mk``          make targets of the records
 ``model/switch_table.py``   switch table (section 2)
 ==========================  ===========================================================
@@ -1000,6 +1084,7 @@ Command                                                                   Action
 ``python3 model/characterised.py check FILE ...``                         read characterisation files, print their figures
 ``python3 model/records.py R --characterisation FILE ... [--workers N]``  record R (limit-cycles, load-steps or input-step)
 ``make records CHARACTERISATION="FILE ..."``                              all three records
+``make histories [HISTORY_CHARACTERISATION="FILE ..."]``                   starts and histories of section 11.1
 ``python3 -m pytest tests/test_loop.py``                                  unit tests of the model and its measures
 ========================================================================  =================================================
 

@@ -8,8 +8,11 @@ RECORD_WORKERS   ?= 2
 RECORD_FLAGS      = $(foreach file,$(CHARACTERISATION),--characterisation $(file)) \
                     --workers $(RECORD_WORKERS)
 
+HISTORY_WORKERS          ?= 8
+HISTORY_CHARACTERISATION ?=
+
 .PHONY: characterise plots records record-limit-cycles record-load-steps record-input-step \
-        record-rows
+        record-rows histories
 
 # ---------------------------------------------------------------------------
 # Model bench at every corner, one signoff run folder each
@@ -53,6 +56,15 @@ record-input-step:
 record-rows:
 	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
 	$(PYTHON) model/records.py rows $(RECORD_FLAGS)
+
+# ---------------------------------------------------------------------------
+# Search over every start and history
+# ---------------------------------------------------------------------------
+# The design-time switch table of every corner unless HISTORY_CHARACTERISATION
+# names characterisation files.
+histories:
+	$(PYTHON) model/histories.py $(foreach file,$(HISTORY_CHARACTERISATION),--characterisation $(file)) \
+	  --workers $(HISTORY_WORKERS)
 
 # ---------------------------------------------------------------------------
 # Datasheet curves from the model bench's run folder at typ

@@ -133,6 +133,7 @@ below.
 | `make flow`     | the controller through the kit's OpenROAD flow, slow, typ and fast     |
 | `make characterise` | the model bench at every corner, into build/characterisation      |
 | `make records`  | the model's long records of doc/records from that characterisation     |
+| `make histories` | the loop model from every start state and after load and supply steps (doc/records/histories.rst), outside CI |
 | `make plots`    | the datasheet's transistor and model curves                            |
 | `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, outside CI             |
 
