@@ -49,7 +49,7 @@ NOISE_SEED = 1
 
 # State fields that are not enumerated as flags. ramp only counts in the wake,
 # which the wake benches cover, and rule is a label of the last edge.
-NOT_FLAGS = ("code", "wake", "ramp", "sync1", "sync2", "rule")
+NOT_FLAGS = ("code", "wake", "ramp", "sync1", "sync2", "sync3", "rule")
 
 
 # ---------------------------------------------------------------------------
@@ -64,6 +64,8 @@ def flag_ranges(design):
         "guard":     tuple(range(params.guard + 1)),
         "quiet":     tuple(range(params.quiet + 1)),
         "held":      (0, 1),
+        "hi_wait":   tuple(range(params.hi_hold + 1)),
+        "owed":      tuple(range((2 if params.back_twice else 1) + 1)) if params.take_back else (0,),
     }
 
 

@@ -35,15 +35,17 @@ def values_of(settings):
 
 def test_flag_settings_cover_every_range():
     settings = histories.flag_settings(DESIGN)
-    assert len(settings) == len(set(settings)) == 2 * 2 * 3 * 3 * 2
+    assert len(settings) == len(set(settings)) == 2 * 2 * 3 * 3 * 2 * 1 * 2
     assert values_of(settings) == {"lo1_armed": {0, 1}, "div": {0, 1}, "guard": {0, 1, 2},
-                                   "quiet": {0, 1, 2}, "held": {0, 1}}
+                                   "quiet": {0, 1, 2}, "held": {0, 1}, "hi_wait": {0},
+                                   "owed": {0, 1}}
 
 
 def test_flag_ranges_follow_the_rules():
-    design = replace(DESIGN, n_i=3, guard=1, quiet=0)
+    design = replace(DESIGN, n_i=3, guard=1, quiet=0, hi_hold=2, back_twice=True)
     seen = values_of(histories.flag_settings(design))
     assert seen["div"] == {0, 1, 2} and seen["guard"] == {0, 1} and seen["quiet"] == {0}
+    assert seen["hi_wait"] == {0, 1, 2} and seen["owed"] == {0, 1, 2}
 
 
 def test_every_state_field_is_a_flag_or_left_out():
@@ -65,7 +67,7 @@ def test_a_new_state_field_needs_a_range(monkeypatch):
     monkeypatch.setattr(histories, "flag_ranges",
                         lambda design: dict(ranges(design), spare=(0, 1, 2)))
     settings = histories.flag_settings(DESIGN)
-    assert len(settings) == 3 * 72 and values_of(settings)["spare"] == {0, 1, 2}
+    assert len(settings) == 3 * 144 and values_of(settings)["spare"] == {0, 1, 2}
 
 
 def test_a_range_without_a_field_fails(monkeypatch):
