@@ -15,7 +15,7 @@ export PLATFORM                 = ihp-sg13g2
 export VERILOG_FILES            = $(PROJECT_ROOT)/rtl/controller.sv
 export SDC_FILE                 = $(FLOW_SOURCE)/controller.sdc
 export SYNTH_HDL_FRONTEND       = slang
-export VERILOG_TOP_PARAMS       = N_I 2 M 8 HI_HOLD 0 BACK_TWICE 0
+export VERILOG_TOP_PARAMS       = N_I 4 M 8 GUARD 3 HI_HOLD 2 BACK_TWICE 1
 
 # ---------------------------------------------------------------------------
 # Corners

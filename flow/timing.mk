@@ -15,7 +15,7 @@ ABC_SCRIPT  := +strash;dch,-f;map,-D,1200;buffer,-N,6;upsize,-D,1200;dnsize,-D,1
 $(TIMING)/controller.v: rtl/controller.sv rtl/build.mk flow/timing.mk
 	@mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(TIMING)/synth.log -p "\
-		read_slang rtl/controller.sv -G N_I=$(CONTROLLER_N_I) -G M=$(CONTROLLER_M) -G HI_HOLD=$(CONTROLLER_HI_HOLD) -G BACK_TWICE=$(CONTROLLER_BACK_TWICE); \
+		read_slang rtl/controller.sv $(foreach generic,$(CONTROLLER_GENERICS),-G $(generic)); \
 		synth -top controller; \
 		dfflibmap -liberty $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib; \
 		abc -liberty $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib -script $(ABC_SCRIPT); \

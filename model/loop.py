@@ -204,20 +204,20 @@ def next_state(state, inputs, params):
 @dataclass(frozen=True)
 class Design:
     p_units:    int   = 2
-    n_i:        int   = 2
+    n_i:        int   = 4
     m:          int   = 8
     tap_hi:     int   = 77
     tap_1:      int   = 83
     tap_2:      int   = 85
     early_exit: bool  = True
     hi_move:    str   = "down6"
-    guard:      int   = 2
+    guard:      int   = 3
     quiet:      int   = 2
     hi_guard:   bool  = False
     windup:     bool  = True
-    hi_hold:    int   = 0
+    hi_hold:    int   = 2
     take_back:  int   = 3
-    back_twice: bool  = False
+    back_twice: bool  = True
     offset_hi:  float = 0.0
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
@@ -252,6 +252,16 @@ class Design:
     @property
     def next_edge_capture(self):
         return math.isclose(self.t_capture, PERIOD_NS)
+
+
+def rtl_parameters(design):
+    """Parameters of rtl/controller.sv that build the design's rules."""
+    if design.hi_move != "down6" or design.take_back != 3 or design.quiet != 2 \
+            or design.hi_guard or not design.windup or not design.early_exit:
+        raise ValueError("the RTL builds hi_move down6, take_back 3, quiet 2, windup and "
+                         "early_exit, with no hi guard")
+    return {"N_I": design.n_i, "M": design.m, "GUARD": design.guard,
+            "HI_HOLD": design.hi_hold, "BACK_TWICE": int(design.back_twice)}
 
 
 def running_state(code):

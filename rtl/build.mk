@@ -2,18 +2,22 @@
 # build.mk               controller library for d_cosim
 # ---------------------------------------------------------------------------
 
-CONTROLLER_N_I     ?= 2
-CONTROLLER_M       ?= 8
-CONTROLLER_HI_HOLD ?= 0
-CONTROLLER_BACK_TWICE ?= 0
+# The defaults are the loop model's design (loop.rtl_parameters), which
+# tests/test_controller_cosim.py checks.
+CONTROLLER_N_I        ?= 4
+CONTROLLER_M          ?= 8
+CONTROLLER_GUARD      ?= 3
+CONTROLLER_HI_HOLD    ?= 2
+CONTROLLER_BACK_TWICE ?= 1
+CONTROLLER_GENERICS   := N_I=$(CONTROLLER_N_I) M=$(CONTROLLER_M) GUARD=$(CONTROLLER_GUARD) \
+                         HI_HOLD=$(CONTROLLER_HI_HOLD) BACK_TWICE=$(CONTROLLER_BACK_TWICE)
 
 RTL_BUILD      := build/rtl
 RTL_SOURCES    := rtl/controller.sv rtl/controller_cosim.sv
 RTL_PARAMETERS := $(RTL_BUILD)/controller_parameters.spice
 
-VLNGGEN_FLAGS  := --top-module controller_cosim \
-                  -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
-                  -GBACK_TWICE=$(CONTROLLER_BACK_TWICE) --x-initial 0 -j 2
+VLNGGEN_FLAGS  := --top-module controller_cosim $(addprefix -G,$(CONTROLLER_GENERICS)) \
+                  --x-initial 0 -j 2
 
 .PHONY: rtl rtl-lint rtl-parameters
 
@@ -24,8 +28,10 @@ rtl: $(RTL_BUILD)/controller_cosim.so
 # value. Decks can include it to learn what the library was built with.
 $(RTL_PARAMETERS): rtl-parameters
 	@mkdir -p $(@D)
-	@printf '* controller build parameters\n.param controller_n_i        = %s\n.param controller_m          = %s\n.param controller_hi_hold    = %s\n.param controller_back_twice = %s\n' \
-		'$(CONTROLLER_N_I)' '$(CONTROLLER_M)' '$(CONTROLLER_HI_HOLD)' '$(CONTROLLER_BACK_TWICE)' > $@.new
+	@{ echo '* controller build parameters'; \
+	   for generic in $(CONTROLLER_GENERICS); do \
+	     name=$$(echo $${generic%%=*} | tr A-Z a-z); echo ".param controller_$$name = $${generic#*=}"; \
+	   done; } > $@.new
 	@if cmp -s $@.new $@; then rm -f $@.new; else mv $@.new $@; fi
 
 # shared library
@@ -43,12 +49,9 @@ $(RTL_BUILD)/controller_cosim.so: rtl/controller.sv rtl/controller_cosim.sv $(RT
 
 # lint and synthesis check
 rtl-lint:
-	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
-		-GBACK_TWICE=$(CONTROLLER_BACK_TWICE) rtl/controller.sv
-	verilator --lint-only -Wall -GN_I=$(CONTROLLER_N_I) -GM=$(CONTROLLER_M) -GHI_HOLD=$(CONTROLLER_HI_HOLD) \
-		-GBACK_TWICE=$(CONTROLLER_BACK_TWICE) --top-module controller_cosim $(RTL_SOURCES)
-	iverilog -g2012 -o /dev/null -P controller.N_I=$(CONTROLLER_N_I) -P controller.M=$(CONTROLLER_M) \
-		-P controller.HI_HOLD=$(CONTROLLER_HI_HOLD) -P controller.BACK_TWICE=$(CONTROLLER_BACK_TWICE) rtl/controller.sv
-	yosys -q -p "read_slang rtl/controller.sv -G N_I=$(CONTROLLER_N_I) -G M=$(CONTROLLER_M) \
-		-G HI_HOLD=$(CONTROLLER_HI_HOLD) -G BACK_TWICE=$(CONTROLLER_BACK_TWICE); \
+	verilator --lint-only -Wall $(addprefix -G,$(CONTROLLER_GENERICS)) rtl/controller.sv
+	verilator --lint-only -Wall $(addprefix -G,$(CONTROLLER_GENERICS)) \
+		--top-module controller_cosim $(RTL_SOURCES)
+	iverilog -g2012 -o /dev/null $(addprefix -Pcontroller.,$(CONTROLLER_GENERICS)) rtl/controller.sv
+	yosys -q -p "read_slang rtl/controller.sv $(foreach generic,$(CONTROLLER_GENERICS),-G $(generic)); \
 		synth -top controller; check -assert"

@@ -5,6 +5,7 @@
 module controller #(
     parameter int N_I     = 2,
     parameter int M       = 8,
+    parameter int GUARD      = 2,
     parameter int HI_HOLD    = 0,
     parameter bit BACK_TWICE = 1'b0
 ) (
@@ -34,6 +35,10 @@ module controller #(
 
     if (M < 1 || M > 8) begin : gen_bad_m
         $error("controller: M must be 1 to 8");
+    end
+
+    if (GUARD < 1 || GUARD > 3) begin : gen_bad_guard
+        $error("controller: GUARD must be 1 to 3");
     end
 
     if (HI_HOLD < 0 || HI_HOLD > 3) begin : gen_bad_hi_hold
@@ -234,7 +239,7 @@ module controller #(
                 owed <= (BACK_TWICE && owed != 2'd0) ? 2'd2 : 2'd1;
             else if (move == MOVE_DOWN6 || move == MOVE_BACK3 || move == MOVE_BACK6)
                 owed <= '0;
-            guard     <= six_move ? 2'd2 : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
+            guard     <= six_move ? 2'(GUARD) : (guard == 2'd0 ? 2'd0 : guard - 2'd1);
             quiet     <= fast_move ? 2'd2 : (quiet == 2'd0 ? 2'd0 : quiet - 2'd1);
             hi_wait   <= (wake_done && move == MOVE_DOWN6) ? 2'(HI_HOLD)
                        : (hi_wait == 2'd0 ? 2'd0 : hi_wait - 2'd1);

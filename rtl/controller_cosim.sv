@@ -7,6 +7,7 @@
 module controller_cosim #(
     parameter int N_I     = 2,
     parameter int M       = 8,
+    parameter int GUARD      = 2,
     parameter int HI_HOLD    = 0,
     parameter bit BACK_TWICE = 1'b0
 ) (
@@ -27,6 +28,7 @@ module controller_cosim #(
     controller #(
         .N_I        (N_I),
         .M          (M),
+        .GUARD      (GUARD),
         .HI_HOLD    (HI_HOLD),
         .BACK_TWICE (BACK_TWICE)
     ) core (

@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from loop import RESET, Design, Inputs, next_state  # noqa: E402
+from loop import RESET, Design, Inputs, next_state, rtl_parameters  # noqa: E402
 
 DECK = Path("tests/cases/controller_cosim_smoke.sp")
 LIBRARY = Path("build/rtl/controller_cosim.so")
@@ -32,6 +32,9 @@ TOLERANCE_NS = 0.1
 
 # adc_bridge rise delay, d_cosim delay and half the dac_bridge rise
 LATENCY_NS = 0.149 + 0.200 + 0.151 / 2
+
+# parameters of the known answers below
+KNOWN = {"N_I": 2, "M": 8, "GUARD": 2, "HI_HOLD": 0, "BACK_TWICE": 0}
 
 JUMP_EDGES = {
     "exit_lo1_jump":    69,
@@ -55,10 +58,11 @@ JUMP_EDGES = {
 # Loop model reference
 # ---------------------------------------------------------------------------
 
-def model_states(samples, n_i, m, hi_hold=0, back_twice=0):
+def model_states(samples, parameters):
     """Model state after every capture edge, from the inputs seen at that edge."""
-    params = replace(Design().controller, n_i=n_i, m=m, hi_hold=hi_hold,
-                     back_twice=bool(back_twice))
+    params = replace(Design().controller, n_i=parameters["N_I"], m=parameters["M"],
+                     guard=parameters["GUARD"], hi_hold=parameters["HI_HOLD"],
+                     back_twice=bool(parameters["BACK_TWICE"]))
     state, states = RESET, []
 
     for sample in samples:
@@ -70,8 +74,8 @@ def model_states(samples, n_i, m, hi_hold=0, back_twice=0):
     return states
 
 
-def model_codes(samples, n_i, m, hi_hold=0, back_twice=0):
-    return [state.code for state in model_states(samples, n_i, m, hi_hold, back_twice)]
+def model_codes(samples, parameters):
+    return [state.code for state in model_states(samples, parameters)]
 
 
 # ---------------------------------------------------------------------------
@@ -81,12 +85,12 @@ def model_codes(samples, n_i, m, hi_hold=0, back_twice=0):
 def read_parameters():
     text = (ROOT / PARAMETERS).read_text()
     values = {}
-    for name in ("controller_n_i", "controller_m", "controller_hi_hold", "controller_back_twice"):
-        found = re.search(r"^\.param\s+%s\s*=\s*(\d+)\s*$" % name, text, re.M)
+    for name in rtl_parameters(Design()):
+        found = re.search(r"^\.param\s+controller_%s\s*=\s*(\d+)\s*$" % name.lower(), text, re.M)
         if found is None:
-            pytest.fail(f"{name} not found in {PARAMETERS}")
+            pytest.fail(f"controller_{name.lower()} not found in {PARAMETERS}")
         values[name] = int(found.group(1))
-    return tuple(values.values())
+    return values
 
 
 def parse_log(log):
@@ -132,9 +136,9 @@ def smoke():
         assert marker not in log, log[-2000:]
 
     measures, trace = parse_log(log)
-    n_i, m, hi_hold, back_twice = read_parameters()
-    return {"measures": measures, "trace": trace, "n_i": n_i, "m": m, "hi_hold": hi_hold,
-            "back_twice": back_twice}
+    parameters = read_parameters()
+    return {"measures": measures, "trace": trace, "parameters": parameters,
+            "n_i": parameters["N_I"], "m": parameters["M"]}
 
 
 def measure(smoke, name):
@@ -144,8 +148,7 @@ def measure(smoke, name):
 
 
 def expected_codes(smoke):
-    return model_codes(smoke["trace"], smoke["n_i"], smoke["m"], smoke["hi_hold"],
-                       smoke["back_twice"])
+    return model_codes(smoke["trace"], smoke["parameters"])
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +172,7 @@ def test_trace_follows_model(smoke):
 def test_stimulus_reaches_both_wake_exits(smoke):
     # lo1 low alone with fdr_en high, then hi alone with fdr_en low
     trace = smoke["trace"]
-    states = model_states(trace, smoke["n_i"], smoke["m"], smoke["hi_hold"], smoke["back_twice"])
+    states = model_states(trace, smoke["parameters"])
     first, second = trace[EXIT_LO1_EDGE], trace[EXIT_HI_EDGE]
 
     assert (first["lo1"], first["hi"], first["fdr_en"]) == (0, 0, 1)
@@ -233,7 +236,7 @@ def test_model_known_answers(smoke):
     # holds lo2 on edge 88 after the six-move of edge 86, and lo2 on edge 89
     # adds six more. Each hi edge removes six, and the guard does not hold
     # the second.
-    codes = model_codes(smoke["trace"], 2, 8)
+    codes = model_codes(smoke["trace"], KNOWN)
     assert codes[:12] == [0] * 11 + [1]
     assert codes[19] == 2
     assert codes[68] == 8
@@ -259,3 +262,17 @@ def test_model_known_answers(smoke):
     assert codes[121] == 0
     assert codes[158] == 4
     assert codes[164] == 1
+
+
+def test_library_defaults_are_the_model_design():
+    build = (ROOT / "rtl" / "build.mk").read_text()
+    defaults = {name: int(re.search(r"^CONTROLLER_%s\s*\?=\s*(\d+)\s*$" % name, build, re.M).group(1))
+                for name in rtl_parameters(Design())}
+    assert defaults == rtl_parameters(Design())
+
+
+def test_flow_parameters_are_the_model_design():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    words = re.search(r"^export VERILOG_TOP_PARAMS\s*=\s*(.*)$", config, re.M).group(1).split()
+    assert {name: int(value) for name, value in zip(words[::2], words[1::2])} == \
+        rtl_parameters(Design())

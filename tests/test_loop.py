@@ -572,7 +572,8 @@ def test_sequence_overshoot_grows_with_a_short_dwell():
     # slow_hot with the first rules: a 25 ns dwell releases while the code is
     # still near 24, so the overshoot exceeds that of a settled release
     plant = loop.make_plant("slow_hot", loop.read_table())
-    design = replace(loop.Design(), hi_move="down6", quiet=0, guard=1, hi_guard=True, windup=True)
+    design = replace(loop.Design(), n_i=2, hi_move="down6", quiet=0, guard=1, hi_guard=True,
+                     windup=True, hi_hold=0, take_back=0, back_twice=False)
     short = scenarios.sequence(plant, design, scenarios.release_edges(25.0, 0))
     settled = scenarios.sequence(plant, design, scenarios.release_edges(600.0, 0))
     assert short["overshoot"] > settled["overshoot"] + 0.015

@@ -19,7 +19,7 @@ ROOT = Path.cwd()
 HERE = ROOT / "tests" / "controller"
 sys.path[:0] = [str(HERE), str(ROOT / "model")]
 
-from loop import Design  # noqa: E402
+from loop import Design, rtl_parameters  # noqa: E402
 
 SOURCE       = ROOT / "rtl" / "controller.sv"
 TOP          = "controller"
@@ -55,8 +55,7 @@ def simulate(work, design):
     runner = get_runner("icarus")
     try:
         runner.build(sources=[SOURCE], hdl_toplevel=TOP,
-                     parameters={"N_I": design.n_i, "M": design.m, "HI_HOLD": design.hi_hold,
-                                 "BACK_TWICE": int(design.back_twice)},
+                     parameters=rtl_parameters(design),
                      build_dir=work / "sim_build", timescale=("1ns", "1ps"),
                      always=True, log_file=build_log)
     except (Exception, SystemExit) as error:

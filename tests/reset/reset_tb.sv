@@ -7,6 +7,7 @@
 module reset_tb #(
     parameter int N_I     = 2,
     parameter int M       = 8,
+    parameter int GUARD   = 2,
     parameter int HI_HOLD = 0,
     parameter bit BACK_TWICE = 1'b0,
     parameter int CHECKED = 400
@@ -72,7 +73,8 @@ module reset_tb #(
             assign fdr_en_k = fdr_en;
         end
 
-        controller #(.N_I(N_I), .M(M), .HI_HOLD(HI_HOLD), .BACK_TWICE(BACK_TWICE)) dut (
+        controller #(.N_I(N_I), .M(M), .GUARD(GUARD), .HI_HOLD(HI_HOLD),
+                     .BACK_TWICE(BACK_TWICE)) dut (
             .clk    (clk),
             .rst_n  (rst_n[k]),
             .fdr_en (fdr_en_k),

@@ -15,7 +15,7 @@ ROOT = Path.cwd()
 HERE = ROOT / "tests" / "reset"
 sys.path.insert(0, str(ROOT / "model"))
 
-from loop import Design  # noqa: E402
+from loop import Design, rtl_parameters  # noqa: E402
 
 BENCH   = HERE / "reset_tb.sv"
 SOURCE  = ROOT / "rtl" / "controller.sv"
@@ -60,8 +60,7 @@ def main():
     image.unlink(missing_ok=True)
 
     run(["iverilog", "-g2012", "-o", str(image), "-s", TOP,
-         f"-P{TOP}.N_I={design.n_i}", f"-P{TOP}.M={design.m}", f"-P{TOP}.HI_HOLD={design.hi_hold}",
-         f"-P{TOP}.BACK_TWICE={int(design.back_twice)}",
+         *(f"-P{TOP}.{name}={value}" for name, value in rtl_parameters(design).items()),
          f"-P{TOP}.CHECKED={CHECKED}",
          str(BENCH), str(SOURCE)], work / "iverilog.log")
     log = run(["vvp", "-n", str(image)], work / "vvp.log")
