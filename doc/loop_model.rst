@@ -11,11 +11,13 @@ conduct, and feeds the load:
 
 .. math::
 
-   C \frac{dv}{dt} = n \, I_u(v_{in}, v) - I_L(t) \, \mathrm{clamp}\!\left(\frac{v}{0.3\ \mathrm{V}}, 0, 1\right),
+   C \frac{dv}{dt} = n \, I_u(v_{in}, v) - I_L(t) \, \mathrm{clamp}\!\left(\frac{v}{0.3\ \mathrm{V}}, 0, 1\right) - G_s \, v,
    \qquad v_{in} = V_{DD}(t) - R_{in} \, n \, I_u(v_{in}, v)
 
 n is the register code plus P while the P segment is on, and I_u is the unit
-switch current of section 2. V_DD is the corner's supply, or a piecewise-linear
+switch current of section 2. G_s is the conductance of the ladder and the
+sense core on vout (``Plant.g_sense``, 0 in the design-time model), which
+draws only while en holds the ladder switch closed. V_DD is the corner's supply, or a piecewise-linear
 profile (``Supply``, the ``supply`` argument of ``simulate``) for the input-step
 record of section 11. The load is a current that follows its
 piecewise-linear profile (1 ns edges) and falls linearly to zero below 0.3 V, so
@@ -31,18 +33,40 @@ C is 2 nF scaled by the corner's cap_carea (1.0 at cap_typ, 1.1 at cap_wcs and
 0.2 pF for the ladder and the comparator inputs. R_in is the bench's 0.1 Ω. Its
 1 nF gives a time constant of 0.1 ns, so vin is taken as quasi-static.
 
+Each comparator i decides on its own tap, not on vout. The four taps share
+the top of the ladder and each carries its 150 fF input capacitor and a
+comparator input, so a tap follows vout about 1.3 to 2 ns late, far more than
+the 0.3 ns of one tap alone. The model takes each tap, at vout's scale, as a
+first-order lag of vout, with a start-up error e_i that decays after en
+rises:
+
+.. math::
+
+   \tau_i \frac{dv_i}{dt} = v - v_i, \qquad
+   s_i(t) = v_i(t) + e_i \, e^{-(t - t_{en}) / \tau_s}
+
+s_i is what comparator i compares with its trip point. Between events vout is
+close to linear, so v_i is advanced exactly for a linear vout over each
+sub-step. While en is low the ladder switch is open and every tap sits at vout
+(v_i = v × 100 / n_i at vout's scale). When en rises the taps fall to their
+share with their lags, and the comparators' kickback charges the reference
+branches for some 20 ns, which is the decaying e_i. τ_i, e_i and τ_s are
+``Design.lag_hi`` to ``lag_lo2``, ``start_hi`` to ``start_lo2`` and
+``t_start``, all 0 in the design-time model.
+
 1.1 Timing of one clock
 -----------------------
 
-Every event of cycle k is placed relative to the rising clk edge t_k, as listed
-below.
+Every event of cycle k is placed relative to the rising clk_g edge t_k, which
+follows the clk source's edge k × 2.5 ns by ``Design.t_clock`` (0 in the
+design-time model), as listed below.
 
 ==================================  ============================================
 Event                               Time after t_k
 ==================================  ============================================
-comparators sample vout             0
-hi, lo, lo1 and lo2 latched         t_decide = 0.7 ns
-P segment follows lo                t_decide + switch delay (0.74 to 0.83 ns)
+comparators sample their taps       0
+hi, lo, lo1 and lo2 latched         t_decide = 0.7 ns, or by lo's overdrive
+P segment follows lo                latch + switch delay (0.74 to 0.83 ns)
 controller captures the decisions   t_capture = 2.5 ns (next rising edge of clk_g)
 register switches move              2.5 + 0.35 ns + switch delay (2.89 to 2.98 ns)
 ==================================  ============================================
@@ -56,12 +80,18 @@ passes. The 0.35 ns stands for the flop's clock-to-output and the on[] wiring.
 The switch delays are the measured ones of section 2, taken as the turn-on delay
 when switches are added and the turn-off delay when they are removed.
 
+A StrongARM decides faster the larger its input. With ``Design.t_large`` set,
+the latch time follows the lo tap's overdrive at the sample, log-linear from
+t_decide at 1.25 mV (1 mV at the tap) to t_large at 12.5 mV and held outside
+that range. Only the P segment's timing depends on it, because the controller
+captures a clock later in any case.
+
 ``Design.t_capture`` holds the capture delay. A value below 2.5 ns places the
 capture that long after every passed sample, so ``--t-capture 1.25`` gives the
 falling-edge capture of the first controller for comparison.
 
-The comparators are ideal thresholds, each with its own offset at vout (0 by
-default). The tap n units from the bottom of the 100-unit ladder trips at
+The comparators are ideal thresholds on their taps, each with its own offset
+at vout (0 by default). The tap n units from the bottom of the 100-unit ladder trips at
 vout = 0.72 V × 100 / n, so t_0 (n = 80) trips at 0.9 V.
 
 Each comparator adds its own Gaussian noise to vout before every decision, with
@@ -85,6 +115,13 @@ clock gate passes the first clk rising edge for which en was high 0.1 ns
 earlier. The controller's synchroniser holds the registers in reset for two
 capture edges, so the third passed edge is the first that moves the code, with
 the decisions of the second sample.
+
+The transistor benches start with every SR latch high, so the P segment
+conducts as soon as the drivers are enabled. ``simulate`` takes the held lo as
+``latch_lo``, and the replicas of the benches' sequences (the model bench's
+step, the rows record and ``model/compare.py``) set it to 1
+(``scenarios.BENCH_LATCH_LO``). The ladder switch opens and closes with en
+itself, as described in section 1.
 
 1.3 Controller
 --------------
@@ -842,28 +879,32 @@ also move the whole profile by a few nanoseconds.
 9. Limits of the model
 ======================
 
-The model leaves the following effects out. The model bench compares its
-undershoot for a settled 1 to 16 mA step with the transistors' (extracted core)
-at the corner it runs at. In ``make characterise`` the model read 3.9 to
-13.0 mV less than the transistors at the five corners (6.3 mV at typ, 13.0 mV
-at slow_hot), so it is optimistic on undershoot. On the load-step bench's own
-sequence, with the rules before the two-capture guard, the model read the
-release after a short dwell 33 mV lower than the schematic at typ (94 against
-127 mV, doc/notes/release_after_dwell.rst).
+The model leaves the following effects out. Section 12 compares it with the
+transistors capture by capture. Before the taps' lag, the sense load and the
+start of the sense core were added (doc/notes/model_tap_lag.rst), the model
+read the undershoot of a settled 1 to 16 mA step 3.9 to 13.0 mV less than the
+transistors at the five corners in ``make characterise`` and showed none of
+the orbits of section 12. On the load-step bench's own sequence, with the
+rules before the two-capture guard, the model read the release after a short
+dwell 33 mV lower than the schematic at typ (94 against 127 mV,
+doc/notes/release_after_dwell.rst).
 
-- The comparators are ideal thresholds with a fixed decision time and white
-  noise, without metastability, memory of the last decision or a dependence of
-  the decision time on overdrive.
-- The comparators see vout itself. The lag of each tap's filter (about 0.3 ns)
-  is left out, and it is what made lo2 read low one sample late on a fast
-  recovery.
+- Each tap is one first-order lag of vout. On the transistor runs of section
+  12 this reproduces the taps at the samples within 0.4 to 1.0 mV rms. The
+  comparators' kickback also scales each tap's swing about its trip point by
+  about 2 %, which moves no trip point and is left out.
+- The comparators have no metastability. Below 1 mV at the tap the decision
+  time is held at its 1 mV value. A held input gives no decision-dependent
+  error at the tap (under 0.1 mV at typ, hand run of a held-level deck on the
+  extracted core), so the comparators carry no memory of their last decision.
 - The switch current comes from the power stage at codes 1, 6, 12 and 24 in
   the model bench (from one cell, scaled by the code, in the design-time
   table), with no wiring between the cells.
 - A switch turns on or off in one step after its delay. The drivers' edge rate
   is not modelled.
 - The clock has no jitter, and the clock gate and synchroniser have fixed
-  delays.
+  delays. The clock gate's delay is taken at the corner's supply, though it
+  falls by about 0.07 ns when the supply steps up by 100 mV at slow_cold.
 - Comparator offsets are set per run (section 4) and drawn at random only in
   the limit-cycle record (section 11).
 - The input supply steps the switch current only. The supply dependence of the
@@ -877,7 +918,8 @@ parameters of its corner into a JSON file from block simulations on the
 transistors. ``model/characterised.py`` reads such a file with ``read(path)``
 and builds the plant with ``plant(data)`` and the design with
 ``design(data, base)``. The design keeps every field of ``base`` except the
-offsets, the decision time and the noise. ``read`` checks the whole file, and a
+offsets, the decision times, the tap lags and start-up errors, the clock and
+controller delays and the noise. ``read`` checks the whole file, and a
 missing file, a missing or unknown key, a value that is not a finite number or
 a corner whose conditions differ from the locked ones raises an error. No value
 is ever defaulted. The keys are listed below.
@@ -890,23 +932,48 @@ vdd_v, temp_c   supply and temperature, the locked values of the corner     ``Pl
 c_out_factor    cap_carea of the corner (1.0 typ, 1.1 slow, 0.9 fast)       C = 2 nF × factor
 switch_rows     rows with the columns and quantities of                     ``Plant.table``
                 ``model/switch_table.csv``, all for this corner
-t_decide_ns     comparator decision time                                    ``Design.t_decide``
+t_decide_ns     lo decision time with 1 mV at its tap                       ``Design.t_decide``
+t_large_ns      lo decision time with 10 mV at its tap                      ``Design.t_large``
 t_logic_ns      clk_g to on[] of the top level, the routed controller's     ``Design.t_logic``
                 delay of the corner's timing corner plus the bridges
+t_clock_ns      clk source edge to clk_g rising (clock gate)                ``Design.t_clock``
 trip_error_v    measured minus design trip point at vout, for hi, lo, lo1   ``Design.offset_hi`` to
                 and lo2                                                     ``offset_lo2``
+tap_lag_ns      lag of each tap behind vout                                 ``Design.lag_hi`` to
+                                                                            ``lag_lo2``
+start_error_v   each tap's error at vout's scale as en rises, and its       ``Design.start_hi`` to
+t_start_ns      decay                                                       ``start_lo2``, ``t_start``
+sense_load_s    conductance that the sense core puts on vout                ``Plant.g_sense``
 noise_v         rms input-referred noise per decision at vout (.noise)      ``Design.noise_v``
 offset_sigma_v  mismatch, one sigma at vout (32-sample Monte Carlo of       offset draws of section 11
                 doc/comparator.rst)
 source          object naming the bench and the netlist                     record headers
 ==============  ==========================================================  ===========================
 
+The sense core's figures come from one deck of the extracted core with its
+clock gate (the lag deck). vout is held at 0.9 V through 0.1 Ω while en rises
+at 5 ns, and then swept down, up and down at 4 mV/ns between 0.82 and 0.98 V.
+Every tap and its reference are read just before each clk_g edge. On the two
+ramps a first-order lag reads a + g (v − S τ) for a ramp of slope S, so a least
+squares fit over the same vout range (0.87 to 0.93 V, 12 ns after each corner)
+gives τ whatever the static error a and the swing g. The start-up error is
+what remains after en, less the taps' fall from vout, fitted as a settled
+value plus one exponential, with the median decay of the four taps. The
+conductance is the source's mean current over the last four clock periods of
+the hold, and t_clock is the median phase of the clk_g edges. The decision
+deck then steps vout either side of the measured lo trip point just after
+each sample, by the amount that leaves 1 mV and then 10 mV at the lo tap at
+the next sample with the measured lag, and takes the slowest of eight
+decisions of each size.
+
 ``tests/cases/characterisation_typ.json`` is a test case, written by
 ``python3 model/characterised.py example`` from the typ rows of the switch
 table. Its decision time (0.436 ns) and offset sigma (4.6 mV) are the schematic
-comparator's figures at typ from doc/comparator.rst. Its trip errors and noise
-(0.4 mV) are test values, not measurements. The plant built from it is the
-same as the plant of the typ table.
+comparator's figures at typ from doc/comparator.rst. Its tap lags, start-up
+errors, sense load and clock delay are the model bench's figures at typ
+(rounded). Its trip errors, noise (0.4 mV) and 10 mV decision time are test
+values, not measurements. The plant built from it has the switch table of the
+typ table.
 
 11. Records
 ===========
@@ -959,7 +1026,152 @@ record-load-steps    50                  26
 record-input-step    6                   4
 ===================  ==================  ===============
 
-12. Commands
+12. Agreement with the transistors
+==================================
+
+After a settled 1 to 16 mA step at typ, and at slow_cold after a 100 mV supply
+step at 16 mA, the transistors keep an orbit of hi halvings and lo1 and lo2
+additions of about 110 and 140 mV. After the regulation bench's 8 to 16 mA step
+at fast_hot they run a slow orbit of 1 to 6 switches, and then one more hi and
+lo1 excursion, before they settle at 24.7 mV. The model of the first landing
+showed none of these, because its comparators saw vout itself, while each tap
+follows vout 1.3 to 2 ns late. With the lag the decision that ends a droop or
+an overshoot comes one sample later, rule d makes one more +1 where it would
+have made a −1, the recovery reaches hi, and hi is captured on three clocks in
+a row. The terms of section 1 that the model now carries, and the transistor
+figures that set them, are given in doc/notes/model_tap_lag.rst.
+
+12.1 Runs
+---------
+
+The transistor runs are hand runs of the extracted core that save vout, vin,
+clk_g, the four decisions, on[23:0] and every tap and reference. They are
+listed below, each with the characterisation of its corner from this
+change's model bench (``signoff sim signoff/maedro.toml model --corner C``,
+run folders build/signoff/model2_C, and model3_typ again at typ with the same
+figures).
+
+==============  =========  ======================================================  ==================
+Case            Corner     Transistor run                                          Window
+==============  =========  ======================================================  ==================
+a (step)        typ        model bench's step deck, 1 to 16 mA at 100 ns, to       200 to 600 ns
+                           600 ns (and to 1200 ns)
+b (regulation)  fast_hot   benches/regulation.sp, its run folder widened (and on   770 to 870 ns
+                           to 1500 ns)
+c (supply)      slow_cold  precharged, 1 mA ramped to 16 mA from 50 to 150 ns,     450.6 to 600.6 ns
+                           supply 1.08 to 1.18 V in 1 ns at 350.625 ns, to 650 ns
+==============  =========  ======================================================  ==================
+
+A run folder is made by ``python3 model/compare.py prepare CASE --run RUN
+--out DIR``, where RUN is the model bench's run folder of the corner for cases
+a and c and the regulation run folder of ``signoff sim signoff/maedro.toml
+regulation --corner fast_hot`` for case b. The command writes DIR/deck.cir with
+the wider .save and prints the ngspice command that runs it. Case c was run
+from it. Cases a and b were run from copies edited by hand before the command
+was written, which hold the same circuit, sources and stop time, and the
+longer runs are the same decks with the stop time raised by hand. The transistors' orbit
+of case a stays between 0.836 and 0.946 V to 1200 ns (106.8 to 109.8 mV in
+every 50 ns).
+
+``python3 model/compare.py compare CASE --raw RAW --characterisation FILE``
+runs the model on the same sequence, samples both at every clk_g rising edge
+(vout at the edge, the decisions latched before the next edge, the code after
+the edge's capture) and prints the figures of the window. ``--start-ns NS``
+starts the model from the transistors' state at the last clock edge before NS
+instead of the bench start. The controller state then comes from the
+transistors' own decisions through ``next_state`` from reset, and every code
+of the replay must equal the count of on[] bits, or the command fails. The
+taps start from vout's history through the model's lags.
+
+12.2 Results
+------------
+
+The table gives the peak to peak and the mean error of vout over each window,
+for the transistors, for the model before this change (from the bench start)
+and for the model with the terms of section 1, from the bench start and from
+the transistors' state 50 ns before the step that sets the orbit off (100,
+620 and 300 ns, ``--start-ns``). For case a both starts give the same run.
+
+====  ===========  ===========  ============  ==================  ========================
+Case  Figure (mV)  Transistors  Model before  Model, bench start  Model, 50 ns before step
+====  ===========  ===========  ============  ==================  ========================
+a     p-p          109.9        12.4          109.8               109.8
+a     mean error   −10.5        +1.3          −9.7                −9.7
+b     p-p          68.7         12.2          24.7                68.9
+b     mean error   −0.3         +2.8          +0.4                +0.6
+c     p-p          138.5        29.7          26.8                135.4
+c     mean error   −5.8         −2.3          +0.4                −3.6
+====  ===========  ===========  ============  ==================  ========================
+
+The next table counts the clock edges of each window at which the model and
+the transistors hold the same four decisions and the same code, with the
+model started as in the last column above.
+
+====  ===========  =====  ==============  =========  ===================
+Case  Model start  Edges  Same decisions  Same code  rms at samples (mV)
+====  ===========  =====  ==============  =========  ===================
+a     bench start  159    97              79         11.9
+b     620 ns       39     38              39         1.0
+c     300 ns       60     25              25         22.2
+====  ===========  =====  ==============  =========  ===================
+
+At typ the model tracks the transistors from the bench start through the
+wake, the 1 mA orbit and the step (vout within 1.3 mV at every sample up to
+110 ns, the same decisions and codes up to 105.3 ns, where lo1 is decided
+0.7 mV from its trip point), and then shows the same orbit, 0.8368 to 0.9466 V
+against 0.8360 to 0.9460 V. Its orbit drifts slightly out of phase
+with the transistors' during the window, so only half of the codes match
+there.
+
+From the bench start at fast_hot and slow_cold the model reaches the step in
+another phase of the light-load orbit than the transistors, because a
+decision within about 0.5 mV of its trip point goes the other way (lo at
+62.9 ns at slow_cold, lo at 140.2 ns at fast_hot), and from that phase the step
+does not set the orbit off. Started from the transistors' state before the
+step, the model follows them capture by capture. At fast_hot it matches 38 of
+39 decisions and every code in the window with 1.0 mV rms at the samples, from
+any start between 480 and 668 ns. At slow_cold it shows the orbit from any
+start between 20 and 348 ns (135.4 to 135.7 mV). After the fast_hot window the
+two part at lo1 at 865.2 ns, which the transistors' tap reached 0.1 mV past
+its trip point, and the model keeps the larger orbit where the transistors
+settle at 24.7 mV from 950 ns on. From the bench start the model is already in
+that 24.7 mV orbit at 770 ns.
+
+12.3 The orbit from every phase
+-------------------------------
+
+Because the orbit depends on the phase of the light-load orbit at the step,
+``python3 model/compare.py sweep CASE --characterisation FILE`` runs the model
+alone with the step, what follows it and the window moved by 0 to 24 ns in
+1 ns steps. The table gives the result with the characterisations of the runs
+above.
+
+====  ====================  ================  ===============  =============
+Case  Runs with fast moves  Runs above 60 mV  Median p-p (mV)  Range (mV)
+====  ====================  ================  ===============  =============
+a     23 of 25              23                109.8            25.3 to 138.3
+b     12 of 25              13                68.9             5.1 to 145.5
+c     21 of 25              21                135.6            26.8 to 137.7
+====  ====================  ================  ===============  =============
+
+Both the model and the transistors choose between the orbit and a quiet state
+by decisions a fraction of a millivolt from a trip point, so one run of either
+can land on both sides. Earlier runs of the regulation bench at fast_hot with
+small changes to the drawing gave 53.6 to 100.4 mV in the same window
+(doc/notes/step_sets_off_hi.rst).
+
+12.4 Decision time of the model bench
+-------------------------------------
+
+Before the lag was known, the model bench's decision deck changed vout 1.3 ns
+after each sample by 1.25 mV either side of the lo trip point. With a tap lag
+of 1.66 ns at typ the lo tap then held only about 0.2 mV at the next sample,
+so the deck timed a 0.2 mV decision, not a 1 mV one. It gave 0.549 ns at typ
+and 0.938 ns at slow_cold. The deck now steps vout just after each sample by
+the amount that leaves 1 mV at the tap, and gives 0.493 ns at typ, 0.386 ns at
+fast_hot and 0.828 ns at slow_cold, with 0.399, 0.310 and 0.620 ns at 10 mV.
+
+13. Commands
 ============
 
 The model is split over the files below.
@@ -979,6 +1191,7 @@ File                        Content
 ``model/records.py``        records (section 11)
 ``model/model.mk``          make targets of the records
 ``model/switch_table.py``   switch table (section 2)
+``model/compare.py``        hand-run decks and the comparison of section 12
 ==========================  ===========================================================
 
 The model is driven by the following commands. The orbit, wake, step and glitch
@@ -1000,6 +1213,9 @@ Command                                                                   Action
 ``python3 model/characterised.py check FILE ...``                         read characterisation files, print their figures
 ``python3 model/records.py R --characterisation FILE ... [--workers N]``  record R (limit-cycles, load-steps or input-step)
 ``make records CHARACTERISATION="FILE ..."``                              all three records
+``python3 model/compare.py prepare CASE --run RUN --out DIR``             hand-run deck of section 12 (step, regulation, supply)
+``python3 model/compare.py compare CASE --raw RAW --characterisation F``  model against that run, edge by edge
+``python3 model/compare.py sweep CASE --characterisation F``              model alone, event moved 0 to 24 ns
 ``python3 -m pytest tests/test_loop.py``                                  unit tests of the model and its measures
 ========================================================================  =================================================
 

@@ -47,7 +47,8 @@ STEP_STOP_NS = 230.0
 
 TRIP_WINDOW_V = 0.005         # ramp half-width around each design trip point
 TRIP_RATE     = 0.2e6         # V/s, 0.2 mV/ns as the trip bench
-DECISION_DM_V = 0.00125       # 1 mV at the lo tap, at vout
+DECISION_CHANGE_NS = 0.1     # vout moves this long after clk_g rises
+DECISION_SETTLE = 4           # cycles of each size before the decisions that count
 DECISION_CYCLES = 8
 
 NOISE_F_START = 1e6
@@ -240,10 +241,12 @@ def design_trips():
             "lo1": loop.trip(design.tap_1), "lo2": loop.trip(design.tap_2)}
 
 
-def sources(en_ns):
-    """Supply, clock, reference and en of the macro's benches, en rising at en_ns."""
+def sources(en_ns, supply=None):
+    """Supply, clock, reference and en of the macro's benches, en rising at en_ns.
+    supply is a PWL of the source ahead of the 0.1 ohm, or the corner's vdd."""
+    source = "{vdd}" if supply is None else f"PWL({supply})"
     return f"""
-Vsup   sup    0   {{vdd}}
+Vsup   sup    0   {source}
 Rsup   sup    vin 0.1
 XCIN   vin    0   cap_cmim w=816.5u l=816.5u
 Vclk   clksrc 0   PULSE(0 {{vdd}} 0 50p 50p 1.2n 2.5n)
@@ -255,7 +258,8 @@ Ren    ensrc  en  200
 """
 
 
-CORE_SURROUNDINGS = sources(5.0) + """XGATE  clk en clk_g vin 0 clock_gate
+EN_NS = 5.0                   # en rises in every sense core deck
+CORE_SURROUNDINGS = sources(EN_NS) + """XGATE  clk en clk_g vin 0 clock_gate
 XCORE  vout vref clk_g en vin 0 hi lo lo1 lo2 sense_core
 XLHI   hi  0  cparasitic c=10f
 XLLO   lo  0  cparasitic c=30f
@@ -310,40 +314,284 @@ def trip_errors(env, folder):
             for name in trips}
 
 
-def decision_deck(env, vdd, centre):
-    """vout alternates 1 mV at the lo tap either side of the measured lo trip
-    point, changing as the precharge phase begins, so that every edge decides
-    a fresh sign. The decision is clk_g rising to lo crossing vdd/2."""
-    low, high = centre - DECISION_DM_V, centre + DECISION_DM_V
-    first, period = 60.0, 2.5
-    points, level = [(0.0, high)], high
-    for k in range(DECISION_CYCLES):
-        t = first + k * period + 1.3
-        new = low if level == high else high
-        points += [(t, level), (t + 0.05, new)]
-        level = new
+def decision_amplitude(overdrive, lag_ns, change_ns=DECISION_CHANGE_NS):
+    """Step either side of the trip point that leaves `overdrive` at the tap
+    when it is sampled, vout changing change_ns after every sample.
+
+    The tap follows a square wave of half period T through its lag tau, and
+    reads A - (A + A tanh(T / 2 tau)) exp(-(T - change) / tau) at the sample."""
+    if not (math.isfinite(lag_ns) and lag_ns >= 0):
+        raise BenchError(f"tap lag {lag_ns!r} ns")
+    if lag_ns == 0:
+        return overdrive
+    period = loop.PERIOD_NS
+    settled = 1 - (1 + math.tanh(period / (2 * lag_ns))) * math.exp(-(period - change_ns) / lag_ns)
+    return overdrive / settled
+
+
+def decision_deck(env, vdd, centre, lag_ns, t_clock_ns):
+    """vout alternates either side of the measured lo trip point so that the
+    lo tap is 1 mV and then 10 mV from it at each sample, changing just after
+    the sample, so that every edge decides a fresh sign. The first cycles of
+    each size are left for the tap to reach its periodic state. The decision
+    is clk_g rising to lo crossing vdd/2."""
+    first, period = 60.0, loop.PERIOD_NS
+    points, lines, names = [(0.0, centre)], [], {}
+    cycle = 0
+    for size, overdrive in (("small", loop.DECIDE_SMALL), ("large", loop.DECIDE_LARGE)):
+        step = decision_amplitude(overdrive, lag_ns)
+        level = centre + step
+        names[size] = []
+        for k in range(DECISION_SETTLE + DECISION_CYCLES):
+            t = first + cycle * period + t_clock_ns + DECISION_CHANGE_NS
+            points += [(t, points[-1][1]), (t + 0.05, level)]
+            edge = first + (cycle + 1) * period - 0.2
+            if k >= DECISION_SETTLE:
+                name = f"decide_{size}{k - DECISION_SETTLE}"
+                sense = "FALL" if level > centre else "RISE"
+                names[size].append(name)
+                lines.append(f".meas tran {name} TRIG v(clk_g) VAL='vdd/2' RISE=1 TD={edge:g}n "
+                             f"TARG v(lo) VAL='vdd/2' {sense}=1 TD={edge:g}n")
+            level = 2 * centre - level
+            cycle += 1
     pwl = " ".join(f"{time:g}n {volts:.6f}" for time, volts in points)
-    lines, names = [], []
-    for k in range(1, DECISION_CYCLES):
-        edge = first + (k + 1) * period - 0.2
-        sense = "fall" if k % 2 else "rise"
-        name = f"decide{k}"
-        names.append(name)
-        lines.append(f".meas tran {name} TRIG v(clk_g) VAL='vdd/2' RISE=1 TD={edge:g}n "
-                     f"TARG v(lo) VAL='vdd/2' {sense.upper()}=1 TD={edge:g}n")
     deck = (deck_head(env, "model bench: decision time of the lo comparator")
             + f".param vdd={vdd}\n" + CORE_SURROUNDINGS
             + f"Vstep stepsrc 0 PWL({pwl})\nRstep stepsrc vout 0.1\n"
             + ".option reltol=5e-4\n.save v(vout) v(clk_g) v(lo)\n"
-            + f".tran 5p {first + (DECISION_CYCLES + 1) * period:g}n\n"
+            + f".tran 5p {first + (cycle + 1) * period:g}n\n"
             + "\n".join(lines) + "\n.end\n")
     return deck, names
 
 
-def decision_time(env, folder, lo_error):
-    deck, names = decision_deck(env, float(env["SIGNOFF_VDD"]), design_trips()["lo"] + lo_error)
-    values = measures(run_deck(folder, "decision", deck), names)
-    return max(values.values()) * 1e9
+def decision_time(env, folder, lo_error, lag_ns, t_clock_ns):
+    """Slowest decision (ns) with 1 mV and with 10 mV at the lo tap."""
+    deck, names = decision_deck(env, float(env["SIGNOFF_VDD"]), design_trips()["lo"] + lo_error,
+                                lag_ns, t_clock_ns)
+    out = run_deck(folder, "decision", deck)
+    values = measures(out, names["small"] + names["large"])
+    return tuple(max(values[name] for name in names[size]) * 1e9 for size in ("small", "large"))
+
+
+# ---------------------------------------------------------------------------
+# Sense core: tap lag, load on vout and clock delay
+# ---------------------------------------------------------------------------
+LAG_SLOPE_V_NS = 0.004        # triangle on vout, 4 mV/ns either way
+LAG_LOW_V      = 0.82
+LAG_HIGH_V     = 0.98
+LAG_START_NS   = 75.0         # vout held at 0.9 V before the triangle
+LAG_SETTLE_NS  = 12.0         # left out after each corner of the triangle
+LAG_RANGE_V    = (0.87, 0.93) # vout range read on both ramps
+START_WINDOW_NS = (7.5, 67.5) # start-up error read after en
+START_DECAYS_NS = (1.0, 40.0) # decays searched, both ends refused
+START_DECAY_STEP_NS = 0.05
+LOAD_WINDOW_NS = (62.5, 72.5) # whole clock periods at the end of the hold
+CLOCK_SPREAD_NS = 0.25        # clk_g edges about their median phase
+TAP_NODES      = {"hi": ("t_hi", "r_hi", 77), "lo": ("t_0", "r_0", 80),
+                  "lo1": ("t_1", "r_1", 83), "lo2": ("t_2", "r_2", 85)}
+
+
+def lag_profile():
+    """(ns, V) corners of the vout triangle and the two ramps that are read."""
+    down = (loop.TARGET_V - LAG_LOW_V) / LAG_SLOPE_V_NS
+    span = (LAG_HIGH_V - LAG_LOW_V) / LAG_SLOPE_V_NS
+    t_low = LAG_START_NS + down
+    t_high = t_low + span
+    points = [(0.0, loop.TARGET_V), (LAG_START_NS, loop.TARGET_V), (t_low, LAG_LOW_V),
+              (t_high, LAG_HIGH_V), (t_high + span, LAG_LOW_V)]
+    return points, (t_low, t_high), (t_high, t_high + span)
+
+
+def lag_deck(env, vdd):
+    """The sense core with its clock from en rising, while vout is held at
+    0.9 V and then swept down, up and down at 4 mV/ns. Every tap and its
+    reference are written out."""
+    points, _, (_, stop) = lag_profile()
+    pwl = " ".join(f"{t:g}n {v:.6f}" for t, v in points)
+    nodes = " ".join(f"v(xcore.{tap}) v(xcore.{ref})" for tap, ref, _ in TAP_NODES.values())
+    return (deck_head(env, "model bench: tap lag and load of the sense core")
+            + f".param vdd={vdd}\n" + CORE_SURROUNDINGS
+            + f"Vramp rampsrc 0 PWL({pwl})\nRramp rampsrc vout 0.1\n"
+            + f""".option reltol=5e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:g}n 0 10p
+wrdata lag.dat v(vout) v(clk_g) i(vramp) {nodes}
+.endc
+.end
+""")
+
+
+def clock_edges(times_ns, clock, vdd):
+    """Rising crossings of vdd / 2, in ns."""
+    edges = []
+    for k in range(1, len(times_ns)):
+        a, b = clock[k - 1], clock[k]
+        if a < vdd / 2 <= b:
+            share = (vdd / 2 - a) / (b - a)
+            edges.append(times_ns[k - 1] + share * (times_ns[k] - times_ns[k - 1]))
+    if len(edges) < 2:
+        raise BenchError("clk_g has fewer than two rising edges")
+    return edges
+
+
+def clock_delay(edges_ns):
+    """clk source edge (a multiple of the period) to clk_g rising, median over the edges."""
+    delays = sorted((edge % loop.PERIOD_NS) for edge in edges_ns)
+    if not delays:
+        raise BenchError("no clk_g edge to time")
+    median = delays[len(delays) // 2]
+    if delays[-1] - median > CLOCK_SPREAD_NS or median - delays[0] > CLOCK_SPREAD_NS:
+        raise BenchError("clk_g edges do not keep one phase of the clock")
+    return median
+
+
+def interpolate(times, values, t):
+    k = next((i for i in range(1, len(times)) if times[i] >= t), None)
+    if k is None or t < times[0]:
+        raise BenchError(f"{t:g} ns is outside the run")
+    t0, t1 = times[k - 1], times[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * ((t - t0) / (t1 - t0) if t1 > t0 else 0.0)
+
+
+def solve(rows, values):
+    """Least squares of values on the columns of rows, by the normal equations."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(size)]
+    for i in range(size):
+        pivot = max(range(i, size), key=lambda r: abs(matrix[r][i]))
+        if abs(matrix[pivot][i]) < 1e-30:
+            raise BenchError("the tap samples do not determine the lag")
+        matrix[i], matrix[pivot] = matrix[pivot], matrix[i]
+        vector[i], vector[pivot] = vector[pivot], vector[i]
+        for r in range(size):
+            if r != i:
+                factor = matrix[r][i] / matrix[i][i]
+                matrix[r] = [a - factor * b for a, b in zip(matrix[r], matrix[i])]
+                vector[r] -= factor * vector[i]
+    return [vector[i] / matrix[i][i] for i in range(size)]
+
+
+def tap_lag(samples, rising, falling, span=LAG_RANGE_V):
+    """Lag in ns of a tap behind vout from (ns, vout, tap at vout scale)
+    samples on a rising and a falling ramp.
+
+    After a first-order lag a ramp of slope S is read as a + g (v - S tau).
+    The comparators' inputs pump charge with the level, so g is a few percent
+    above 1. It scales the tap's swing about its trip point but does not
+    move the crossing, so it is fitted and left out of tau."""
+    rows, values = [], []
+    slopes = []
+    for start, stop in (rising, falling):
+        chosen = [(t, v, seen) for t, v, seen in samples
+                  if start + LAG_SETTLE_NS <= t <= stop and span[0] <= v <= span[1]]
+        if len(chosen) < 3:
+            raise BenchError(f"fewer than three samples on the ramp from {start:g} ns")
+        if not all(math.isfinite(x) for sample in chosen for x in sample):
+            raise BenchError("a tap sample is not a number")
+        times = [t for t, _, _ in chosen]
+        volts = [v for _, v, _ in chosen]
+        mean_t, mean_v = sum(times) / len(times), sum(volts) / len(volts)
+        slope = (sum((t - mean_t) * (v - mean_v) for t, v in zip(times, volts))
+                 / sum((t - mean_t) ** 2 for t in times))
+        slopes.append(slope)
+        rows += [(1.0, v, slope) for v in volts]
+        values += [seen for _, _, seen in chosen]
+    if not slopes[0] > 0 > slopes[1]:
+        raise BenchError("the ramps do not rise and then fall")
+    _, gain, delay = solve(rows, values)
+    if not 0.5 < gain < 2:
+        raise BenchError(f"the tap follows vout with a gain of {gain:.3f}")
+    lag = -delay / gain
+    if lag < 0:
+        raise BenchError(f"tap leads vout by {-lag:.3f} ns")
+    return lag
+
+
+def sense_resistance(times, volts, current, window_ns=LOAD_WINDOW_NS):
+    """vout over the current that the sense core draws from it, averaged over the window."""
+    start, stop = window_ns
+    chosen = [(t1 - t0, (v0 + v1) / 2, (i0 + i1) / 2)
+              for t0, t1, v0, v1, i0, i1 in zip(times, times[1:], volts, volts[1:],
+                                                  current, current[1:])
+              if start <= t0 and t1 <= stop]
+    span = sum(step for step, _, _ in chosen)
+    if span < 0.9 * (stop - start):
+        raise BenchError("the run does not cover the load window")
+    volts_mean = sum(step * v for step, v, _ in chosen) / span
+    amps_mean = sum(step * i for step, _, i in chosen) / span
+    if not (math.isfinite(amps_mean) and amps_mean > 0):
+        raise BenchError(f"the sense core draws {amps_mean!r} A from vout")
+    return volts_mean / amps_mean
+
+
+def sense_core_timing(env, folder):
+    """Tap lags and start-up errors, sense load and clock delay at the corner."""
+    vdd = float(env["SIGNOFF_VDD"])
+    run_deck(folder, "lag", lag_deck(env, vdd))
+    return read_sense_core(folder / "lag.dat", vdd)
+
+
+def start_error(samples, lag_ns, units, window=START_WINDOW_NS):
+    """Error of a tap after en rises, as (V at vout, decay in ns), from
+    (ns, vout, tap at vout scale) samples with vout held.
+
+    The taps sit at vout while the ladder switch is open, and fall to their
+    share with the tap's lag. What remains decays as the comparators'
+    kickback charges the reference branches. It is fitted as a settled error
+    plus one exponential, the decay by search and the two sizes by least
+    squares."""
+    points = []
+    for t, v, seen in samples:
+        if EN_NS + window[0] <= t <= EN_NS + window[1]:
+            floating = (100 / units - 1) * v * math.exp(-(t - EN_NS) / lag_ns) if lag_ns else 0
+            points.append((t - EN_NS, seen - v - floating))
+    if len(points) < 8:
+        raise BenchError("fewer than eight samples of the tap after en")
+    if not all(math.isfinite(x) for point in points for x in point):
+        raise BenchError("a start-up sample is not a number")
+    best = None
+    for step in range(1, int(START_DECAYS_NS[1] / START_DECAY_STEP_NS) + 1):
+        decay = step * START_DECAY_STEP_NS
+        if decay < START_DECAYS_NS[0]:
+            continue
+        settled, start = solve([(1.0, math.exp(-t / decay)) for t, _ in points],
+                               [error for _, error in points])
+        residual = sum((error - settled - start * math.exp(-t / decay)) ** 2
+                       for t, error in points)
+        if best is None or residual < best[0]:
+            best = (residual, start, decay)
+    _, start, decay = best
+    if not START_DECAYS_NS[0] < decay < START_DECAYS_NS[1] or start <= 0:
+        raise BenchError("the tap error after en does not decay within the hold")
+    return start, decay
+
+
+def read_sense_core(path, vdd):
+    """Tap lags and start-up errors, sense load (ohm) and clock delay (ns)
+    from the lag deck's output."""
+    data = switch_table.read_columns(path)
+    times = [t * 1e9 for t in data["time"]]
+    vout = data["v(vout)"]
+    edges = clock_edges(times, data["v(clk_g)"], vdd)
+    _, rising, falling = lag_profile()
+    lags, starts, decays = {}, {}, []
+    for name, (tap, ref, units) in TAP_NODES.items():
+        taps, refs = data[f"v(xcore.{tap})"], data[f"v(xcore.{ref})"]
+        samples = []
+        for edge in edges:
+            at = edge - 0.02
+            seen = (interpolate(times, taps, at) - interpolate(times, refs, at)) * 100 / units
+            samples.append((edge, interpolate(times, vout, at), seen + loop.trip(units)))
+        lags[name] = tap_lag(samples, rising, falling)
+        starts[name], decay = start_error(samples, lags[name], units)
+        decays.append(decay)
+    # ngspice's source current flows into its positive node
+    load = sense_resistance(times, vout, [-i for i in data["i(vramp)"]])
+    return {"lags": lags, "load_ohm": load, "t_clock": clock_delay(edges),
+            "starts": starts, "t_start": sorted(decays)[len(decays) // 2]}
 
 
 def noise_deck(env, vdd, centre):
@@ -410,24 +658,27 @@ def comparator_noise(env, folder, lo_error, t_decide_ns):
 # ---------------------------------------------------------------------------
 # Transistor load step
 # ---------------------------------------------------------------------------
-def macro_deck(env, vdd, title, en_ns, profile, start_v, stop_ns, control):
+def macro_deck(env, vdd, title, en_ns, profile, start_v, stop_ns, control, supply=None,
+               saves=("vout",)):
     """The macro on the bench's supply, clock, reference and 2 nF, with a load
     profile in mA (PWL points) cut below 0.3 V and vout starting at start_v.
-    vout is written to vout.raw for the datasheet plots."""
+    The saved nodes are written to vout.raw for the datasheet plots."""
     top = inline(ROOT / "spice" / "maedro.spice", netlist_cells(env["SIGNOFF_NETLIST"]))
-    return (deck_head(env, title) + top + f".param vdd={vdd}\n" + sources(en_ns) + f"""Vfdr   fdrsrc 0   {vdd}
+    vectors = " ".join(f"v({node})" for node in saves)
+    return (deck_head(env, title) + top + f".param vdd={vdd}\n" + sources(en_ns, supply)
+            + f"""Vfdr   fdrsrc 0   {vdd}
 Rfdr   fdrsrc fdr_en 200
 XDUT   vin 0 vout vref clk en fdr_en maedro
 XCOUT  vout   0   cap_cmim w=1154.7u l=1154.7u
 Vprof  prof   0   PWL({profile})
 Bload  vout   0   I = v(prof)*1e-3*min(max(v(vout)/0.3, 0), 1)
 .ic v(vout)={start_v:g}
-.save v(vout)
+.save {vectors}
 .tran 250p {stop_ns:g}n
 .control
 run
 {control}set filetype=ascii
-write vout.raw v(vout)
+write vout.raw {vectors}
 .endc
 .end
 """)
@@ -483,13 +734,15 @@ def controller_latency(process, top=ROOT / "spice" / "maedro.spice"):
 # Model load step and agreement
 # ---------------------------------------------------------------------------
 def model_undershoot(data):
-    """The model's undershoot on the transistor deck's sequence. The model runs
-    without its noise term here, because the transistors are silent in a
-    transient run."""
+    """The model's undershoot on the transistor deck's sequence and window.
+    The model runs without its noise term here, because the transistors are
+    silent in a transient run."""
     plant = characterised.plant(data)
     design = replace(characterised.design(data), noise_v=0.0)
-    result = scenarios.sequence(plant, design, [(STEP_AT_NS, 16)])
-    return result["undershoot"] * 1e3
+    load = loop.Load.steps(1e-3, [(STEP_AT_NS, 16e-3)])
+    trace = loop.simulate(plant, design, load, STEP_STOP_NS, v_start=loop.TARGET_V, en_start=0,
+                          en_edges=(scenarios.BENCH_EN_NS,), latch_lo=scenarios.BENCH_LATCH_LO)
+    return scenarios.undershoot(trace.times, trace.volts, STEP_AT_NS, STEP_STOP_NS) * 1e3
 
 
 def undershoot_error(model_mv, transistor_mv):
@@ -524,17 +777,27 @@ def main(argv=None):
                        "netlist": env["SIGNOFF_NETLIST"]}}
 
     if args.mode == "full":
+        core = sense_core_timing(env, work / "lag")
         errors = trip_errors(env, work / "trip")
-        t_decide = decision_time(env, work / "decision", errors["lo"])
+        t_decide, t_large = decision_time(env, work / "decision", errors["lo"],
+                                          core["lags"]["lo"], core["t_clock"])
         noise, floor = comparator_noise(env, work / "noise", errors["lo"], t_decide)
-        data.update(trip_error_v=errors, t_decide_ns=t_decide, noise_v=noise)
+        data.update(trip_error_v=errors, t_decide_ns=t_decide, t_large_ns=t_large,
+                    noise_v=noise, tap_lag_ns=core["lags"], sense_load_s=1 / core["load_ohm"],
+                    t_clock_ns=core["t_clock"], start_error_v=core["starts"],
+                    t_start_ns=core["t_start"])
         data["source"]["noise"] = ("estimate: white floor of the .noise input density of the "
                                    "input pair in integration over 1 / (2 T), T half the "
                                    "decision time")
     else:
+        design = loop.Design()
         data.update(trip_error_v={name: 0.0 for name in ("hi", "lo", "lo1", "lo2")},
-                    t_decide_ns=loop.Design().t_decide, noise_v=0.0)
-        data["source"]["trips"] = "design trip points and the model's decision time"
+                    t_decide_ns=design.t_decide, t_large_ns=design.t_decide, noise_v=0.0,
+                    tap_lag_ns={name: 0.0 for name in ("hi", "lo", "lo1", "lo2")},
+                    start_error_v={name: 0.0 for name in ("hi", "lo", "lo1", "lo2")},
+                    sense_load_s=0.0, t_clock_ns=0.0, t_start_ns=0.0)
+        data["source"]["trips"] = ("design trip points, the model's decision time, taps "
+                                   "without lag and no sense load")
 
     (work / "characterisation.json").write_text(json.dumps(data, indent=1) + "\n")
     model_mv = model_undershoot(characterised.read(work / "characterisation.json", corner))
@@ -551,6 +814,14 @@ def main(argv=None):
         for name, value in data["trip_error_v"].items():
             print(f"{name}_trip_error_mv = {value * 1e3:.3f}")
         print(f"decision_ns = {data['t_decide_ns']:.4g}")
+        print(f"decision_10mv_ns = {data['t_large_ns']:.4g}")
+        for name, value in data["tap_lag_ns"].items():
+            print(f"{name}_tap_lag_ns = {value:.4g}")
+        print(f"sense_load_kohm = {1e-3 / data['sense_load_s']:.4g}")
+        print(f"clock_delay_ns = {data['t_clock_ns']:.4g}")
+        for name, value in data["start_error_v"].items():
+            print(f"{name}_start_error_mv = {value * 1e3:.4g}")
+        print(f"start_decay_ns = {data['t_start_ns']:.4g}")
         print(f"noise_uv = {data['noise_v'] * 1e6:.4g}")
         print(f"noise_floor_nv_rthz = {floor * 1e9:.4g}")
         transistor_mv = transistor_undershoot(env, work / "step")

@@ -13,10 +13,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import switch_table  # noqa: E402
-from loop import C_OUT_F, TABLE, Design, Plant, SwitchTable, read_table  # noqa: E402
+from loop import C_OUT_F, PERIOD_NS, TABLE, Design, Plant, SwitchTable, read_table  # noqa: E402
 
 KEYS        = ("corner", "vdd_v", "temp_c", "c_out_factor", "switch_rows", "t_decide_ns",
-               "t_logic_ns", "trip_error_v", "noise_v", "offset_sigma_v", "source")
+               "t_large_ns", "t_logic_ns", "t_clock_ns", "trip_error_v", "tap_lag_ns",
+               "start_error_v", "t_start_ns", "sense_load_s", "noise_v", "offset_sigma_v",
+               "source")
 COMPARATORS = ("hi", "lo", "lo1", "lo2")
 QUANTITIES  = ("current_ma", "delay_on_ns", "delay_off_ns", "cap_on_ff", "cap_off_ff")
 TOLERANCE   = 1e-9
@@ -69,17 +71,28 @@ def check(data, name):
             raise CharacterisationError(f"{name}: {key} is {value} but corner {corner} "
                                         f"has {locked}")
 
-    # comparator figures
+    # comparator and sense core figures
     number(data["t_decide_ns"], f"{name}: t_decide_ns", positive=True)
+    number(data["t_large_ns"], f"{name}: t_large_ns", positive=True)
+    if data["t_large_ns"] > data["t_decide_ns"]:
+        raise CharacterisationError(f"{name}: t_large_ns is above t_decide_ns, so a larger "
+                                    "overdrive would decide later")
     number(data["t_logic_ns"], f"{name}: t_logic_ns", positive=True)
+    number(data["t_clock_ns"], f"{name}: t_clock_ns", non_negative=True)
+    if data["t_clock_ns"] >= PERIOD_NS:
+        raise CharacterisationError(f"{name}: t_clock_ns is a clock period or more")
+    number(data["sense_load_s"], f"{name}: sense_load_s", non_negative=True)
+    number(data["t_start_ns"], f"{name}: t_start_ns", non_negative=True)
     number(data["noise_v"], f"{name}: noise_v", non_negative=True)
     number(data["offset_sigma_v"], f"{name}: offset_sigma_v", non_negative=True)
-    errors = data["trip_error_v"]
-    if not isinstance(errors, dict) or sorted(errors) != sorted(COMPARATORS):
-        raise CharacterisationError(f"{name}: trip_error_v must hold exactly "
-                                    f"{', '.join(COMPARATORS)}")
-    for comparator in COMPARATORS:
-        number(errors[comparator], f"{name}: trip_error_v.{comparator}")
+    for key, sign in (("trip_error_v", {}), ("tap_lag_ns", {"non_negative": True}),
+                      ("start_error_v", {})):
+        values = data[key]
+        if not isinstance(values, dict) or sorted(values) != sorted(COMPARATORS):
+            raise CharacterisationError(f"{name}: {key} must hold exactly "
+                                        f"{', '.join(COMPARATORS)}")
+        for comparator in COMPARATORS:
+            number(values[comparator], f"{name}: {key}.{comparator}", **sign)
     if not isinstance(data["source"], dict) or not data["source"]:
         raise CharacterisationError(f"{name}: source must be a JSON object naming the bench")
 
@@ -130,24 +143,31 @@ def read(path, corner=None):
 # ---------------------------------------------------------------------------
 def plant(data):
     return Plant(name=data["corner"], vdd=data["vdd_v"], c_out=C_OUT_F * data["c_out_factor"],
-                 table=SwitchTable(data["switch_rows"], data["corner"]))
+                 table=SwitchTable(data["switch_rows"], data["corner"]),
+                 g_sense=data["sense_load_s"])
 
 
 def design(data, base=Design()):
-    """base with the corner's trip errors as offsets, its decision time, its
-    controller delay and its noise."""
-    errors = data["trip_error_v"]
+    """base with the corner's trip errors as offsets, its decision times, tap
+    lags, clock and controller delays and its noise."""
+    errors, lags, starts = data["trip_error_v"], data["tap_lag_ns"], data["start_error_v"]
     return replace(base, offset_hi=errors["hi"], offset_lo=errors["lo"],
                    offset_lo1=errors["lo1"], offset_lo2=errors["lo2"],
-                   t_decide=data["t_decide_ns"], t_logic=data["t_logic_ns"],
-                   noise_v=data["noise_v"])
+                   lag_hi=lags["hi"], lag_lo=lags["lo"], lag_lo1=lags["lo1"],
+                   lag_lo2=lags["lo2"], start_hi=starts["hi"], start_lo=starts["lo"],
+                   start_lo1=starts["lo1"], start_lo2=starts["lo2"],
+                   t_start=data["t_start_ns"], t_decide=data["t_decide_ns"],
+                   t_large=data["t_large_ns"], t_logic=data["t_logic_ns"],
+                   t_clock=data["t_clock_ns"], noise_v=data["noise_v"])
 
 
 # ---------------------------------------------------------------------------
 # Test case from the switch table
 # ---------------------------------------------------------------------------
 def example(rows, corner, t_decide_ns, trip_error_v, noise_v, offset_sigma_v, command, note=None,
-            t_logic_ns=Design().t_logic):
+            t_logic_ns=Design().t_logic, t_large_ns=None, tap_lag_ns=(0.0, 0.0, 0.0, 0.0),
+            sense_load_s=0.0, t_clock_ns=0.0, start_error_v=(0.0, 0.0, 0.0, 0.0),
+            t_start_ns=0.0):
     _, vdd, temp, _, _, carea = switch_table.CORNERS[corner]
     switch_rows = [{"corner": row["corner"], "quantity": row["quantity"],
                     "code": int(row["code"]), "vin_v": float(row["vin_v"]),
@@ -167,8 +187,14 @@ def example(rows, corner, t_decide_ns, trip_error_v, noise_v, offset_sigma_v, co
         "corner": corner, "vdd_v": vdd, "temp_c": temp, "c_out_factor": carea,
         "switch_rows": switch_rows,
         "t_decide_ns": t_decide_ns,
+        "t_large_ns": t_decide_ns if t_large_ns is None else t_large_ns,
         "t_logic_ns": t_logic_ns,
+        "t_clock_ns": t_clock_ns,
         "trip_error_v": dict(zip(COMPARATORS, trip_error_v)),
+        "tap_lag_ns": dict(zip(COMPARATORS, tap_lag_ns)),
+        "start_error_v": dict(zip(COMPARATORS, start_error_v)),
+        "t_start_ns": t_start_ns,
+        "sense_load_s": sense_load_s,
         "noise_v": noise_v,
         "offset_sigma_v": offset_sigma_v,
         "source": source,
@@ -195,6 +221,14 @@ def main(argv=None):
     making = commands.add_parser("example", help="write a test case from the switch table")
     making.add_argument("--corner", required=True, choices=tuple(switch_table.CORNERS))
     making.add_argument("--t-decide-ns", type=float, required=True)
+    making.add_argument("--t-large-ns", type=float, required=True)
+    making.add_argument("--t-clock-ns", type=float, required=True)
+    making.add_argument("--tap-lag-ns", type=float, nargs=4, required=True,
+                        metavar=("HI", "LO", "LO1", "LO2"))
+    making.add_argument("--sense-load-s", type=float, required=True)
+    making.add_argument("--start-error-v", type=float, nargs=4, required=True,
+                        metavar=("HI", "LO", "LO1", "LO2"))
+    making.add_argument("--t-start-ns", type=float, required=True)
     making.add_argument("--trip-error-v", type=float, nargs=4, required=True,
                         metavar=("HI", "LO", "LO1", "LO2"))
     making.add_argument("--noise-v", type=float, required=True)
@@ -208,7 +242,10 @@ def main(argv=None):
         command = "python3 model/characterised.py " + shlex.join(
             sys.argv[1:] if argv is None else argv)
         data = example(read_table(args.table), args.corner, args.t_decide_ns,
-                       args.trip_error_v, args.noise_v, args.offset_sigma_v, command, args.note)
+                       args.trip_error_v, args.noise_v, args.offset_sigma_v, command, args.note,
+                       t_large_ns=args.t_large_ns, tap_lag_ns=args.tap_lag_ns,
+                       sense_load_s=args.sense_load_s, t_clock_ns=args.t_clock_ns,
+                       start_error_v=args.start_error_v, t_start_ns=args.t_start_ns)
         check(data, args.out)
         Path(args.out).write_text(dump(data))
         return 0
@@ -220,7 +257,15 @@ def main(argv=None):
         print(f"{corner}.file = {path}")
         print(f"{corner}.unit_ma_0v9 = {1e3 * built.unit(0.9):.4g}")
         print(f"{corner}.t_decide_ns = {data['t_decide_ns']:.4g}")
+        print(f"{corner}.t_large_ns = {data['t_large_ns']:.4g}")
         print(f"{corner}.t_logic_ns = {data['t_logic_ns']:.4g}")
+        print(f"{corner}.t_clock_ns = {data['t_clock_ns']:.4g}")
+        print(f"{corner}.sense_load_ua_0v9 = {1e6 * 0.9 * data['sense_load_s']:.4g}")
+        for comparator in COMPARATORS:
+            print(f"{corner}.tap_lag_{comparator}_ns = {data['tap_lag_ns'][comparator]:.4g}")
+            print(f"{corner}.start_error_{comparator}_mv = "
+                  f"{1e3 * data['start_error_v'][comparator]:.4g}")
+        print(f"{corner}.t_start_ns = {data['t_start_ns']:.4g}")
         for comparator in COMPARATORS:
             print(f"{corner}.trip_error_{comparator}_mv = "
                   f"{1e3 * data['trip_error_v'][comparator]:.4g}")

@@ -33,6 +33,8 @@ SIGMA_V       = 0.003        # comparator offset, one sigma at vout, as budgeted
 SIGMA_MEAS_V  = 0.0046       # as measured, 3.7 mV at the tap
 KICKBACK_V    = 0.002
 LADDER_CAP_F  = 0.2e-12      # ladder and comparator inputs on vout, estimate
+DECIDE_SMALL  = 0.00125      # V at vout, 1 mV at the lo tap
+DECIDE_LARGE  = 0.0125       # V at vout, 10 mV at the lo tap
 SEED          = 1            # comparator noise stream unless a run names its own
 
 # Synthetic 5:1 spread, scaled from a kit corner against slow_hot or fast_cold.
@@ -199,11 +201,22 @@ class Design:
     offset_lo:  float = 0.0
     offset_lo1: float = 0.0
     offset_lo2: float = 0.0
-    t_decide:   float = 0.7      # ns, comparator decision to latch output
+    t_decide:   float = 0.7      # ns, decision at DECIDE_SMALL of overdrive
+    t_large:    float = 0.0      # ns, decision at DECIDE_LARGE, 0 for t_decide
     t_capture:  float = 2.5      # ns, sample to controller capture edge
     t_logic:    float = 0.35     # ns, capture edge to the driver input
     t_gate:     float = 0.1      # ns, clock gate setup before the clk edge
+    t_clock:    float = 0.0      # ns, clk source edge to clk_g
     noise_v:    float = 0.0      # V rms at vout, each comparator and sample
+    lag_hi:     float = 0.0      # ns, each tap's lag behind vout
+    lag_lo:     float = 0.0
+    lag_lo1:    float = 0.0
+    lag_lo2:    float = 0.0
+    start_hi:   float = 0.0      # V at vout, each tap's error as en rises
+    start_lo:   float = 0.0
+    start_lo1:  float = 0.0
+    start_lo2:  float = 0.0
+    t_start:    float = 0.0      # ns, decay of that error
 
     def __post_init__(self):
         if self.p_units not in (0, 1, 2):
@@ -212,8 +225,17 @@ class Design:
             raise ValueError("taps must satisfy tap_hi < 80 < tap_1 < tap_2")
         if not 0 < self.t_decide < self.t_capture <= PERIOD_NS:
             raise ValueError("capture must follow the decision and come by the next clk edge")
+        if not 0 <= self.t_large <= self.t_decide:
+            raise ValueError("t_large must be 0 or more and at most t_decide")
         if not (math.isfinite(self.noise_v) and self.noise_v >= 0):
             raise ValueError("noise_v must be a finite rms value, 0 or more")
+        if not all(math.isfinite(lag) and lag >= 0 for lag in self.lags):
+            raise ValueError("tap lags must be finite, 0 or more")
+        if not 0 <= self.t_clock < PERIOD_NS:
+            raise ValueError("t_clock must lie within one clock period")
+        if not (all(math.isfinite(start) for start in self.starts)
+                and math.isfinite(self.t_start) and self.t_start >= 0):
+            raise ValueError("start errors and t_start must be finite, t_start 0 or more")
 
         # rule fields checked by Params
         self.controller
@@ -223,6 +245,31 @@ class Design:
         return Params(n_i=self.n_i, m=self.m, early_exit=self.early_exit,
                       hi_move=self.hi_move, guard=self.guard, quiet=self.quiet,
                       hi_guard=self.hi_guard, windup=self.windup)
+
+    def decision_time(self, overdrive):
+        """ns from the sample to the latch output for an overdrive in V at
+        vout, log-linear between the two measured points and held outside them."""
+        if not self.t_large:
+            return self.t_decide
+        share = (math.log(max(abs(overdrive), DECIDE_SMALL) / DECIDE_SMALL)
+                 / math.log(DECIDE_LARGE / DECIDE_SMALL))
+        return self.t_decide + (self.t_large - self.t_decide) * min(share, 1.0)
+
+    @property
+    def lags(self):
+        return (self.lag_hi, self.lag_lo, self.lag_lo1, self.lag_lo2)
+
+    @property
+    def starts(self):
+        return (self.start_hi, self.start_lo, self.start_lo1, self.start_lo2)
+
+    def start_error(self, since):
+        """Error of each tap `since` ns after en rose, as the comparators'
+        kickback charges the reference branches."""
+        if not self.t_start:
+            return (0.0,) * 4
+        share = math.exp(-since / self.t_start)
+        return tuple(start * share for start in self.starts)
 
     @property
     def next_edge_capture(self):
@@ -326,6 +373,7 @@ class Plant:
     table:   SwitchTable
     scale:   float = 1.0
     r_in:    float = R_IN_OHM
+    g_sense: float = 0.0         # S, ladder and sense core on vout
 
     def unit(self, vout, vin=None):
         vin = self.vdd if vin is None else vin
@@ -449,15 +497,19 @@ ORDER_ENABLE, ORDER_CLOCK, ORDER_OTHER = 0, 1, 2
 
 def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
              en_edges=(), en_start=1, fdr_en=1, step_ns=1.0, latch_lo=0,
-             supply=None, seed=SEED, fdr_edges=()):
+             supply=None, seed=SEED, fdr_edges=(), taps=None):
     """Integrate vout over [0, stop_ns], clk rising at every multiple of the period.
 
     Between events the switch count is fixed and vout follows
-    C dv/dt = I_switch(n, vin, v) - I_load(t, v), integrated by RK4. vin
-    droops through r_in from the supply profile, or from plant.vdd without one.
-    Each comparator sees vout plus its own draw of design.noise_v at every
-    sample, from a generator seeded with `seed`. fdr_en starts at `fdr_en`,
-    toggles at each of fdr_edges and is read at the capture edges.
+    C dv/dt = I_switch(n, vin, v) - I_load(t, v) - G_sense v, integrated by
+    RK4. vin droops through r_in from the supply profile, or from plant.vdd
+    without one. Each comparator sees its tap, which follows vout through a
+    first-order lag of design.lags, plus its start-up error and its own draw
+    of design.noise_v at every sample, from a generator seeded with `seed`.
+    While en is low the ladder switch is open, so the ladder draws nothing and
+    every tap sits at vout. fdr_en starts at `fdr_en`, toggles at each of
+    fdr_edges and is read at the capture edges. taps sets the four taps at the
+    start, at vout's scale, where en starts high.
     """
     params = design.controller
     if state is None:
@@ -488,8 +540,8 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
         sequence[0] += 1
         heapq.heappush(events, (time, order, sequence[0], kind, value))
 
-    for k in range(int(stop_ns / PERIOD_NS + 1e-9) + 1):
-        push(k * PERIOD_NS, ORDER_CLOCK, "clock")
+    for k in range(int((stop_ns - design.t_clock) / PERIOD_NS + 1e-9) + 1):
+        push(k * PERIOD_NS + design.t_clock, ORDER_CLOCK, "clock")
     for edge in en_edges:
         push(edge, ORDER_ENABLE, "enable")
     for t in load.breaks() + (supply.breaks() if supply is not None else []):
@@ -499,22 +551,42 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
 
     trace = Trace(times=[0.0], volts=[v_start])
     v, t = v_start, 0.0
+    units = (design.tap_hi, TAP_0, design.tap_1, design.tap_2)
+    ladder = en_start
+    enabled_at = -math.inf
+
+    def floating(volts):
+        # the open ladder switch leaves every tap at vout, here at vout's scale
+        return [volts * LADDER_UNITS / unit for unit in units]
+
+    if taps is None:
+        taps = [v_start] * 4 if en_start else floating(v_start)
+    elif len(taps) != 4 or not en_start:
+        raise ValueError("taps need four values and en high at the start")
+    taps = list(taps)
     code_applied = state.code if en_start else 0
-    p_on, driver = 0, en_start
+    p_on, driver = latch_lo, en_start
     decisions = Inputs(lo=latch_lo)
     sampled = False
     generation = 0
     conducting = None
 
     def slope(time, volts, n):
-        current = plant.switch_current(n, volts, source(time)) - load.at(time, volts)
+        current = (plant.switch_current(n, volts, source(time)) - load.at(time, volts)
+                   - (plant.g_sense * volts if ladder else 0.0))
         return current * volts_per_amp_ns
 
-    def decide(volts):
-        if noise is None:
-            seen = (volts,) * 4
-        else:
-            seen = [volts + noise.gauss(0.0, design.noise_v) for _ in range(4)]
+    def follow(tap, lag, start, end, h):
+        """Tap after h ns of a first-order lag, vout taken as linear over h."""
+        if lag == 0:
+            return end
+        rate = (end - start) / h
+        return end - rate * lag + (tap - start + rate * lag) * math.exp(-h / lag)
+
+    def decide(taps, time):
+        seen = [tap + error for tap, error in zip(taps, design.start_error(time - enabled_at))]
+        if noise is not None:
+            seen = [tap + noise.gauss(0.0, design.noise_v) for tap in seen]
         return Inputs(hi=int(seen[0] > trip_hi), lo=int(seen[1] < trip_lo),
                       lo1=int(seen[2] < trip_lo1), lo2=int(seen[3] < trip_lo2), fdr_en=fdr_en)
 
@@ -547,20 +619,25 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
                 k2 = slope(t + h / 2, v + h / 2 * k1, n)
                 k3 = slope(t + h / 2, v + h / 2 * k2, n)
                 k4 = slope(t + h, v + h * k3, n)
+                before = v
                 v += h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+                if ladder:
+                    taps = [follow(tap, lag, before, v, h) for tap, lag in zip(taps, design.lags)]
+                else:
+                    taps = floating(v)
                 t = time if step == steps - 1 else t + h
                 trace.times.append(t)
                 trace.volts.append(v)
 
         # clk rising, passed by the gate when en was high at its setup time
         if kind == "clock":
-            if en_at(time - design.t_gate):
+            if en_at(time - design.t_clock - design.t_gate):
                 if design.next_edge_capture and (sampled or not state.sync2):
                     capture(time)
-                sample = decide(v)
+                sample = decide(taps, time)
                 sampled = True
                 trace.cycles.append((time, v, sample.hi, sample.lo, sample.lo1, sample.lo2))
-                push(time + design.t_decide, ORDER_OTHER, "latch", sample)
+                push(time + design.decision_time(taps[1] - trip_lo), ORDER_OTHER, "latch", sample)
                 if not design.next_edge_capture:
                     push(time + design.t_capture, ORDER_OTHER, "capture")
 
@@ -582,7 +659,9 @@ def simulate(plant, design, load, stop_ns, v_start=TARGET_V, state=None,
 
         # en: asynchronous reset, driver enable and gate pull-ups
         elif kind == "enable":
+            ladder = en_at(time)
             if en_at(time):
+                enabled_at = time
                 push(time + t_on, ORDER_OTHER, "driver", 1)
             else:
                 state = RESET

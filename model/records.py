@@ -19,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterised  # noqa: E402
 from loop import BAND_V, KIT_CORNERS, ROOT, TARGET_V, Load, simulate  # noqa: E402
-from scenarios import CLOCK_PHASE_NS, load_step, orbit, supply_step  # noqa: E402
+from scenarios import BENCH_LATCH_LO, CLOCK_PHASE_NS, load_step, orbit, supply_step  # noqa: E402
 from tables import fmt, rst_table  # noqa: E402
 
 RECORDS = ROOT / "doc" / "records"
@@ -188,13 +188,14 @@ def profile(points_ma):
 
 def regulation_run(plant, design):
     return simulate(plant, design, profile(REGULATION_LOAD_MA), REGULATION_STOP_NS,
-                    v_start=REGULATION_START_V, en_start=0, en_edges=(REGULATION_EN_NS,))
+                    v_start=REGULATION_START_V, en_start=0, en_edges=(REGULATION_EN_NS,),
+                    latch_lo=BENCH_LATCH_LO)
 
 
 def loadstep_run(plant, design):
     return simulate(plant, design, profile(LOADSTEP_LOAD_MA), LOADSTEP_STOP_NS,
                     v_start=LOADSTEP_START_V, en_start=0, en_edges=(LOADSTEP_EN_NS,),
-                    fdr_edges=(LOADSTEP_FDR_OFF_NS,))
+                    fdr_edges=(LOADSTEP_FDR_OFF_NS,), latch_lo=BENCH_LATCH_LO)
 
 
 def row_case(job):

@@ -220,6 +220,7 @@ def glitch(plant, design, amps, fdr_en=1, offsets=GLITCH_OFFSETS):
 # Load sequences on the load-step bench's timeline
 # ---------------------------------------------------------------------------
 BENCH_EN_NS      = 5.0
+BENCH_LATCH_LO   = 1          # the benches' SR latches power up high, so P is on at en
 BENCH_RISE_NS    = 150.0
 SEQUENCE_TAIL_NS = 300.0
 DWELLS_NS        = tuple(2.5 * k for k in range(1, 81))

@@ -58,6 +58,11 @@ def test_case_sets_the_design():
         -0.0015, 0.001, 0.0, 0.0005)
     assert design.t_decide == 0.436
     assert design.noise_v == 0.0004
+    assert (design.lag_hi, design.lag_lo, design.lag_lo1, design.lag_lo2) == (
+        1.751, 1.657, 1.499, 1.351)
+    assert (design.start_hi, design.start_lo2, design.t_start) == (0.0183, 0.0225, 9.55)
+    assert (design.t_large, design.t_clock) == (0.36, 0.2755)
+    assert characterised.plant(data).g_sense == 0.0001001
 
 
 def test_case_names_its_generator(data, tmp_path):
@@ -103,6 +108,14 @@ def test_missing_key_raises(tmp_path, data, key):
     (("vdd_v",), True),
     (("offset_sigma_v",), [0.0046]),
     (("trip_error_v", "lo"), "x"),
+    (("tap_lag_ns", "lo"), -0.1),
+    (("tap_lag_ns", "lo2"), "1.3"),
+    (("t_large_ns",), 0.5),
+    (("t_clock_ns",), 2.5),
+    (("t_clock_ns",), -0.1),
+    (("sense_load_s",), -1e-4),
+    (("start_error_v", "hi"), None),
+    (("t_start_ns",), -1.0),
     (("switch_rows", 10, "value"), None),
     (("switch_rows", 10, "code"), 1.5),
     (("switch_rows", 10, "quantity"), "current"),
@@ -140,9 +153,10 @@ def test_unknown_key_raises(tmp_path, data):
         characterised.read(written(tmp_path, data))
 
 
-def test_trip_errors_need_every_comparator(tmp_path, data):
-    del data["trip_error_v"]["lo2"]
-    with pytest.raises(CharacterisationError, match="trip_error_v"):
+@pytest.mark.parametrize("key", ["trip_error_v", "tap_lag_ns", "start_error_v"])
+def test_comparator_figures_need_every_comparator(tmp_path, data, key):
+    del data[key]["lo2"]
+    with pytest.raises(CharacterisationError, match=key):
         characterised.read(written(tmp_path, data))
 
 

@@ -668,3 +668,97 @@ def test_supply_out_of_order_raises():
         loop.Supply([(5.0, 1.2), (1.0, 1.3)])
     with pytest.raises(ValueError):
         loop.Supply([(0.0, float("nan"))])
+
+
+# ---------------------------------------------------------------------------
+# Taps, sense load, clock delay and decision time
+# ---------------------------------------------------------------------------
+def first_assertion(trace, index):
+    return next(t for t, *decisions in trace.cycles[1:] if decisions[index + 1])
+
+
+def ramp_run(amps, v_start, **fields):
+    """No switch and no P segment, so vout ramps at -amps / C through the
+    trip points. Rule a at code 0 and rule d at saturation move nothing."""
+    plant = loop.make_plant("typ", loop.read_table())
+    design = replace(loop.Design(p_units=0), **fields)
+    return loop.simulate(plant, design, loop.Load.constant(amps), 60.0, v_start=v_start,
+                         state=loop.running_state(0), fdr_en=0)
+
+
+@pytest.mark.parametrize("index, field, amps, v_start", [
+    (0, "lag_hi", -2e-3, 0.925), (1, "lag_lo", 2e-3, 0.91)])
+def test_tap_lag_delays_the_decision(index, field, amps, v_start):
+    plain = first_assertion(ramp_run(amps, v_start), index)
+    for lag in (2.0, 6.0):
+        delay = first_assertion(ramp_run(amps, v_start, **{field: lag}), index) - plain
+        assert lag - loop.PERIOD_NS < delay < lag + loop.PERIOD_NS
+
+
+def test_tap_lag_acts_on_its_own_comparator_only():
+    plain = first_assertion(ramp_run(-2e-3, 0.925), 0)
+    others = dict(lag_lo=6.0, lag_lo1=6.0, lag_lo2=6.0)
+    assert first_assertion(ramp_run(-2e-3, 0.925, **others), 0) == plain
+
+
+def test_sense_load_discharges_vout_while_en_is_high():
+    # above hi with code 0 no rule moves a switch
+    plant = loop.make_plant("typ", loop.read_table())
+    c_total = plant.c_out + loop.LADDER_CAP_F + 26 * plant.table.cap_on
+    plant.g_sense = 1e-4
+    design = loop.Design(p_units=0)
+    held = loop.simulate(plant, design, loop.Load.constant(0.0), 100.0, v_start=0.95,
+                         state=loop.running_state(0))
+    assert held.volts[-1] == pytest.approx(0.95 * math.exp(-1e-4 * 100e-9 / c_total), abs=2e-5)
+    assert 0.95 - held.volts[-1] == pytest.approx(4.75e-3, rel=0.02)
+    assert not any(hi == 0 for _, _, hi, *_ in held.cycles)
+
+    # the open ladder switch draws nothing
+    off = loop.simulate(plant, design, loop.Load.constant(0.0), 100.0, v_start=0.95,
+                        en_start=0)
+    assert off.volts[-1] == 0.95
+
+
+def test_clock_delay_moves_every_sample():
+    plant = loop.make_plant("typ", loop.read_table())
+    trace = loop.simulate(plant, loop.Design(t_clock=0.3), loop.Load.constant(2e-3), 20.0,
+                          state=loop.running_state(1))
+    assert [round(t, 9) for t, *_ in trace.cycles] == [round(0.3 + 2.5 * k, 9) for k in range(8)]
+
+
+def test_clock_delay_keeps_the_gate_on_the_source_edge():
+    # en rises with the source clock edge at 10 ns, so the gate passes 12.5 ns first
+    plant = loop.make_plant("typ", loop.read_table())
+    trace = loop.simulate(plant, loop.Design(t_clock=0.3), loop.Load.constant(2e-3), 20.0,
+                          en_start=0, en_edges=(10.0,))
+    assert trace.cycles[0][0] == pytest.approx(12.8)
+
+
+@pytest.mark.parametrize("overdrive, expected", [
+    (0.00125, 0.5), (0.0125, 0.4), (0.00125 * math.sqrt(10), 0.45),
+    (-0.00125 * math.sqrt(10), 0.45),
+    (0.0003, 0.5), (0.05, 0.4)])
+def test_decision_time_against_overdrive(overdrive, expected):
+    design = loop.Design(t_decide=0.5, t_large=0.4)
+    assert design.decision_time(overdrive) == pytest.approx(expected)
+
+
+def test_decision_time_without_a_large_figure_is_flat():
+    assert loop.Design(t_decide=0.5).decision_time(0.05) == 0.5
+
+
+def test_p_segment_turns_on_after_the_decision_time():
+    plant = loop.make_plant("typ", loop.read_table())
+    for t_large, decide in ((0.0, 0.5), (0.4, 0.5 - 0.1 * math.log(8) / math.log(10))):
+        design = loop.Design(t_decide=0.5, t_large=t_large)
+        trace = loop.simulate(plant, design, loop.Load.constant(0.0), 2.0, v_start=0.89,
+                              state=loop.running_state(0))
+        on = next(t for t, units in trace.units if units == design.p_units)
+        assert on == pytest.approx(decide + plant.table.delay_on)
+
+
+@pytest.mark.parametrize("fields", [{"lag_lo": -1.0}, {"lag_hi": float("nan")},
+                                    {"t_large": 0.8}, {"t_large": -0.1}, {"t_clock": 2.5}])
+def test_sense_core_fields_out_of_range_raise(fields):
+    with pytest.raises(ValueError):
+        loop.Design(**fields)

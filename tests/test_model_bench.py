@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import loop   # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Agreement figure
@@ -92,12 +93,169 @@ def test_trip_ramp_crosses_every_trip_point_both_ways():
         assert math.isclose(slope, bench.TRIP_RATE, rel_tol=1e-3)
 
 
+def square_wave_sample(amplitude, lag, change=bench.DECISION_CHANGE_NS, cycles=40, step=1e-4):
+    """Tap through a first-order lag of a square wave of +-amplitude that
+    turns `change` ns after each edge, read just before the last edge."""
+    tap, level, t = 0.0, amplitude, 0.0
+    for k in range(cycles):
+        edge = (k + 1) * loop.PERIOD_NS
+        while t < edge - 1e-9:
+            tap += (level - tap) * (1 - math.exp(-step / lag))
+            t += step
+            if abs(t - (k * loop.PERIOD_NS + change)) < step / 2:
+                level = -level
+    return abs(tap)
+
+
+@pytest.mark.parametrize("lag", [0.5, 1.65, 3.0])
+def test_decision_step_leaves_the_overdrive_at_the_sample(lag):
+    amplitude = bench.decision_amplitude(0.00125, lag)
+    assert amplitude > 0.00125
+    assert square_wave_sample(amplitude, lag) == pytest.approx(0.00125, rel=0.01)
+
+
+def test_decision_step_without_lag_is_the_overdrive():
+    assert bench.decision_amplitude(0.0125, 0.0) == 0.0125
+
+
+@pytest.mark.parametrize("lag", [-0.1, float("nan")])
+def test_decision_step_with_a_garbled_lag_fails(lag):
+    with pytest.raises(bench.BenchError):
+        bench.decision_amplitude(0.00125, lag)
+
+
 def test_decision_deck_alternates_about_the_trip_point():
-    deck, names = bench.decision_deck(ENV, 1.2, 0.901)
-    assert len(names) == bench.DECISION_CYCLES - 1
+    deck, names = bench.decision_deck(ENV, 1.2, 0.901, 1.6, 0.3)
+    assert [len(names[size]) for size in ("small", "large")] == [bench.DECISION_CYCLES] * 2
     pwl = re.search(r"Vstep stepsrc 0 PWL\(([^)]*)\)", deck).group(1).split()
-    levels = {round(float(v), 6) for v in pwl[1::2]}
-    assert levels == {round(0.901 - bench.DECISION_DM_V, 6), round(0.901 + bench.DECISION_DM_V, 6)}
+    times = [float(t.rstrip("n")) for t in pwl[0::2]]
+    volts = [round(float(v), 6) for v in pwl[1::2]]
+    assert times == sorted(times)
+    steps = {round(abs(v - 0.901), 6) for v in volts[2:]}
+    assert steps == {round(bench.decision_amplitude(loop.DECIDE_SMALL, 1.6), 6),
+                     round(bench.decision_amplitude(loop.DECIDE_LARGE, 1.6), 6)}
+
+    # vout moves just after each clk_g edge, never across the next sample
+    for t in times[1::2]:
+        assert (t - 0.3) % loop.PERIOD_NS == pytest.approx(bench.DECISION_CHANGE_NS, abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Tap lag, sense load and clock delay
+# ---------------------------------------------------------------------------
+def lagged_samples(lag, gain=1.0, offset=0.0, step=1e-3):
+    """Samples every clock of the lag deck's triangle through a first-order lag."""
+    points, _, _ = bench.lag_profile()
+
+    def vout(t):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1]
+
+    samples, tap, t, k = [], points[0][1], 0.0, 1
+    while t < points[-1][0]:
+        tap += (vout(t) - tap) * (1 - math.exp(-step / lag))
+        t += step
+        if t >= k * loop.PERIOD_NS:
+            samples.append((t, vout(t), offset + gain * tap))
+            k += 1
+    return samples
+
+
+@pytest.mark.parametrize("lag, gain", [(1.65, 1.0), (1.65, 1.024), (0.6, 0.98), (2.5, 1.0)])
+def test_tap_lag_of_a_first_order_tap(lag, gain):
+    _, rising, falling = bench.lag_profile()
+    samples = lagged_samples(lag, gain, offset=-0.02)
+    assert bench.tap_lag(samples, rising, falling) == pytest.approx(lag, rel=0.01)
+
+
+def test_tap_lag_needs_the_rise_before_the_fall():
+    _, rising, falling = bench.lag_profile()
+    with pytest.raises(bench.BenchError):
+        bench.tap_lag(lagged_samples(1.65), falling, rising)
+
+
+def test_tap_that_leads_vout_fails():
+    _, rising, falling = bench.lag_profile()
+    leading = [(t, v, 2 * v - seen) for t, v, seen in lagged_samples(1.65)]
+    with pytest.raises(bench.BenchError):
+        bench.tap_lag(leading, rising, falling)
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan"])
+def test_tap_lag_with_missing_or_garbled_samples_fails(garble):
+    _, rising, falling = bench.lag_profile()
+    samples = lagged_samples(1.65)
+    if garble == "empty":
+        samples = [s for s in samples if not rising[0] <= s[0] <= rising[1]]
+    else:
+        samples = [(t, v, float("nan")) for t, v, _ in samples]
+    with pytest.raises(bench.BenchError):
+        bench.tap_lag(samples, rising, falling)
+
+
+def start_samples(start, decay, lag=1.7, units=80, final=0.0015):
+    samples = []
+    for k in range(40):
+        t = 0.3 + 2.5 * k
+        since = t - bench.EN_NS
+        error = final
+        if since > 0:
+            error += (100 / units - 1) * 0.9 * math.exp(-since / lag)
+            error += start * math.exp(-since / decay)
+        samples.append((t, 0.9, 0.9 + error))
+    return samples
+
+
+@pytest.mark.parametrize("start, decay", [(0.018, 10.0), (0.006, 5.0), (0.03, 14.0)])
+def test_start_error_of_a_known_decay(start, decay):
+    found, settle = bench.start_error(start_samples(start, decay), 1.7, 80)
+    assert found == pytest.approx(start, rel=0.02)
+    assert settle == pytest.approx(decay, rel=0.02)
+
+
+@pytest.mark.parametrize("samples", [start_samples(0.0, 10.0), start_samples(-0.01, 10.0),
+                                     start_samples(0.018, 10.0)[:6]])
+def test_start_error_that_cannot_be_fitted_fails(samples):
+    with pytest.raises(bench.BenchError):
+        bench.start_error(samples, 1.7, 80)
+
+
+def test_sense_resistance_of_a_known_load():
+    times = [0.5 * k for k in range(200)]
+    volts = [0.9] * 200
+    current = [0.9 / 10e3 * (1 + 0.2 * math.sin(k)) for k in range(200)]
+    start, stop = (round(2 * t) for t in bench.LOAD_WINDOW_NS)
+    mean = sum(current[start:stop]) / (stop - start)
+    assert bench.sense_resistance(times, volts, current) == pytest.approx(0.9 / mean, rel=0.02)
+    assert bench.sense_resistance(times, volts, [0.9 / 5e3] * 200) == pytest.approx(5e3)
+
+
+@pytest.mark.parametrize("case", ["short", "negative"])
+def test_sense_resistance_without_a_load_fails(case):
+    times = [0.5 * k for k in range(200 if case == "negative" else 120)]
+    sign = -1 if case == "negative" else 1
+    with pytest.raises(bench.BenchError):
+        bench.sense_resistance(times, [0.9] * len(times), [sign * 9e-5] * len(times))
+
+
+def test_clock_edges_and_delay():
+    times = [0.01 * k for k in range(1000)]
+    clock = [1.2 if (t - 0.3) % 2.5 < 1.25 and t > 0.3 else 0.0 for t in times]
+    edges = bench.clock_edges(times, clock, 1.2)
+    assert len(edges) == 4
+    assert bench.clock_delay(edges) == pytest.approx(0.3, abs=0.011)
+    assert bench.clock_delay(list(reversed(edges))) == bench.clock_delay(edges)
+
+
+def test_clock_without_edges_or_phase_fails():
+    with pytest.raises(bench.BenchError):
+        bench.clock_edges([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.clock_delay([0.3, 2.8, 6.0])
+    with pytest.raises(bench.BenchError):
+        bench.clock_delay([])
 
 
 # ---------------------------------------------------------------------------

@@ -18,12 +18,12 @@ Cause
 The recovery from the first trough overshoots past hi, so hi halves the code
 from about 16 to 8 switches, the undershoot that follows reaches lo2, and lo2
 and lo1 add nine switches again before the first additions have reached vout.
-The loop model reads the same first trough within 6.3 mV, but its recovery
-peaks at 0.929 V, below the hi trip point, so the orbit never starts in the
-model. Why the transistors overshoot 17 mV further was not traced. The lag of
-the lo2 tap on a fast-rising vout and the comparators' memory of their last
-decision, which the model leaves out (doc/loop_model.rst, section 9), are the
-first suspects. Only vout was saved in these runs.
+The transistors overshoot further than the first loop model did because each
+tap lags vout by about 1.7 ns, so lo stays high one sample longer on the
+recovery and rule d adds a switch where it would have removed one. With the
+taps' lag and the other terms of doc/notes/model_tap_lag.rst the model shows
+the same orbit, 0.837 to 0.947 V against 0.836 to 0.946 V (doc/loop_model.rst,
+section 12).
 
 The rows of the specification do not catch it. The regulation bench reaches
 16 mA from 8 mA, whose overshoot at typ stays below hi (9.3 mV of ripple at
@@ -36,5 +36,5 @@ Fix
 None yet. The orbit breaks the steady-ripple requirement at 16 mA when 16 mA
 is reached from a light load, and it is listed in signoff/pending
 (lock_in_after_full_step). A fix must keep hi from firing on the recovery, or
-keep the halving from setting off lo2, and it needs transistor runs, because
-the model does not show the orbit.
+keep the halving from setting off lo2. The model can now be used to search for
+one, and the fix must still be run on the transistors.

@@ -109,8 +109,13 @@ compares the model's and the transistors' undershoot for one settled 1 to
 16 mA step at typ. The model read 3.9 to 13.0 mV less than the transistors at
 the five corners in `make characterise`, so it is optimistic. After that
 step the transistors keep an orbit of hi and lo2 moves of about 110 mV at typ,
-which the model does not show and the rows do not catch
-(doc/notes/lock_in_after_full_step.rst, listed in signoff/pending). The
+which the rows do not catch (doc/notes/lock_in_after_full_step.rst, listed in
+signoff/pending). The model shows it since its comparators see the taps' lag
+behind vout (doc/notes/model_tap_lag.rst, doc/loop_model.rst section 12). The
+model column and the 3.9 to 13.0 mV above come from the model before that
+change, and `make check`, `make characterise` and `make records` were not run
+again with it. The model bench alone at typ (`signoff sim`) now gives 0.77 mV
+of undershoot error (model 64.19 mV, transistors 63.42 mV). The
 controller figures come from its cocotb bench and reset test in Icarus and its
 run through the kit's stock OpenROAD flow (doc/controller_timing.rst).
 
@@ -180,7 +185,7 @@ run at the same time.
 | quiescent          | 360 ns    | typ                        | 7.2 min          |
 | trip               | 880 ns    | 5 corners                  | 6.6 to 8.1 min   |
 | trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 7.4 to 8.3 min   |
-| model              | five decks, 40 to 230 ns | typ         | 7.7 min (wall)   |
+| model              | six decks, 40 to 230 ns | typ          | 7.7 min (wall); 9.5 min with the lag deck, on a shared machine |
 | model_step         | switch sweeps and the model | 5 corners, and the fault | 1.0 to 1.1 min (wall) |
 | flow               | OpenROAD flow | once                   | 5.4 min (wall)   |
 | controller, reset  | Icarus    | once each, and the fault   | under 0.3 min    |
