@@ -18,8 +18,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import records  # noqa: E402
 from loop import (BAND_V, CODES, FAST_RULES, KIT_CORNERS, PERIOD_NS, ROOT,  # noqa: E402
-                  TABLE, TAP_0, TARGET_V, Design, Load, State, Supply, make_plant,
-                  running_state, saturate, simulate, trip)
+                  TABLE, TAP_0, TARGET_V, Design, Inputs, Load, State, Supply, make_plant,
+                  next_state, running_state, saturate, simulate, trip)
 from scenarios import CLOCK_PHASE_NS, SETTLED_PRE_NS, equilibrium_code  # noqa: E402
 from tables import fmt  # noqa: E402
 
@@ -70,7 +70,13 @@ def flag_ranges(design):
 
 
 def flag_settings(design):
-    """Every combination of the flag values, as tuples of (field, value)."""
+    """Every combination of flag values that the controller can reach from a
+    running state under some sequence of decisions, as tuples of (field, value).
+
+    The reachable set is a small part of the product of the ranges (344 of
+    1728 for the chosen rules), because a counter set by one rule is never
+    found alone. Each reachable value must lie in its field's range.
+    """
     ranges = flag_ranges(design)
     names = [f.name for f in fields(State) if f.name not in NOT_FLAGS]
     missing = [name for name in names if name not in ranges]
@@ -82,8 +88,29 @@ def flag_settings(design):
     empty = [name for name in names if not ranges[name]]
     if empty:
         raise ValueError(f"flag_ranges gives {', '.join(empty)} no value")
-    return [tuple(zip(names, values))
-            for values in itertools.product(*(ranges[name] for name in names))]
+
+    params = design.controller
+    decisions = [Inputs(hi=hi, lo=lo, lo1=lo1, lo2=lo2, fdr_en=fdr)
+                 for hi, lo, lo1, lo2, fdr in itertools.product((0, 1), repeat=5)]
+    start = replace(running_state(CODES // 2),
+                    **{name: ranges[name][0] for name in names})
+    reached = {tuple(getattr(start, name) for name in names): start}
+    frontier = [start]
+    while frontier:
+        following = []
+        for state in frontier:
+            for inputs in decisions:
+                after = replace(next_state(state, inputs, params), code=CODES // 2, rule="")
+                key = tuple(getattr(after, name) for name in names)
+                if key not in reached:
+                    reached[key] = after
+                    following.append(after)
+        frontier = following
+    outside = [key for key in reached
+               if any(value not in ranges[name] for name, value in zip(names, key))]
+    if outside:
+        raise ValueError(f"the controller reaches flags outside flag_ranges: {outside[0]}")
+    return [tuple(zip(names, key)) for key in sorted(reached)]
 
 
 # ---------------------------------------------------------------------------

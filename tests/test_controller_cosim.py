@@ -190,11 +190,13 @@ def test_first_switch_after_reset_release(smoke):
         assert measure(smoke, name) * 1e9 == pytest.approx(expected, abs=TOLERANCE_NS)
 
 
-def test_ramp_and_decay_rates(smoke):
+def test_ramp_and_one_switch_rates(smoke):
+    codes = expected_codes(smoke)
+    assert codes[105] == 0 and codes[107] == 1 and codes[107 + smoke["n_i"]] == 2
     ramp_step = measure(smoke, "ramp_step") * 1e9
-    decay_step = measure(smoke, "decay_step") * 1e9
+    one_step = measure(smoke, "one_step") * 1e9
     assert ramp_step == pytest.approx(smoke["m"] * PERIOD_NS, abs=TOLERANCE_NS)
-    assert decay_step == pytest.approx(smoke["n_i"] * PERIOD_NS, abs=TOLERANCE_NS)
+    assert one_step == pytest.approx(smoke["n_i"] * PERIOD_NS, abs=TOLERANCE_NS)
 
 
 def test_moves_at_chosen_edges(smoke):
@@ -215,13 +217,16 @@ def test_moves_at_chosen_edges(smoke):
 
 
 def test_bit_order(smoke):
+    # on[k] is high exactly when k is below the code
     codes = expected_codes(smoke)
-    assert measure(smoke, "on0_ramp") == pytest.approx(VDD, abs=0.01)
-    on23_ramp = VDD if codes[68] == 24 else 0.0
-    assert measure(smoke, "on23_ramp") == pytest.approx(on23_ramp, abs=0.01)
-    assert codes[89] == 20
-    assert measure(smoke, "on19_top") == pytest.approx(VDD, abs=0.01)
-    assert measure(smoke, "on20_top") == pytest.approx(0.0, abs=0.01)
+    assert codes[68] == 8 and 13 <= codes[89] <= 20
+    for edge in (68, 89):
+        bits = [int(name[2:-3]) for name in smoke["measures"]
+                if name.startswith("on") and name.endswith(f"_{edge}")]
+        assert len(bits) == 4
+        for bit in bits:
+            level = VDD if bit < codes[edge] else 0.0
+            assert measure(smoke, f"on{bit}_{edge}") == pytest.approx(level, abs=0.01), (edge, bit)
 
 
 def test_reset_is_asynchronous(smoke):

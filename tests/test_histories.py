@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
+import itertools
+
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,16 +35,26 @@ def values_of(settings):
     return seen
 
 
-def test_flag_settings_cover_every_range():
+def test_flag_settings_are_the_reachable_ones():
     settings = histories.flag_settings(DESIGN)
-    assert len(settings) == len(set(settings)) == 2 * 2 * 3 * 3 * 2 * 1 * 2
-    assert values_of(settings) == {"lo1_armed": {0, 1}, "div": {0, 1}, "guard": {0, 1, 2},
-                                   "quiet": {0, 1, 2}, "held": {0, 1}, "hi_wait": {0},
-                                   "owed": {0, 1}}
+    assert len(settings) == len(set(settings)) == 344
+    assert values_of(settings) == {"lo1_armed": {0, 1}, "div": {0, 1, 2, 3},
+                                   "guard": {0, 1, 2, 3}, "quiet": {0, 1, 2}, "held": {0, 1},
+                                   "hi_wait": {0, 1, 2}, "owed": {0, 1, 2}}
+
+    # closed under the controller: no decision leads out of the set
+    params, known = DESIGN.controller, set(settings)
+    for setting in settings[::17]:
+        state = histories.Start(12, 0, 0.9, 0, 0, setting).state()
+        for hi, lo, lo1, lo2 in itertools.product((0, 1), repeat=4):
+            after = loop.next_state(state, loop.Inputs(hi=hi, lo=lo, lo1=lo1, lo2=lo2), params)
+            assert tuple((name, getattr(after, name)) for name, _ in setting) in known
 
 
 def test_flag_ranges_follow_the_rules():
     design = replace(DESIGN, n_i=3, guard=1, quiet=0, hi_hold=2, back_twice=True)
+    assert len(histories.flag_settings(replace(DESIGN, n_i=2, guard=2, hi_hold=0,
+                                                back_twice=False, take_back=0))) == 40
     seen = values_of(histories.flag_settings(design))
     assert seen["div"] == {0, 1, 2} and seen["guard"] == {0, 1} and seen["quiet"] == {0}
     assert seen["hi_wait"] == {0, 1, 2} and seen["owed"] == {0, 1, 2}
@@ -63,11 +75,14 @@ def test_a_new_state_field_needs_a_range(monkeypatch):
     with pytest.raises(ValueError, match="spare has no range"):
         histories.flag_settings(DESIGN)
 
+
+
+def test_a_range_narrower_than_the_rules_fails(monkeypatch):
     ranges = histories.flag_ranges
     monkeypatch.setattr(histories, "flag_ranges",
-                        lambda design: dict(ranges(design), spare=(0, 1, 2)))
-    settings = histories.flag_settings(DESIGN)
-    assert len(settings) == 3 * 144 and values_of(settings)["spare"] == {0, 1, 2}
+                        lambda design: dict(ranges(design), hi_wait=(0, 1)))
+    with pytest.raises(ValueError, match="outside flag_ranges"):
+        histories.flag_settings(DESIGN)
 
 
 def test_a_range_without_a_field_fails(monkeypatch):
@@ -81,7 +96,7 @@ def test_a_range_without_a_field_fails(monkeypatch):
 def test_start_state_carries_the_flags():
     setting = (("lo1_armed", 0), ("div", 1), ("guard", 2), ("quiet", 1), ("held", 1))
     state = histories.Start(7, 0, 0.9, 0, 0, setting).state()
-    assert (state.code, state.wake, state.sync1, state.sync2) == (7, 0, 1, 1)
+    assert (state.code, state.wake, state.sync1, state.sync2, state.sync3) == (7, 0, 1, 1, 1)
     assert (state.lo1_armed, state.div, state.guard, state.quiet, state.held) == (0, 1, 2, 1, 1)
 
 
@@ -219,7 +234,7 @@ def test_a_fall_from_overshoot_is_run_again():
     # some 500 ns to bring vout back
     job = (("table", "fast_cold"), 1e-3, 0.04, 24, 5)
     corner, amps, code, summary, cpu = histories.start_case(job)
-    assert (corner, amps, code, summary["count"]) == ("fast_cold", 1e-3, 24, 192)
+    assert (corner, amps, code, summary["count"]) == ("fast_cold", 1e-3, 24, 344)
     assert summary["worst"][0] > 0.04 and summary["worst"][1] > 10
     assert summary["falling"] > 0 and summary["unrecovered"] == 0
     assert 0.005 < summary["orbit"][0] < 0.03
@@ -300,4 +315,4 @@ def test_short_search_names_its_command(tmp_path, capsys):
         assert name in text
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("typ 1 mA: starts") and lines[1].startswith("typ 16 mA: starts")
-    assert "of 192 falling at 300 ns" in lines[0] and "steps in" in lines[0]
+    assert "of 344 falling at 300 ns" in lines[0] and "steps in" in lines[0]

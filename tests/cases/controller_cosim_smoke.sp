@@ -47,10 +47,9 @@ Cfdr   fdr_en 0 5f
 *   69       lo1 clears, the wake ends with six off
 *   70       lo2 and lo1 under the guard
 *   74-85    lo1 spent, then re-armed by lo, each lo1 move taken back
-*            by three when lo falls (77, 84)
+*            when lo falls (77, 84)
 *   86-89    lo2 together with lo1
-*   91-105   lo low, three taken back, hi on 92-93 (six off each), then
-*            the code falls
+*   91-105   lo low, a take-back, hi on 92-93, then the code falls
 *   108-164  fdr_en low
 *   110-117  the same lo2 and hi pattern
 *   121-122  en low
@@ -166,19 +165,23 @@ Bcode code 0 V=(v(on0) + v(on1) + v(on2) + v(on3) + v(on4) + v(on5) + v(on6) + v
 + + v(on8) + v(on9) + v(on10) + v(on11) + v(on12) + v(on13) + v(on14) + v(on15)
 + + v(on16) + v(on17) + v(on18) + v(on19) + v(on20) + v(on21) + v(on22) + v(on23))/{vdd}
 
-* wake ramp and decay
-* The decay is timed after the two hi edges, which take the code from 17 to
-* 11 and then to 5. Only the one-switch rule acts from then until edge 106.
+* wake ramp and the one-switch rate
+* The code is 0 at edge 105, lo is high from 106 to 114 and fdr_en is low
+* from 108, so only the one-switch rule adds, at 107 and N_I edges later.
 .meas tran first_on    TRIG v(en) VAL={vdd*0.5} RISE=1 TARG v(code) VAL=0.5 RISE=1
 .meas tran ramp_step   TRIG v(code) VAL=1.5 RISE=1 TARG v(code) VAL=2.5 RISE=1
-.meas tran decay_step  TRIG v(code) VAL=4.5 FALL=1 TD={after(93)}
-+                      TARG v(code) VAL=3.5 FALL=1 TD={after(93)}
+.meas tran one_step    TRIG v(code) VAL=0.5 RISE=1 TD={after(105)}
++                      TARG v(code) VAL=1.5 RISE=1 TD={after(105)}
 
-* bit order
-.meas tran on0_ramp    FIND v(on0)  AT={after(68)}
-.meas tran on23_ramp   FIND v(on23) AT={after(68)}
-.meas tran on19_top   FIND v(on19) AT={after(89)}
-.meas tran on20_top   FIND v(on20) AT={after(89)}
+* bit order, bits on both sides of the code at edges 68 and 89
+.meas tran on0_68      FIND v(on0)  AT={after(68)}
+.meas tran on7_68      FIND v(on7)  AT={after(68)}
+.meas tran on8_68      FIND v(on8)  AT={after(68)}
+.meas tran on23_68     FIND v(on23) AT={after(68)}
+.meas tran on12_89     FIND v(on12) AT={after(89)}
+.meas tran on13_89     FIND v(on13) AT={after(89)}
+.meas tran on19_89     FIND v(on19) AT={after(89)}
+.meas tran on20_89     FIND v(on20) AT={after(89)}
 
 * moves at chosen edges
 .meas tran code68      FIND v(code) AT={after(68)}
