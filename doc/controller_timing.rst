@@ -30,49 +30,58 @@ netlist.
 ========
 
 On each capture edge out of reset the first rule of the table below that
-applies sets the move. N_I is 2 and M is 8.
+applies sets the move. N_I is 4, M is 8, the guard G is 3 captures and the hi
+hold H is 2 captures (parameters N_I, M, GUARD, HI_HOLD and BACK_TWICE of
+``rtl/controller.sv``, which ``rtl/build.mk`` takes from the loop model's
+design).
 
 =========  ============================================  ======================================
 Rule       Condition                                     Move
 =========  ============================================  ======================================
 reset      rst_n low (asynchronous)                      code 0, wake, lo1 armed, every
                                                          counter and flag cleared
-sync       first two capture edges after rst_n rises     none
+sync       first three capture edges after rst_n rises   none
 ramp       wake, lo1 high, hi low                        +1 every M captures
 wake end   wake, lo1 low or hi high                      −6, guard, quiet 2, wake over
-a          hi, fdr_en                                    code to min(code / 2, code − 3),
-                                                         guard, quiet 2
-b          lo2, fdr_en, no guard                         +6, guard, quiet 2
-c          lo1, fdr_en, lo1 armed                        +3, lo1 spent, quiet 2
+a          hi, fdr_en, no hi hold                        −6, guard, hold, quiet 2, debt
+                                                         cleared
+b          lo2, fdr_en, no guard                         +6, guard, quiet 2, debt
+c          lo1, fdr_en, lo1 armed                        +3, lo1 spent, quiet 2, debt
+t          lo low, fdr_en, debt                          −3, or −6 after two or more fast
+                                                         up-moves, quiet 2, debt cleared
 d          div = N_I − 1, quiet 0                        +1 if lo, −1 if lo low
 =========  ============================================  ======================================
 
-The guard and quiet each last two captures, and lo1 spent clears whenever lo
-is low. The code saturates at 0 and 24.
+The guard lasts G captures, the hold H and quiet two. lo1 spent clears
+whenever lo is low. The debt counts the lo1 and lo2 moves since it was last
+cleared, up to two. The code saturates at 0 and 24.
 
-A move reaches vout about 2.9 ns after its sample (section 4), so the next
-sample still sees the error that the move is correcting. The rules differ
-from the first cut for that reason, as the loop model and the load-step bench
-showed (doc/loop_model.rst).
+A move reaches vout about 2.9 ns after its sample (section 4), and each tap
+of the ladder follows vout another 1.2 to 2.0 ns late (doc/loop_model.rst,
+section 12), so the next two samples still see the error that the move is
+correcting. The rules were chosen on the loop model with that lag
+(doc/loop_model.rst, section 3.4) for these reasons.
 
-- Removing six switches on hi at this latency locked the loop into a hi and
-  lo2 orbit of 83 to 111 mV after some load steps. hi now halves the code,
-  with at least three switches removed.
-- The one-switch rule kept adding while vout recovered from a fast up-move,
-  and a release soon after a rise then started from a code well above the
-  load. quiet holds rule d for two captures after a fast move. A longer hold
-  of its +1 after a fast up-move was tried twice and dropped, because it let
-  vout settle below the target where no other rule acts. Held until lo fell,
-  it left the loop cycling through lo2 and hi at slow_hot and 16 mA (54 mV
-  of ripple, regulation bench, schematic). Held until lo1 fell, it left one
-  mismatch sample 45.8 mV low at 16 mA, between lo2 and lo1 (dc_error
-  bench, sample 3).
-- A release 20 to 30 ns after a rise needs a second cut before the first has
-  reached vout. The guard therefore holds only lo2, and hi acts on every
-  capture.
-- On the extracted core the lo2 tap lags a fast-rising vout, and lo2 still
-  read low one sample after a six-switch move had landed, which added six
-  more. The guard holds lo2 for two captures.
+- hi removes six switches, as the specification's technique has it, and then
+  ignores hi for two captures, which is as long as its cut takes to reach the
+  tap. Acting on every capture, it cut the code to zero from a small
+  overshoot and set off lo2, and the two locked into an orbit of 110 to
+  140 mV after a full load step and after a supply step.
+- A fast up-move is sized for the droop it sees, and rule d keeps adding
+  while vout recovers, so vout crosses the target with the code several
+  switches above the load. Rule t takes three back on the first capture
+  with lo low, or six after two or more fast up-moves, so the recovery does
+  not carry vout up to hi.
+- The one-switch rule acts every fourth capture. With the tap lag, the
+  one-switch loop with the P segment ran an orbit of 50 to 65 mV at the fast
+  corners with every second capture, where one switch carries 3.6 to 4.2 mA.
+- The guard holds lo2 for three captures after a six-switch move, because
+  the lo2 tap still reads low two samples after the move has landed on a
+  fast-rising vout.
+- The wake ends on the first sample with lo1 low or hi high. The reset
+  synchroniser has three stages, because the ladder taps float up to vout
+  while en is low and read vout high for several ns after en rises
+  (doc/notes/en_glitch_tap_recovery.rst).
 
 3. Flow run
 ===========

@@ -10,9 +10,10 @@ input at loads of 1 to 16 mA, over -40 to 125 C, and collapses the rail when
 the lane is idle. A 400 MHz clocked loop compares four taps of the output with
 a 0.72 V reference and drives 24 unary PMOS switches from a shift-register
 controller. Beyond the droop thresholds the controller adds 3 or 6 switches in
-one clock instead of 1, and above the target it halves the code (fast droop
-response). A two-unit proportional segment follows the target comparator within
-the clock to damp the limit cycle. The macro has no trim, so every figure below
+one clock instead of 1, and above the target it removes 6 (fast droop
+response). When vout crosses the target after a fast up-move, the controller
+takes back part of it. A two-unit proportional segment follows the target
+comparator within the clock to damp the limit cycle. The macro has no trim, so every figure below
 is untrimmed.
 
 The blocks of the macro are shown below.
@@ -48,7 +49,7 @@ vref     input      0.72 V reference, from a source of up to 1 kohm
 clk      input      400 MHz clock, gated inside the macro
 en       input      asynchronous enable, low powers the macro down
 fdr_en   input      static, high enables the 3- and 6-switch moves and the
-                    halving on hi
+                    take-back
 =======  =========  ==========================================================
 
 3. Operating conditions
@@ -239,8 +240,10 @@ en is asynchronous and may fall at any time.
 
 When en rises the clock gate opens on the next low phase of clk, so no runt
 pulse reaches the comparators or the controller. The controller leaves reset
-through a two-flop synchroniser, acts from the third rising edge of clk_g, and
-starts with every switch off. It then ramps, adding one switch every eight
+through a three-flop synchroniser, acts from the fourth rising edge of clk_g,
+and starts with every switch off. The extra flop keeps the first capture that
+acts on a decision taken at least 5 ns after en, when the ladder taps have come
+back from power-down. It then ramps, adding one switch every eight
 clocks with the fast moves off, and ends the ramp at the first sample with lo1
 low or hi high, which removes six switches. The normal rules take over from
 there. An en pulse low for 20 ns while regulating resets the loop and repeats

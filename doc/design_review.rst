@@ -11,9 +11,12 @@ loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
 The capture change of finding 12 went through the same review once more, with
 only the specification and the changed design as input and cases worked in a
-cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 27
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 30
 come from the loop model, the benches, the crossed corners, the
-controller's own bench and flow, and the model bench. Each is carried with
+controller's own bench and flow, and the model bench. The rules of findings
+23, 26 and 27 went through the same review once more, with only the
+specification and the changed design as input and cases worked in a cycle
+model of its own (findings 31 onwards). Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -253,14 +256,15 @@ marked pending is listed in signoff/pending until it exists.
        fast_hot the drawn core's loop keeps a 65 mV orbit of 1 to 6 switches
        at 16 mA (doc/notes/step_sets_off_hi.rst).
      - Major at fast_hot, where ripple_16ma and ripple_without_fast_shift
-       are missed on the extracted core.
-     - The 16 mA ripple window starts 100 ns after its step, which closes
-       fast_cold and slow_hot. fast_hot is open and listed in
-       signoff/pending. The hi clearance is also named in the comparator's
-       offset budget, which is missed and listed (doc/comparator.rst,
-       section 5.2).
+       were missed on the extracted core.
+     - The cause is the taps' lag of 1.2 to 2.0 ns (finding 28), which turns
+       the P segment and the one-switch rule into a slow orbit where a switch
+       carries 3.6 to 4.2 mA. Rule d acts every fourth capture (N_I = 4), hi
+       holds for two captures after its cut, and rule t takes back part of a
+       fast up-move (doc/controller_timing.rst, section 2).
      - Regulation bench, rows ripple_16ma and ripple_without_fast_shift at
-       every corner (extracted core).
+       every corner over three 16 mA windows (extracted core); ``make
+       histories``, doc/records/histories.rst.
    * - 24
      - Controller's cocotb bench in Icarus. The move function read
        registered state beside its arguments, and its continuous assignment
@@ -296,10 +300,17 @@ marked pending is listed in signoff/pending until it exists.
        first trough within 6.3 mV but its recovery stays below hi
        (doc/notes/lock_in_after_full_step.rst).
      - Breaks steady ripple at 16 mA when reached from a light load. The
-       ripple rows reach 16 mA from 8 mA and pass.
-     - None yet, listed in signoff/pending.
-     - A copy of the model bench's step deck run by hand to 700 ns, with the
-       routed and with the earlier controller delay.
+       ripple rows reached 16 mA from 8 mA and passed.
+     - The lag of the taps (finding 28) let rule d add while vout recovered,
+       and hi then cut on three captures in a row. hi now removes six and
+       holds for two captures, rule t takes back three or six switches when
+       vout crosses the target after a fast up-move, and the guard on lo2
+       lasts three captures. The loop model with the lag shows the orbit
+       with the first rules and none with these (doc/records/rule_search.rst).
+     - Regulation bench, 16 mA window after a settled 1 to 16 mA step
+       (pp_16ma_b, rows ripple_16ma and ripple_without_fast_shift) at every
+       corner; ``make histories``; a hand run of the step at typ with the new
+       rules, which settled within 100 ns (build/hand/full_typ).
    * - 27
      - Model's input-step record. A supply step up of 100 mV in 1 ns at
        16 mA leaves the loop at slow_cold in a hi and lo2 orbit of 0.834 to
@@ -307,7 +318,42 @@ marked pending is listed in signoff/pending until it exists.
        One transistor run at one of those phases kept an orbit of 0.821 to
        0.949 V for the 500 ns to its end.
      - Breaks steady ripple at 16 mA after a supply step
-     - None yet, listed in signoff/pending.
-     - ``make records``, once; one transistor run by hand at slow_cold
-       (extracted core, 1 µs).
-
+     - As finding 26.
+     - Regulation bench, 16 mA window after a 100 mV supply step up (pp_16ma_c)
+       at every corner, after a step down first at the 1.32 V corners;
+       ``make histories`` (supply steps up and down at every phase).
+   * - 28
+     - Model bench against the transistors, capture by capture. Each ladder
+       tap follows vout 1.2 to 2.0 ns late, because the ladder's own
+       capacitance and the four input networks charge through the top of the
+       ladder (1.35 to 1.75 ns at typ, longer on a falling vout). The model
+       read vout itself, so it showed none of the orbits of findings 23, 26
+       and 27, and the rules chosen on it locked in on the transistors.
+     - Made the model optimistic on every large-signal figure
+     - The model takes the lag of each tap, the sense load, the taps'
+       start-up after en, the decision time against overdrive and the clock
+       gate's delay from the model bench at the corner
+       (doc/notes/model_tap_lag.rst, doc/loop_model.rst section 12).
+     - Model bench (row model_agreement); ``python3 model/compare.py``
+       against hand runs at typ, fast_hot and slow_cold.
+   * - 29
+     - en low for a few ns at 8 mA. The ladder taps float up to vout while en
+       is low and read vout 60 mV high 1.5 ns after en rises and 17 mV high
+       at 4 ns. With a two-stage synchroniser the first capture that acted
+       could read an evaluation started 2.5 ns after en, and a held-out
+       sequence peaked at 0.963 V at typ
+       (doc/notes/en_glitch_tap_recovery.rst).
+     - Breaks the wake-up peak after a short power-down
+     - The reset synchroniser has three stages, so the first capture that
+       acts reads an evaluation started at least 5 ns after en.
+     - Bench glitch_8ma (en low 3.3 ns across an edge and 1.1 ns within a
+       low phase), rows glitch_peak_8ma and glitch_recovery_8ma at typ,
+       fast_cold and fast_hot; d_cosim smoke test and cocotb bench.
+   * - 30
+     - The load-step bench's records without the fast shifts started from a
+       16 mA stretch of 71.5 ns in which the loop model still made fast
+       moves at 54 ns.
+     - Made the records depend on the loop's state
+     - fdr_en falls after 131.5 ns at 16 mA.
+     - Load-step bench, records undershoot_without_fast_shift and
+       overshoot_without_fast_shift.

@@ -266,18 +266,26 @@ timing of section 1.1.
 Parameter          Value             Trip point or note
 =================  ================  ===============================================
 P                  2 units           P segment of the power stage
-N_I                2                 one register move every second clock
+N_I                4                 one register move every fourth clock
 M                  8                 one wake-ramp switch every 8 clocks
 t_hi               n = 77            0.9351 V, 35.1 mV above 0.9 V
 t_0                n = 80            0.9000 V
 t_1                n = 83            0.8675 V, dV1 = 32.5 mV
 t_2                n = 85            0.8471 V, dV2 = 52.9 mV
 wake exit          early             section 5.2, lo1 low or hi high, then −6
-rule a             half, at least 3  code to min(⌊code/2⌋, code − 3), every capture
+rule a             −6                then hi ignored for 2 captures (hi hold)
+rule t             −3 or −6          on the first capture with lo low after
+                                     one, or two or more, fast up-moves
 quiet              2                 captures without rule d after a fast move
-guard              2                 captures without rule b after a −6 or a halving
+guard              3                 captures without rule b after a −6
 held               off               rule d adds while a droop lasts
 =================  ================  ===============================================
+
+N_I, the rule a move, the hold, rule t and the guard were chosen again on the
+characterised model with the taps' lag (section 3.5). Sections 3.1 to 3.4 and
+4 to 8 describe the first choice, made on the design-time model without the
+lag and with the rules of that time, and their tables are kept as the record
+of that choice.
 
 3.1 P and N_I
 -------------
@@ -489,6 +497,31 @@ capture and 68.0 mV with the falling-edge capture (section 6). The undershoot
 is set by rules b and c
 and keeps its loss (78.9 mV at slow_hot against 69.7 mV with the falling-edge
 capture).
+
+3.5 Rules with the taps' lag
+----------------------------
+
+Each tap follows vout 1.2 to 2.0 ns late on the extracted core (section 12).
+With that lag in the model, the rules of section 3.3 lock into orbits of 110 to
+145 mV after a settled 1 to 16 mA step at typ and fast_hot and after a 100 mV
+supply step at slow_cold, as the transistors do. The orbits have two parts. hi
+is still seen above its trip point on the two samples after its cut, so it cuts
+two or three times and sets off lo2, and lo2 in turn is seen below its trip
+point after its move has landed. Between fast moves, rule d at every second
+clock and the P segment run a slow orbit of 50 to 65 mV at the fast corners,
+where one switch carries 3.6 to 4.2 mA, because the lag delays every decision
+of the one-switch loop too.
+
+The rules were compared on the five characterised corners over N_I of 2 to 4,
+a guard of 2 or 3 captures, a hi hold of 0 to 3 captures and a take-back of 3,
+or of 6 after two fast up-moves (``make rule-search``, doc/records/rule_search.rst,
+from the model). Each set ran the regulation and load-step sequences and every
+step between 1, 8 and 16 mA and every supply step at eight clock phases. The
+chosen set (N_I = 4, guard 3, hold 2, take-back doubled) is one of the few
+that meet every row there, and it keeps doing so with a hold of 3, so one
+capture more or less of the hi timing does not decide it. N_I = 3 with a hold
+of 3 gives lower ripple but fails with a hold of 2. Every set with N_I = 2
+leaves an orbit of 66 mV or more at the fast corners.
 
 4. Steady orbit
 ===============

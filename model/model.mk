@@ -11,7 +11,7 @@ RECORD_FLAGS      = $(foreach file,$(CHARACTERISATION),--characterisation $(file
 HISTORY_WORKERS          ?= 8
 HISTORY_CHARACTERISATION ?=
 
-.PHONY: characterise plots records record-limit-cycles record-load-steps record-input-step \
+.PHONY: characterise plots records record-limit-cycles record-load-steps record-input-step rule-search \
         record-rows histories
 
 # ---------------------------------------------------------------------------
@@ -65,6 +65,14 @@ record-rows:
 histories:
 	$(PYTHON) model/histories.py $(foreach file,$(HISTORY_CHARACTERISATION),--characterisation $(file)) \
 	  --workers $(HISTORY_WORKERS)
+
+# ---------------------------------------------------------------------------
+# Controller rules compared on the characterised corners
+# ---------------------------------------------------------------------------
+rule-search:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/rule_search.py $(foreach file,$(CHARACTERISATION),--characterisation $(file)) \
+	  --workers $(RECORD_WORKERS)
 
 # ---------------------------------------------------------------------------
 # Datasheet curves from the model bench's run folder at typ

@@ -6,8 +6,10 @@ and collapses the rail when the lane is idle. A 400 MHz clocked loop compares
 four taps of the output with a 0.72 V reference and drives 24 unary PMOS
 switches from a shift-register controller. Beyond the droop thresholds the
 controller adds 3 or 6 switches a clock instead of 1, and above the target it
-halves the code (fast droop response). A two-unit proportional segment follows
-the target comparator within the clock to damp the limit cycle. The sense
+removes 6 (fast droop response). When vout crosses the target after a fast
+up-move, the controller takes back part of it. A two-unit proportional
+segment follows the target comparator within the clock to damp the limit
+cycle. The sense
 core (ladder, reference replica, input capacitors and the four comparators)
 is drawn in Magic, and every bench of the macro runs its extracted netlist
 (section 2).
@@ -35,7 +37,7 @@ The loop is shown below.
 | switch_cell | spice/switch_cell.spice | 18 um PMOS switch, inverter driver, en cut-off and gate pull-up |
 | power_stage | spice/power_stage.spice | 24 switch cells and the two-cell P segment                   |
 | clock_gate  | spice/clock_gate.spice  | latch-based clock gate and output buffer                     |
-| controller  | rtl/controller.sv       | thermometer shift register, N_I = 2, M = 8, early wake exit, rules of doc/controller_timing.rst |
+| controller  | rtl/controller.sv       | thermometer shift register, N_I = 4, M = 8, early wake exit, rules of doc/controller_timing.rst |
 | maedro      | spice/maedro.spice      | top level, controller through d_cosim and Verilator          |
 | layout      | layout/sense_core.tcl   | Magic script of the sense core and, on the way, the comparator alone, built into build/ by make |
 
