@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check demo model layout clean
+.PHONY: all rtl test check demo demo-plot model layout clean
 
 all: rtl
 
@@ -43,10 +43,14 @@ check: rtl rtl-lint test layout
 	exit $$status
 
 # ---------------------------------------------------------------------------
-# Regulation run at typical with a plot of vout and the code
+# Regulation run at typical on the extracted sense core, plotted into
+# build/demo, or into doc/plots with demo-plot
 # ---------------------------------------------------------------------------
-demo: rtl
-	$(PYTHON) benches/demo.py --out doc/plots/regulation_typ.png
+demo: rtl build/extracted/sense_core_merged.spice
+	$(PYTHON) benches/demo.py
+
+demo-plot: rtl build/extracted/sense_core_merged.spice
+	$(PYTHON) benches/demo.py --refresh
 
 model:
 	$(PYTHON) model/report.py report

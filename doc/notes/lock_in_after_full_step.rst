@@ -30,6 +30,15 @@ The rows of the specification do not catch it. The regulation bench reaches
 16 mA), and the load-step bench measures the deepest trough, which the orbit
 repeats at the same depth as the first (63.4 mV).
 
+The regulation bench at typ can fall into the same orbit. Copies of its run
+folder run by hand with xtrtol = 7, or with the trapezoidal method and xtrtol =
+2, in place of the configuration's time-step settings, left the 8 mA window in
+another state and kept the orbit after the 8 to 16 mA step: 109.5 to 110.2 mV
+of ripple and 19 fast moves in the 16 mA window, where the configuration's
+settings give 9.1 mV (doc/notes/run_time.rst, section 2). Reaching 16 mA from
+8 mA therefore does not keep the loop out of the orbit at typ either, and which
+orbit the bench shows depends on the loop's state at the step.
+
 Fix
 ===
 

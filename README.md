@@ -63,7 +63,11 @@ from the same command on commit 0284982. The model column comes from
 `make records` (doc/records/rows.rst) on the characterisation that the model
 bench wrote at each corner (`make characterise`, this landing), with the
 measured trip errors and no offset draws. The datasheet, doc/datasheet.rst,
-gives the same figures by corner.
+gives the same figures by corner. The simulator options changed after that
+check (section 5). The runs repeated with the new options gave the figures of
+the table to within one unit of their last digit, except the model bench's
+transistor undershoot at typ, 64.0 instead of 63.4 mV (doc/notes/run_time.rst,
+section 3).
 
 | Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (0284982) | Model, worst |
 |-----------------------------|-----------------|--------------------------|----------------|-------------------------|------------|
@@ -126,7 +130,8 @@ below.
 | Target          | Action                                                                 |
 |-----------------|------------------------------------------------------------------------|
 | `make check`    | the sign-off above, which CI runs                                      |
-| `make demo`     | regulation run at typ with a plot of vout and the code                 |
+| `make demo`     | regulation bench at typ on the extracted sense core, plotted into build/demo |
+| `make demo-plot` | the same run, refreshing doc/plots/regulation_typ.png                 |
 | `make layout`   | the sense core and comparator GDS in build/layout, and the extracted netlist |
 | `make timing`   | quick controller synthesis and timing without placement, outside CI    |
 | `make model`    | tables and plots of the loop model from its design-time switch table   |
@@ -140,6 +145,13 @@ below.
 make check
 make demo
 ```
+
+`make demo` is the first command to run. It runs the regulation bench at typ
+as `signoff sim` does, on the extracted sense core with the options of
+signoff/maedro.toml, prints the simulated time every 5 % of the run and the
+bench's figures at the end, and writes build/demo/regulation_typ.png. It
+takes about 8 minutes and needs the controller library and the extracted
+netlist, which it builds first.
 
 ## 4. Tools
 
@@ -195,3 +207,9 @@ beside it for part of the time, took 2738 s and gave the same figures. The
 times in the table come from that earlier run. The five regulation and five load-step runs
 are the longest chains, and the ten mismatch samples and the trip runs fill the
 cores beside them.
+
+The simulator options changed after that run. KLU and xtrtol = 2 (ngspice
+otherwise cuts trtol to 1 in any deck with an XSPICE device) took a
+regulation run at typ from 604 to 452 s of CPU in runs made side by side, with
+every printed figure within 0.07 mV and 0.02 ns of its value before
+(doc/notes/run_time.rst). The whole of .ci/run has not been timed with them.
