@@ -58,7 +58,7 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 
 def test_stop_time_of_the_bench(deck):
-    assert demo.stop_time(deck) == pytest.approx(870e-9)
+    assert demo.stop_time(deck) == pytest.approx(1590e-9)
 
 
 def test_deck_without_tran_fails():
@@ -81,13 +81,13 @@ def test_other_lines_give_no_progress():
 
 
 def test_figures_read_from_the_log():
-    names = ["wake_time_ns", "wake_peak_v", "dc_error_2ma_mv", "dc_error_1ma_mv",
-             "dc_error_8ma_mv", "dc_error_16ma_mv", "ripple_1ma_mv", "ripple_8ma_mv",
-             "ripple_16ma_mv", "ripple_worst_mv", "fast_shifts"]
+    names = ["wake_time_ns", "wake_peak_v", "dc_error_2ma_mv", "dc_error_8ma_mv",
+             "dc_error_16ma_mv", "ripple_1ma_mv", "ripple_8ma_mv", "ripple_16ma_mv",
+             "ripple_worst_mv", "fast_shifts"]
     log = [f"{name:20s}=  {index + 0.5:.5e}" for index, name in enumerate(names)]
     found = demo.figures(log)
     assert list(found) == names
-    assert found["dc_error_8ma_mv"] == pytest.approx(4.5)
+    assert found["dc_error_8ma_mv"] == pytest.approx(3.5)
     assert found["wake_peak_v"] == pytest.approx(1.5)
 
 
