@@ -517,11 +517,14 @@ a guard of 2 or 3 captures, a hi hold of 0 to 3 captures and a take-back of 3,
 or of 6 after two fast up-moves (``make rule-search``, doc/records/rule_search.rst,
 from the model). Each set ran the regulation and load-step sequences and every
 step between 1, 8 and 16 mA and every supply step at eight clock phases. The
-chosen set (N_I = 4, guard 3, hold 2, take-back doubled) is one of the few
-that meet every row there, and it keeps doing so with a hold of 3, so one
-capture more or less of the hi timing does not decide it. N_I = 3 with a hold
-of 3 gives lower ripple but fails with a hold of 2. Every set with N_I = 2
-leaves an orbit of 66 mV or more at the fast corners.
+chosen set (N_I = 4, guard 3, hold 2, take-back doubled) is one of four of
+the 48 that meet every row there (35.1 mV of ripple, 101.0 mV of undershoot
+and 85.6 mV of overshoot at worst), and it keeps doing so with a hold of 3,
+so one capture more or less of the hi timing does not decide it. N_I = 3 with
+a hold of 3 gives 32.0 mV but leaves 47.7 mV with a hold of 2. Without the
+doubled take-back, N_I = 4 with a hold of 3 leaves a 128.6 mV orbit, and a
+guard of 2 lets the overshoot pass 120 mV. Every set with N_I = 2 leaves an
+orbit of 66 mV or more at the fast corners.
 
 4. Steady orbit
 ===============
@@ -1077,9 +1080,12 @@ the values below.
 Dimension          Values
 =================  ==============================================================
 code               0 to 24
-flags, counters    every combination of the ranges in ``flag_ranges``: lo1_armed
-                   and held 0 and 1, div 0 to N_I − 1, guard 0 to the design's
-                   guard, quiet 0 to its quiet (72 settings)
+flags, counters    every combination that the controller reaches from a running
+                   state under some sequence of decisions (344 for the chosen
+                   rules), each value within ``flag_ranges``: lo1_armed and
+                   held 0 and 1, div 0 to N_I − 1, guard 0 to the design's
+                   guard, quiet 0 to its quiet, hi_wait 0 to the hi hold, owed
+                   0 to 2
 vout               12 levels from 15 mV below the lo2 trip to 15 mV above the hi
                    trip, with the design's taps and offsets
 lead               0 to 7 eighths of a period from the start to the first clk
@@ -1088,13 +1094,16 @@ P segment          on or off during the lead
 =================  ==============================================================
 
 Each code runs every flag setting and every one of the 192 combinations of
-vout level, lead and P segment, which gives 192 starts a code and 4800 a
+vout level, lead and P segment, which gives 344 starts a code and 8600 a
 corner and load. The combinations are paired with the settings at an offset
 that moves by a stride with the code. The search takes the smallest stride with
 which every setting meets every level and every lead and P state over the
 codes (5 as designed). The lead and the P segment only set vout at the first
 sample, by up to 53 mV at typ against levels 10.7 mV apart, so the full product
-with the flags (72 times as long) adds little. The wake ramp is left out
+with the flags (192 times as long) adds little. The flags reached from a
+running state are a fifth of the product of their ranges (344 of 1728),
+because a counter set by one rule is never found without the others that the
+same rule sets. The wake ramp is left out
 because the wake benches cover it. The model's first edge captures nothing, so
 the latched decisions at the start need no dimension of their own.
 
@@ -1122,25 +1131,28 @@ range in ``flag_ranges``, derived from ``Params`` or ``Design``, or is named in
 count of settings. New rules in ``next_state`` and new plant equations in
 ``simulate`` need no change, because the search only calls them.
 
-The record of this landing was made with ``make histories HISTORY_WORKERS=3``
-on the design-time plant. It took 2140 s of CPU time and 1061 s of wall time
-with other runs sharing the 8 cores, so about 4.5 min is expected on 8 idle
-cores. The worst cases are listed below.
+The record of this landing (doc/records/histories.rst) was made with ``make
+histories HISTORY_WORKERS=4`` on the characterisations of the five corners
+(``make characterise``), with the chosen rules. It took 4861 s of CPU time and
+1720 s of wall time with other runs sharing the 8 cores. No start and no step
+ends in an orbit with fast moves. The worst cases are listed below.
 
 =====================================  ==============================================
 Case                                   Worst
 =====================================  ==============================================
-starts, typ, 16 mA                     104.1 mV orbit with 12 fast moves in the last
-                                       100 ns, 464 of 4800 starts trapped (code 15,
-                                       0.886 V, lead 2/8)
-load step 1 to 16 mA, typ              104.1 mV from 300 to 400 ns, not settled,
-                                       last fast move 397.8 ns after the step
-supply 1.08 to 1.18 V, slow_hot        104.6 mV from 300 to 400 ns, not settled
-starts, any other corner and load      27.0 mV orbit (fast_hot, 16 mA), no fast move
-starts, fast corners, 1 mA, at 400 ns  55.5 mV, the fall from 1.2 V, 19.6 mV after it
-load and supply steps, others          27.0 mV (fast_hot, steps to 16 mA and the
-                                       supply back to 1.32 V), settled within 120 ns
+starts, 8 and 16 mA                    38.8 mV orbit (fast_hot, 16 mA), no fast move
+starts, 1 mA, after the fall           31.1 mV orbit (fast_hot), no fast move; at
+                                       400 ns 62.5 mV, the fall from about 1.2 V
+load steps, 300 to 400 ns after        31.3 mV (fast_cold, 1 to 16 mA), no fast move,
+                                       last fast move at most 138.5 ns after the
+                                       step (slow_hot, 16 to 1 mA)
+supply steps, 300 to 400 ns after      26.9 mV (fast_cold, 1.22 to 1.32 V), no fast
+                                       move, settled within 142 ns
 =====================================  ==============================================
+
+The earlier record, made with the first rules on the design-time plant,
+showed orbits of 104 mV with fast moves after a full step at typ, from 464 of
+4800 starts at typ and 16 mA, and after a supply step at slow_hot.
 
 12. Agreement with the transistors
 ==================================

@@ -213,17 +213,17 @@ their own time.
 =================  ===============  ==============  =========
 Bench              README, worst    Estimate        minutes
 =================  ===============  ==============  =========
-regulation         16.4 min         12.3 min        37
-loadstep           16.2 min         12.2 min        37
+regulation         16.4 min         12.3 min        37 (60)
+loadstep           16.2 min         12.2 min        37 (45)
 dc_error           8.0 min          6.0 min         18
 glitch_1ma         7.2 min          5.4 min         16
 glitch_16ma        12.3 min         9.2 min         28
 quiescent          7.2 min          5.4 min         16
 powerdown          1.0 min          0.8 min         3
-trip               8.1 min          6.9 min         21
-trip, sense_core   8.3 min          7.1 min         21
+trip               8.1 min          6.9 min         21 (15)
+trip, sense_core   8.3 min          7.1 min         21 (15)
 comparator         0.1 to 0.3 min   0.3 min         1
-model              7.7 min          5.8 min         18
+model              7.7 min          5.8 min         18 (30)
 model_step         1.1 min          0.8 min         3
 flow               5.4 min          5.4 min         16
 controller, reset  0.3 min          0.3 min         1
@@ -232,3 +232,31 @@ controller, reset  0.3 min          0.3 min         1
 The runs of this note give the check: regulation at typ took 6.4 min of CPU
 in signoff, load-step at fast_cold 6.1 min and the model bench at typ 5.5 min
 of wall time, all within a third of their limits.
+
+The regulation bench then grew from 870 to 1590 ns to hold the windows after
+a release, a full step and a supply step, the load-step bench from 800 to
+860 ns, and the model bench took up to 9.5 min of wall time with its new
+sense-core decks, so their limits were raised to the figures in brackets. The
+glitch_8ma bench (420 ns) has 20 min.
+
+5. Trip bench
+=============
+
+The trip bench ramps vout through each threshold up and down and takes the
+mean of the two crossings. Its ramp went from 0.2 to 0.4 mV/ns, in 50 ns
+windows, which cut the run from 880 to 480 ns. The table compares the
+figures at typ and slow_cold of ``signoff sim signoff/maedro.toml trip``
+(extracted core, build/signoff/trip_new) with those of the earlier make check
+at typ (README of that landing). One clock now moves vout by 1 mV, so each
+crossing is resolved to ±0.5 mV where it was ±0.25 mV, and the mean of the
+two crossings moved by at most that much.
+
+==========  =============  ==========  ==============
+Figure      Before, typ    After, typ  After, slow_cold
+==========  =============  ==========  ==============
+lo, mV      +0.5           +0.0        −0.0
+hi, mV      −1.5           −1.0        −1.0
+lo1, mV     +0.5           +1.0        −0.0
+lo2, mV     +0.2           +0.5        −0.5
+CPU, min    6.6 to 8.1     3.0         2.9
+==========  =============  ==========  ==============

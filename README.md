@@ -146,6 +146,7 @@ below.
 | `make characterise` | the model bench at every corner, into build/characterisation      |
 | `make records`  | the model's long records of doc/records from that characterisation     |
 | `make histories` | the loop model from every start state and after load and supply steps (doc/records/histories.rst), outside CI |
+| `make rule-search` | the controller rules compared on the characterised model (doc/records/rule_search.rst), outside CI |
 | `make plots`    | the datasheet's transistor and model curves                            |
 | `make -j2 crossed` | the crossed corners of doc/crossed_corners.rst, outside CI             |
 
@@ -158,7 +159,8 @@ make demo
 as `signoff sim` does, on the extracted sense core with the options of
 signoff/maedro.toml, prints the simulated time every 5 % of the run and the
 bench's figures at the end, and writes build/demo/regulation_typ.png. It
-takes about 8 minutes and needs the controller library and the extracted
+took about 8 minutes for the 870 ns bench of the landing before this one, and
+the bench now runs 1590 ns. It needs the controller library and the extracted
 netlist, which it builds first.
 
 ## 4. Tools
