@@ -16,7 +16,8 @@ come from the loop model, the benches, the crossed corners, the
 controller's own bench and flow, and the model bench. The rules of findings
 23, 26 and 27 went through the same review once more, with only the
 specification and the changed design as input and cases worked in a cycle
-model of its own (findings 31 onwards). Each is carried with
+model of its own and in Icarus (findings 31 to 40). It ran no circuit
+simulation. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -357,3 +358,94 @@ marked pending is listed in signoff/pending until it exists.
      - fdr_en falls after 131.5 ns at 16 mA.
      - Load-step bench, records undershoot_without_fast_shift and
        overshoot_without_fast_shift.
+   * - 31
+     - en low for 1 to 3 ns at 16 mA. The reset clears the code, and the
+       wake ramp adds one switch every 8 clocks, so vout falls to 0.615 V at
+       typ and 0.386 V at slow_hot before the ramp catches up (review's
+       cycle model).
+     - No row covers a power-down under full load. The 20 ns glitch rows
+       hold the peak and the recovery.
+     - None. en is a power-down, and the wake after it is the specified
+       wake from whatever vout has kept. The datasheet says so (section 5.1).
+     - Benches glitch_16ma (typ, slow_hot) and glitch_8ma (typ, fast_cold,
+       fast_hot), peak and recovery rows.
+   * - 32
+     - fast_cold, lo1 with a +3 sigma offset (trip at −13 mV). The steady
+       orbit at 8 and 16 mA dips below it, lo1 fires, and rule t takes the
+       three back, which locks into an orbit of 63 to 85 mV with fast moves.
+       It starts at 2.2 to 2.8 sigma (review's cycle model).
+     - Ripple rows in a mismatch draw at the fast corners
+     - Not fixed here. The lo1 clearance joins the hi clearance under the
+       comparator's offset budget, whose fix (a smaller sigma, or lo1
+       further down the ladder) belongs to the comparator's work.
+     - Listed in signoff/pending (comparator_offset_budget); the model's
+       limit-cycle record with offset draws.
+   * - 33
+     - The RTL's parameter defaults were still N_I = 2, GUARD = 2,
+       HI_HOLD = 0 and BACK_TWICE = 0, the rejected rules, and its comments
+       described them. A build without the make flags would take them.
+     - Minor, no build of the project elaborates without them
+     - Defaults and comments follow the chosen rules. rtl/build.mk and
+       flow/config.mk still pass every parameter.
+     - tests/test_controller_cosim.py checks the make defaults and the
+       flow's parameters against the model's design.
+   * - 34
+     - Icarus with rst_n low from time 0 and the clock stopped leaves on[] X,
+       because the reset is seen only on an edge. The RTL comment said the
+       opposite.
+     - Minor, simulation only. Silicon flops clear while rst_n is low.
+     - The comment says what a bench must do. The reset test drives rst_n
+       after time 0.
+     - Reset test (row controller_reset).
+   * - 35
+     - Wake from 0 V at 2 mA at the fast corners with the slowest tap and
+       clk to on[] timing peaks at 0.951 to 0.952 V (review's cycle model).
+     - Erodes the wake-up peak row
+     - None. The transistors gave 0.944 V at fast_cold (regulation bench,
+       ``make check`` of this landing). M = 16 would bring the peak down to
+       about 0.93 V at the cost of a slower wake at slow_hot, and is the
+       change to take if the row is missed.
+     - Wake-up rows at every corner.
+   * - 36
+     - The 2 mA orbit at fast_cold spans −5 to +25 mV, so a wake time taken
+       as the last crossing of ±25 mV can land late in the window.
+     - Erodes the wake-up time figure
+     - None. The bench's measure is kept, and its figure (179 ns at
+       fast_cold) is far inside the row.
+     - Wake-up time row.
+   * - 37
+     - A take-back does not start the hi hold. At slow_cold and 16 mA, a
+       supply step from 1.08 to 1.18 V at 2 of 8 phases gave a take-back of
+       six and then two hi cuts, and a 126 mV orbit in the review's
+       noiseless cycle model.
+     - Ripple after a supply step, if it happens on the transistors
+     - None. The characterised model settles every supply step at
+       slow_cold at all eight phases within 142 ns (doc/records/histories.rst),
+       and the regulation bench's window after the step gave 18.3 mV there.
+       A hold of 3 captures meets every row in the model as well
+       (doc/records/rule_search.rst) and is the change to take if the orbit
+       shows.
+     - Regulation bench, window after the supply step, every corner;
+       ``make histories``.
+   * - 38
+     - fdr_en low with a debt of two, then high again at 16 mA: the stale
+       take-back of six pulls vout to 0.842 V at typ.
+     - Minor, only if fdr_en changes in operation
+     - The debt clears while fdr_en is low.
+     - Unit test of the model (test_take_back_is_dropped_while_fdr_en_is_low)
+       and the cocotb bench against it.
+   * - 39
+     - With fdr_en low the wake exit still removed six switches, where the
+       specification says that the pin disables the 3 and 6 shifts.
+     - Conformance
+     - The wake exit removes one switch with fdr_en low.
+     - Unit test of the model (test_early_exit_removes_one_without_fdr), the
+       d_cosim smoke test (exit_hi_jump) and the cocotb bench.
+   * - 40
+     - hi with a +3 sigma offset (+15.6 mV) is reached by the 1 to 4 mA orbit
+       at the fast corners, about 45 times in 2 µs. Most captures find the
+       code at 0 and the rest move it from 1 to 0.
+     - None on the rows, since the code moves by one switch at most
+     - None. The bench's probe counts such captures as fast shifts, which
+       errs on the safe side.
+     - Regulation bench, row ripple_without_fast_shift.

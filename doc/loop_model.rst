@@ -1081,7 +1081,7 @@ Dimension          Values
 =================  ==============================================================
 code               0 to 24
 flags, counters    every combination that the controller reaches from a running
-                   state under some sequence of decisions (344 for the chosen
+                   state under some sequence of decisions (336 for the chosen
                    rules), each value within ``flag_ranges``: lo1_armed and
                    held 0 and 1, div 0 to N_I − 1, guard 0 to the design's
                    guard, quiet 0 to its quiet, hi_wait 0 to the hi hold, owed
@@ -1094,14 +1094,14 @@ P segment          on or off during the lead
 =================  ==============================================================
 
 Each code runs every flag setting and every one of the 192 combinations of
-vout level, lead and P segment, which gives 344 starts a code and 8600 a
+vout level, lead and P segment, which gives 336 starts a code and 8400 a
 corner and load. The combinations are paired with the settings at an offset
 that moves by a stride with the code. The search takes the smallest stride with
 which every setting meets every level and every lead and P state over the
 codes (5 as designed). The lead and the P segment only set vout at the first
 sample, by up to 53 mV at typ against levels 10.7 mV apart, so the full product
 with the flags (192 times as long) adds little. The flags reached from a
-running state are a fifth of the product of their ranges (344 of 1728),
+running state are a fifth of the product of their ranges (336 of 1728),
 because a counter set by one rule is never found without the others that the
 same rule sets. The wake ramp is left out
 because the wake benches cover it. The model's first edge captures nothing, so
@@ -1135,7 +1135,12 @@ The record of this landing (doc/records/histories.rst) was made with ``make
 histories HISTORY_WORKERS=4`` on the characterisations of the five corners
 (``make characterise``), with the chosen rules. It took 4861 s of CPU time and
 1720 s of wall time with other runs sharing the 8 cores. No start and no step
-ends in an orbit with fast moves. The worst cases are listed below.
+ends in an orbit with fast moves. The worst cases are listed below. The record
+was made before the debt was cleared with fdr_en low and before the wake exit
+with fdr_en low was cut to one switch (findings 38 and 39 of the design
+review). Both act only with fdr_en low, which the search never sets, and the
+336 settings that the controller now reaches are among the 344 that the
+record ran, so it was not run again.
 
 =====================================  ==============================================
 Case                                   Worst

@@ -73,7 +73,7 @@ def flag_settings(design):
     """Every combination of flag values that the controller can reach from a
     running state under some sequence of decisions, as tuples of (field, value).
 
-    The reachable set is a small part of the product of the ranges (344 of
+    The reachable set is a small part of the product of the ranges (336 of
     1728 for the chosen rules), because a counter set by one rule is never
     found alone. Each reachable value must lie in its field's range.
     """

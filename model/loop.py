@@ -140,7 +140,7 @@ def next_state(state, inputs, params):
     """State after one capture edge of the controller with the latched decisions.
 
     With params.early_exit the wake ramp ends on the first sample with lo1 low
-    or hi high, and that sample removes 6 switches whatever fdr_en is.
+    or hi high, and that sample removes 6 switches, or 1 with fdr_en low.
     """
     if not inputs.rst_n:
         return RESET
@@ -160,7 +160,7 @@ def next_state(state, inputs, params):
             code, rule = saturate(code + 1), "ramp"
     elif wake and params.early_exit:
         wake = 0
-        code, rule = saturate(code - 6), "exit"
+        code, rule = saturate(code - (6 if fdr else 1)), "exit"
 
     # normal rules, first that applies
     else:
@@ -184,7 +184,9 @@ def next_state(state, inputs, params):
     else:
         lo1_armed = state.lo1_armed
 
-    if rule in ("b", "c") and params.take_back:
+    if not fdr:
+        owed = 0
+    elif rule in ("b", "c") and params.take_back:
         owed = min(state.owed + 1, 2 if params.back_twice else 1)
     elif rule in ("a", "t", "exit"):
         owed = 0
@@ -193,8 +195,10 @@ def next_state(state, inputs, params):
 
     return State(code=code, wake=wake, lo1_armed=lo1_armed,
                  div=(state.div + 1) % params.n_i, ramp=ramp,
-                 guard=params.guard if rule in ("a", "b", "exit") else max(0, state.guard - 1),
-                 quiet=params.quiet if rule in ("a", "b", "c", "t", "exit") else max(0, state.quiet - 1),
+                 guard=params.guard if rule in ("a", "b") or (rule == "exit" and fdr)
+                 else max(0, state.guard - 1),
+                 quiet=params.quiet if rule in ("a", "b", "c", "t") or (rule == "exit" and fdr)
+                 else max(0, state.quiet - 1),
                  held=int(bool(lo1) and (state.held or rule in ("b", "c"))),
                  hi_wait=params.hi_hold if rule == "a" else max(0, state.hi_wait - 1),
                  owed=owed, sync1=1, sync2=1, sync3=1, rule=rule)

@@ -3,11 +3,11 @@
 // ---------------------------------------------------------------------------
 
 module controller #(
-    parameter int N_I     = 2,
-    parameter int M       = 8,
-    parameter int GUARD      = 2,
-    parameter int HI_HOLD    = 0,
-    parameter bit BACK_TWICE = 1'b0
+    parameter int N_I        = 4,
+    parameter int M          = 8,
+    parameter int GUARD      = 3,
+    parameter int HI_HOLD    = 2,
+    parameter bit BACK_TWICE = 1'b1
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -75,22 +75,24 @@ module controller #(
     // -----------------------------------------------------------------------
 
     // Wake and lo1 state are held inverted (wake_done, lo1_spent) so that
-    // every flop clears to 0 in reset. A simulator that starts with rst_n
-    // already low sees no reset edge and still begins in the reset state.
+    // every flop clears to 0 in reset. The flops clear while rst_n is low,
+    // but a simulation sees the reset only on an edge of rst_n or of clk,
+    // so a bench that starts with rst_n low and the clock stopped must
+    // drive rst_n high and low again.
     // The wake ends on the first sample with lo1 low or hi high. That edge
-    // removes six switches whatever fdr_en is, and sets the guard.
-    // A fast move reaches vout about 2.9 ns after its sample, so the
-    // one-switch rule would still act on the stale error of the next two
-    // samples. quiet holds it off for those two captures. The guard holds
-    // lo2 off for two captures after a six-switch move, since the lagging
-    // tap can still read below lo2 one sample later, but hi acts on every
-    // capture, so that a release soon after a rise is cut again before the
-    // first cut has reached vout.
+    // removes six switches and sets the guard, or one with fdr_en low.
+    // A move reaches vout about 2.9 ns after its sample and each tap follows
+    // vout 1.2 to 2.0 ns late, so the next two samples still see the error
+    // that the move corrects. quiet holds the one-switch rule off for two
+    // captures after a fast move, the guard holds lo2 off for GUARD captures
+    // after a six-switch move, and hi is ignored for HI_HOLD captures after
+    // its own cut.
     // A fast up-move is sized for the droop it sees, and the register keeps
     // adding while vout recovers, so the code crosses the target well above
     // the load. owed counts the lo1 and lo2 moves of the excursion, and the
     // first capture with lo low takes three switches back, or six after two
-    // or more moves when BACK_TWICE is set.
+    // or more moves when BACK_TWICE is set. owed clears while fdr_en is low,
+    // so that no take-back is left over when the fast moves come back.
     logic                  wake_done;
     logic                  lo1_spent;
     logic [1:0]            owed;
@@ -123,8 +125,10 @@ module controller #(
                 return MOVE_UP1;
             return MOVE_HOLD;
         end
-        if (!wake_done)
+        if (!wake_done && fdr_en)
             return MOVE_DOWN6;
+        if (!wake_done)
+            return MOVE_DOWN1;
         if (hi_in && fdr_en && hi_wait == 2'd0)
             return MOVE_DOWN6;
         if (lo2_in && fdr_en && guard == 2'd0)
@@ -148,7 +152,7 @@ module controller #(
     // Icarus follows, so the move is computed in always_comb.
     always_comb move = move_for(hi, lo, lo1, lo2);
 
-    assign wake_exit = !wake_done && move == MOVE_DOWN6;
+    assign wake_exit = !wake_done && (hi || !lo1);
     assign six_move  = move == MOVE_DOWN6 || move == MOVE_UP6;
     assign fast_move = six_move || move == MOVE_UP3 || move == MOVE_BACK3 || move == MOVE_BACK6;
 
@@ -189,11 +193,12 @@ module controller #(
     assign fast_taken = six_taken || (three_allowed && lo1) || (back_allowed && !lo);
     assign sel_up6    = six_allowed && !(hi_allowed && hi) && lo2;
     assign sel_back   = back_allowed && !lo && !six_taken && !(three_allowed && lo1);
-    assign sel_down6  = (ramping && (hi || !lo1)) || (hi_allowed && hi) || (sel_back && owed[1]);
+    assign sel_down6  = (ramping && fdr_en && (hi || !lo1)) || (hi_allowed && hi)
+                      || (sel_back && owed[1]);
     assign sel_up3    = three_allowed && lo1 && !six_taken;
     assign sel_down3  = sel_back && !owed[1];
     assign sel_up1    = (ramping && ramp_step && lo1 && !hi) || (one_allowed && lo && !fast_taken);
-    assign sel_down1  = one_allowed && !lo && !fast_taken;
+    assign sel_down1  = (ramping && !fdr_en && (hi || !lo1)) || (one_allowed && !lo && !fast_taken);
 
     logic [23:0] on_next;
 
@@ -235,7 +240,9 @@ module controller #(
             on        <= on_next;
             wake_done <= wake_done || wake_exit;
             lo1_spent <= lo && (lo1_spent || move == MOVE_UP3);
-            if (move == MOVE_UP3 || move == MOVE_UP6)
+            if (!fdr_en)
+                owed <= '0;
+            else if (move == MOVE_UP3 || move == MOVE_UP6)
                 owed <= (BACK_TWICE && owed != 2'd0) ? 2'd2 : 2'd1;
             else if (move == MOVE_DOWN6 || move == MOVE_BACK3 || move == MOVE_BACK6)
                 owed <= '0;

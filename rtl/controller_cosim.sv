@@ -5,11 +5,11 @@
 // vlnggen reorders ports, so the wrapper keeps exactly one input vector and
 // one output vector. d_cosim maps its node lists MSB first.
 module controller_cosim #(
-    parameter int N_I     = 2,
-    parameter int M       = 8,
-    parameter int GUARD      = 2,
-    parameter int HI_HOLD    = 0,
-    parameter bit BACK_TWICE = 1'b0
+    parameter int N_I        = 4,
+    parameter int M          = 8,
+    parameter int GUARD      = 3,
+    parameter int HI_HOLD    = 2,
+    parameter bit BACK_TWICE = 1'b1
 ) (
     input  logic [6:0]  pins,
     output logic [23:0] on

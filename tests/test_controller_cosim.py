@@ -260,13 +260,13 @@ def test_model_known_answers(smoke):
         "fdr_off_lo2_next": 1,
         "fdr_off_hi_jump":  -1,
         "fdr_off_hi_next":  0,
-        "exit_hi_jump":     -4,
+        "exit_hi_jump":     -1,
     }
     assert codes[89] == 20
     assert codes[120] == 3
     assert codes[121] == 0
     assert codes[158] == 4
-    assert codes[164] == 1
+    assert codes[164] == 5
 
 
 def test_library_defaults_are_the_model_design():

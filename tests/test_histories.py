@@ -37,7 +37,7 @@ def values_of(settings):
 
 def test_flag_settings_are_the_reachable_ones():
     settings = histories.flag_settings(DESIGN)
-    assert len(settings) == len(set(settings)) == 344
+    assert len(settings) == len(set(settings)) == 336
     assert values_of(settings) == {"lo1_armed": {0, 1}, "div": {0, 1, 2, 3},
                                    "guard": {0, 1, 2, 3}, "quiet": {0, 1, 2}, "held": {0, 1},
                                    "hi_wait": {0, 1, 2}, "owed": {0, 1, 2}}
@@ -234,7 +234,7 @@ def test_a_fall_from_overshoot_is_run_again():
     # some 500 ns to bring vout back
     job = (("table", "fast_cold"), 1e-3, 0.04, 24, 5)
     corner, amps, code, summary, cpu = histories.start_case(job)
-    assert (corner, amps, code, summary["count"]) == ("fast_cold", 1e-3, 24, 344)
+    assert (corner, amps, code, summary["count"]) == ("fast_cold", 1e-3, 24, 336)
     assert summary["worst"][0] > 0.04 and summary["worst"][1] > 10
     assert summary["falling"] > 0 and summary["unrecovered"] == 0
     assert 0.005 < summary["orbit"][0] < 0.03
@@ -315,4 +315,4 @@ def test_short_search_names_its_command(tmp_path, capsys):
         assert name in text
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("typ 1 mA: starts") and lines[1].startswith("typ 16 mA: starts")
-    assert "of 344 falling at 300 ns" in lines[0] and "steps in" in lines[0]
+    assert "of 336 falling at 300 ns" in lines[0] and "steps in" in lines[0]

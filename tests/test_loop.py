@@ -325,11 +325,14 @@ def test_early_exit_on_lo1_low_removes_six():
     assert state.wake == 0 and state.guard == 1 and state.rule == "exit"
 
 
-def test_early_exit_acts_without_fdr():
+@pytest.mark.parametrize("fdr_en, last", [(1, 0), (0, 2)])
+def test_early_exit_removes_one_without_fdr(fdr_en, last):
+    # the exit is a six-switch move, which fdr_en low turns off like the others
     params = Params(n_i=2, m=1, early_exit=True)
-    ramp = [Inputs(lo=1, lo1=1, fdr_en=0)] * 3
-    _, codes = run(released(), ramp + [Inputs(lo=1, lo1=0, fdr_en=0)], params)
-    assert codes == [1, 2, 3, 0]
+    ramp = [Inputs(lo=1, lo1=1, fdr_en=fdr_en)] * 3
+    state, codes = run(released(), ramp + [Inputs(lo=1, lo1=0, fdr_en=fdr_en)], params)
+    assert codes == [1, 2, 3, last]
+    assert state.wake == 0 and state.guard == (params.guard if fdr_en else 0)
 
 
 def test_one_switch_every_n_i():
@@ -698,11 +701,12 @@ def test_hi_cancels_the_take_back():
     assert codes == [7, 1, 1, 0]
 
 
-def test_take_back_waits_for_fdr_en():
+def test_take_back_is_dropped_while_fdr_en_is_low():
+    # a debt left from before fdr_en fell would take switches back later
     params = Params(n_i=4, m=1, quiet=0, take_back=3)
     samples = [Inputs(lo=1, lo1=1), Inputs(lo=0, fdr_en=0), HIGH]
-    _, codes = run(released(4, wake=0), samples, params)
-    assert codes == [7, 7, 4]
+    state, codes = run(released(4, wake=0), samples, params)
+    assert codes == [7, 7, 7] and state.owed == 0
 
 
 @pytest.mark.parametrize("hi_hold, expected", [(0, [18, 12, 6, 0]), (1, [18, 18, 12, 12]),

@@ -42,8 +42,17 @@ orbit the bench shows depends on the loop's state at the step.
 Fix
 ===
 
-None yet. The orbit breaks the steady-ripple requirement at 16 mA when 16 mA
-is reached from a light load, and it is listed in signoff/pending
-(lock_in_after_full_step). A fix must keep hi from firing on the recovery, or
-keep the halving from setting off lo2. The model can now be used to search for
-one, and the fix must still be run on the transistors.
+The rules were chosen again on the loop model with the taps' lag
+(doc/controller_timing.rst, section 2, and doc/loop_model.rst, section 3.5).
+hi removes six switches and then ignores hi for two captures, as long as its
+cut takes to reach the tap, rule t takes back three switches, or six after two
+or more fast up-moves, on the first capture with lo low, the guard on lo2 lasts
+three captures and rule d acts every fourth capture. The model with the lag
+shows the orbit with the first rules (137.6 mV at typ after the step) and
+none with these (doc/records/rule_search.rst, doc/records/histories.rst).
+
+The regulation bench now reaches 16 mA by a settled 1 to 16 mA step as well
+as from 8 mA and after a supply step, and its ripple rows take the worst of
+the windows. On the transistors (extracted core, ``make check`` of this
+landing) the window after the full step gave 8.9 mV of ripple at typ with no
+fast move.

@@ -55,3 +55,17 @@ final drawing, window 100 ns after              68.6         1
 Both rows (ripple_16ma and ripple_without_fast_shift) are listed in
 signoff/pending at fast_hot. The hi trip point's distance from the step
 overshoot is entered in the design review (finding 23).
+
+Cause and fix, found later
+==========================
+
+The slow orbit at fast_hot comes from the taps' lag of 1.2 to 1.5 ns at that
+corner (doc/notes/model_tap_lag.rst). Every decision of the one-switch loop
+and of the P segment arrives late, and where one switch carries 3.6 mA the
+rule d moves at every second clock and the two-unit P segment overshoot the
+target on both sides. The loop model with the lag gives 145.5 mV at fast_hot
+after the 8 to 16 mA step with the rules of that time. Rule d now acts every
+fourth capture, and with the other rules of doc/controller_timing.rst,
+section 2, the regulation bench at fast_hot gave 20.5, 15.8 and 10.4 mV in its
+three 16 mA windows with no fast move (extracted core, ``make check`` of this
+landing). Both rows are met and have left signoff/pending.

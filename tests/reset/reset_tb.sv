@@ -5,11 +5,11 @@
 `timescale 1ns / 1ps
 
 module reset_tb #(
-    parameter int N_I     = 2,
+    parameter int N_I     = 4,
     parameter int M       = 8,
-    parameter int GUARD   = 2,
-    parameter int HI_HOLD = 0,
-    parameter bit BACK_TWICE = 1'b0,
+    parameter int GUARD   = 3,
+    parameter int HI_HOLD = 2,
+    parameter bit BACK_TWICE = 1'b1,
     parameter int CHECKED = 400
 );
 
