@@ -76,155 +76,164 @@ Corners                     typ (tt, 1.2 V, 27 C), slow_cold and slow_hot
 =============================
 
 The table below gives every row of the specification with its limit and its
-worst figure over the five corners, on the schematic of the sense core, on the
-extracted drawn core and in the loop model, with the corner of each in
-parentheses. The extracted figures come from ``make check`` on a clean clone
-of this landing, and the schematic figures from the same command on commit
-0284982, whose benches ran the schematic of the sense core with the controller
-delay of that time. The model figures come from ``make records``
-(doc/records/rows.rst), which runs the model on each bench's own sequence
-from the model bench's characterisation of the corner, with the measured trip
-errors and without offset draws or noise. Every figure is untrimmed.
+worst figure over the five corners, on the extracted drawn core and in the
+loop model, with the corner of each in parentheses, beside the worst
+extracted figure of the landing before this one (commit 244a331, first rules).
+The extracted figures come from ``make check`` in the working tree of this
+landing, before the last changes of the design review, which no bench sequence
+exercises (README, section 2). The model figures come from ``make records``
+(doc/records/rows.rst), which runs the model on each bench's own sequence from
+the model bench's characterisation of the corner, with the measured trip
+errors and tap lags and without offset draws or noise. Every figure is
+untrimmed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 18 18 18
+   :widths: 24 10 20 18 18
 
    * - Row
      - Limit
-     - Schematic core
      - Extracted core
      - Model
+     - Extracted, 244a331
    * - DC error at 2 mA (regulation bench)
      - ±25 mV
-     - +3.1 mV (fast_hot)
+     - +5.3 mV (fast_hot)
+     - +6.2 mV (fast_cold)
      - +6.5 mV (fast_hot)
-     - +4.4 mV (slow_hot)
    * - DC error at 16 mA (regulation bench)
      - ±25 mV
-     - +2.6 mV (slow_cold)
+     - +0.2 mV (typ)
+     - +0.7 mV (fast_hot)
      - +1.7 mV (fast_cold)
-     - +2.8 mV (fast_hot)
    * - DC error at 2 and 16 mA, ten mismatch samples at typ (dc_error bench)
      - ±25 mV
-     - −8.1 and −9.9 mV (sample 5)
-     - +10.0 mV (sample 1) and −13.9 mV (sample 7)
+     - +9.7 mV (sample 1) and −9.7 mV (sample 4)
      - not run
+     - +10.0 and −13.9 mV
    * - Mean error at 8 mA (regulation bench)
      - ±25 mV
-     - −2.9 mV (fast_hot)
+     - −3.0 mV (fast_cold)
+     - −2.4 mV (fast_cold)
      - −2.0 mV (fast_hot)
-     - +2.2 mV (slow_cold)
-   * - Ripple at 1 mA
+   * - Ripple at 1 mA, from 2 mA and after a 16 to 1 mA release
      - 40 mV
-     - 18.3 mV (fast_cold)
-     - 18.5 mV (fast_cold)
-     - 19.0 mV (fast_cold)
+     - 27.1 mV (fast_cold)
+     - 26.8 mV (fast_cold)
+     - 18.5 mV (fast_cold), from 2 mA only
    * - Ripple at 8 mA
      - 40 mV
-     - 25.0 mV (fast_hot)
+     - 35.0 mV (slow_cold)
+     - 35.1 mV (slow_cold)
      - 33.4 mV (slow_cold)
-     - 22.0 mV (slow_cold)
-   * - Ripple at 16 mA
+   * - Ripple at 16 mA, from 8 mA, after a settled 1 to 16 mA step and
+       after a 100 mV supply step up
      - 40 mV
-     - 26.3 mV (fast_cold)
-     - 68.7 mV (fast_hot), missed
-     - 15.9 mV (fast_cold)
+     - 26.9 mV (fast_cold)
+     - 27.2 mV (fast_cold)
+     - 68.7 mV (fast_hot), missed, from 8 mA only
    * - 3- and 6-switch shifts in the ripple windows
      - 0
      - 0
-     - 2 (fast_hot), missed
      - 0
+     - 2 (fast_hot), missed
    * - Undershoot, 1 to 16 mA (load-step bench)
      - 120 mV
-     - 92.8 mV (slow_hot)
+     - 98.8 mV (slow_hot)
+     - 101.0 mV (slow_hot)
      - 96.9 mV (slow_hot)
-     - 81.4 mV (slow_hot)
    * - Overshoot, 16 to 1 mA (load-step bench)
      - 120 mV
-     - 105.3 mV (typ)
+     - 85.1 mV (slow_cold)
+     - 85.6 mV (slow_hot)
      - 113.8 mV (fast_cold)
-     - 91.8 mV (typ)
    * - Undershoot and overshoot with the 3 and 6 shifts off (record, from a
-       16 mA stretch that has not always settled, signoff/pending)
+       settled 16 mA stretch)
      - none
-     - 174.5 and 155.5 mV (slow_hot)
-     - 176.1 and 155.6 mV (slow_hot)
-     - 171.3 mV (slow_hot) and 187.9 mV (typ)
+     - 220.7 mV (slow_cold) and 157.0 mV (slow_hot)
+     - 218.3 mV (slow_cold) and 163.7 mV (fast_hot)
+     - 176.1 and 155.6 mV (slow_hot), from an unsettled stretch
    * - Wake-up to ±25 mV at 2 mA
      - 1 µs
-     - 207 ns (slow_hot)
-     - 207 ns (slow_hot)
+     - 209 ns (slow_hot)
+     - 209 ns (slow_hot)
      - 207 ns (slow_hot)
    * - Wake-up peak at 2 mA
      - 0.95 V
+     - 0.944 V (fast_cold)
+     - 0.944 V (fast_cold)
      - 0.935 V (fast_cold)
-     - 0.935 V (fast_cold)
-     - 0.927 V (fast_hot)
    * - Power-down input current, fast_hot
      - 30 µA
      - 12.9 µA
-     - 12.9 µA
      - not modelled
+     - 12.9 µA
    * - Quiescent current at 2 mA, typ
      - 600 µA
-     - 346 µA
-     - 416 µA
+     - 421 µA
      - not modelled
+     - 416 µA
    * - Model undershoot against the transistors', typ (model bench)
      - 15 mV
-     - not run
-     - 6.3 mV (model 57.1 mV, transistors 63.4 mV)
+     - 8.2 mV (model 77.1 mV, transistors 68.9 mV)
      -
+     - 6.3 mV
    * - Stretch: undershoot at every corner
      - 90 mV
-     - 92.8 mV (slow_hot), missed
+     - 98.8 mV (slow_hot), missed
+     - 101.0 mV (slow_hot)
      - 96.9 mV (slow_hot), missed
-     - 81.4 mV (slow_hot)
    * - Stretch: ripple at typ
      - 20 mV
-     - 19.5 mV
+     - 15.8 mV
+     - 22.9 mV
      - 24.3 mV, missed
-     - 12.9 mV
 
-The 16 mA ripple at fast_hot and its fast shifts are open after four recorded
-runs (doc/notes/step_sets_off_hi.rst). The ripple rows reach 16 mA from 8 mA.
-From 1 mA the transistors at typ keep an orbit of about 110 mV after the step,
-which no row catches (section 6, doc/notes/lock_in_after_full_step.rst).
+The history windows and the rules behind them are described in section 2 of
+doc/controller_timing.rst. The overshoot gained 28.7 mV of margin from the
+take-back, which removes part of a fast up-move before a release can find it
+in the code, and the undershoot lost 1.9 mV at slow_hot. In the loop model a
+guard of three captures on lo2 costs 2.6 mV of undershoot against a guard of
+two and saves 36 mV of overshoot (doc/records/rule_search.rst). The undershoot stretch goal stays missed at the
+slow corners (92.0 mV at slow_cold, 98.8 mV at slow_hot).
 
-The rows of the controller, all met, are listed below. They come from the same
-``make check``.
+The rows of the controller, all met, are listed below. The cocotb bench and
+the reset test come from the same ``make check``, and the flow figures from
+``python3 flow/run_flow.py`` on the final RTL (the flow inside ``make check``,
+on the RTL before the review's last changes, gave +0.007 ns of setup slack).
 
 ========================================  ==============  =========================
 Row                                       Limit           Figure
 ========================================  ==============  =========================
-Cycles that differ from the model         0               0 of 24775 (cocotb, Icarus)
+Cycles that differ from the model         0               0 of 25113 (cocotb, Icarus)
 Unknown outputs after reset               0               0 (Icarus)
 Routing violations in the stock flow      0               0
-Worst setup slack, slow and fast, 5%      0 ns or more    +0.030 ns (slow)
+Worst setup slack, slow and fast, 5%      0 ns or more    +0.029 ns (slow)
 derate
-Worst hold slack, slow and fast, 5%       0 ns or more    +0.065 ns (fast)
+Worst hold slack, slow and fast, 5%       0 ns or more    +0.095 ns (fast)
 derate
 ========================================  ==============  =========================
 
-The model bench measured the parameters below at each corner on the transistors
-with the extracted sense core (``make characterise``, this landing, with the
-controller's d_cosim delay 1 ps shorter than the landed one). The run at typ in
-make check gave the same 57.1 mV against 63.4 mV. The noise is an estimate,
-because ngspice has no periodic noise analysis: the white floor of the .noise
-input density of the lo comparator's input pair, held in integration, over the
-noise bandwidth of an integration window of half the decision time.
+The model bench measured the parameters below at each corner on the
+transistors with the extracted sense core (``make characterise``; the
+characterisations of typ, slow_cold and fast_hot were made on the controller
+of the landing before, which the block decks do not contain). The decision is
+timed for 1 mV held at the tap. The tap lag is the first-order lag of each tap
+behind vout. The noise is an estimate, because ngspice has no periodic noise
+analysis: the white floor of the .noise input density of the lo comparator's
+input pair, held in integration, over the noise bandwidth of an integration
+window of half the decision time.
 
-=========  =============  ==============  ==============  ======================  =========  =========  ==================
-Corner     Unit switch    Switch on, off  Decision, 1 mV  Trip errors, hi, lo,    Noise at   clk_g to   Undershoot, model
-           at 0.9 V (mA)  (ns)            at lo (ns)      lo1, lo2 (mV)           vout (mV)  on[] (ns)  / transistors (mV)
-=========  =============  ==============  ==============  ======================  =========  =========  ==================
-typ        2.09           0.082, 0.049    0.549           −1.5, +0.5, +0.5, +0.2  0.42       0.52       57.1 / 63.4
-slow_cold  1.05           0.127, 0.061    0.938           −1.0, 0.0, 0.0, −0.8    0.30       0.77       73.6 / 77.5
-slow_hot   0.93           0.125, 0.071    0.890           −2.3, 0.0, +0.3, 0.0    0.41       0.77       70.3 / 83.3
-fast_cold  4.15           0.061, 0.036    0.344           −1.0, +0.7, +1.0, +0.7  0.45       0.36       28.6 / 34.6
-fast_hot   3.60           0.066, 0.040    0.417           −2.0, +1.0, +1.5, +1.2  0.54       0.36       35.5 / 41.2
-=========  =============  ==============  ==============  ======================  =========  =========  ==================
+=========  =============  ==============  ==============  ======================  ======================  =========  =========
+Corner     Unit switch    Switch on, off  Decision, 1 mV  Tap lag, hi, lo, lo1,   Trip errors, hi, lo,    Noise at   clk_g to
+           at 0.9 V (mA)  (ns)            at lo (ns)      lo2 (ns)                lo1, lo2 (mV)           vout (mV)  on[] (ns)
+=========  =============  ==============  ==============  ======================  ======================  =========  =========
+typ        2.09           0.082, 0.049    0.493           1.75, 1.66, 1.50, 1.35  −1.5, +0.5, +0.5, +0.2  0.45       0.52
+slow_cold  1.05           0.127, 0.061    0.828           1.98, 1.87, 1.69, 1.53  −1.0, 0.0, 0.0, −0.8    0.32       0.77
+slow_hot   0.93           0.125, 0.071    0.818           1.91, 1.81, 1.64, 1.47  −2.3, 0.0, +0.3, 0.0    0.42       0.77
+fast_cold  4.15           0.061, 0.036    0.316           1.60, 1.51, 1.37, 1.23  −1.0, +0.7, +1.0, +0.7  0.47       0.36
+fast_hot   3.60           0.066, 0.040    0.386           1.53, 1.45, 1.31, 1.19  −2.0, +1.0, +1.5, +1.2  0.56       0.36
+=========  =============  ==============  ==============  ======================  ======================  =========  =========
 
 5. Power-down and wake-up
 =========================
@@ -256,26 +265,30 @@ design review's cycle model). en is meant for idle lanes.
 ----------------------
 
 The table below gives the wake from 0 V at 2 mA at every corner, from the
-regulation bench (en rising at 10 ns, extracted core, ``make check`` of this
-landing) and from the loop model on the same sequence (doc/records/rows.rst).
+regulation bench (en rising at 10 ns, extracted core, ``make check`` of
+section 4) and from the loop model on the same sequence (doc/records/rows.rst).
 The wake time is the last time vout crosses 0.9 V ± 25 mV after en rises.
 
 =========  =================  =================  ===========  ===========
 Corner     Time, transistors  Peak, transistors  Time, model  Peak, model
            (ns)               (V)                (ns)         (V)
 =========  =================  =================  ===========  ===========
-typ        135                0.916              135          0.906
-slow_cold  197                0.914              197          0.906
-slow_hot   207                0.909              207          0.924
-fast_cold  101                0.935              94           0.926
-fast_hot   107                0.934              102          0.927
+typ        137                0.920              137          0.909
+slow_cold  199                0.909              199          0.909
+slow_hot   209                0.914              209          0.915
+fast_cold  179                0.944              180          0.944
+fast_hot   97                 0.922              97           0.923
 =========  =================  =================  ===========  ===========
 
-With en low the analog blocks draw 12.9 µA at fast_hot (powerdown bench, vout
-held at 0 V by the load). An en pulse low for 20 ns while regulating peaks at
-0.917 V at 1 mA and fast_cold and recovers to +6.3 mV of mean error, and at
-16 mA and typ peaks at 0.912 V (glitch benches, extracted core). Both figures
-come from ``make check`` of this landing.
+The fast_cold wake now ends later and peaks 9 mV higher than with the first
+rules. The 2 mA orbit there reaches close to +25 mV, so the last crossing of
+the band can come late in the window (design review, findings 35 and 36). With en
+low the analog blocks draw 12.9 µA at fast_hot (powerdown bench, vout held at
+0 V by the load). An en pulse low for 20 ns while regulating peaks at 0.925 V
+at 1 mA and fast_cold and recovers to +8.7 mV of mean error, and at 16 mA
+peaks at 0.910 V at typ. En pulses of 3.3 and 1.1 ns at 8 mA peak at 0.917 V
+at fast_hot and recover to +6.8 mV at fast_cold (glitch benches, extracted
+core, the same ``make check``).
 
 6. Load step, ripple and wake
 =============================
@@ -351,45 +364,53 @@ from the model, not from transistors.
 ===============================  ==========================================  =====================================
 Record                           Case                                        Worst figure
 ===============================  ==========================================  =====================================
-Limit cycles                     1 to 16 mA, 20 offset draws a corner        50.1 mV of ripple and 3 fast moves
-(doc/records/limit_cycles.rst)                                               at fast_cold and 12 mA in 1 of 20
-                                                                             draws; at most 39.6 mV and no fast
-                                                                             move in every other draw and corner
-Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       83.3 mV undershoot (slow_hot),
-(doc/records/load_steps.rst)     20 ns, eight clock phases, fdr_en 1 and 0   69.1 mV overshoot (typ), with fdr_en
-                                                                             high; 176.3 and 139.0 mV with it low
-Input step                       100 mV in 1 ns, up and down, at 2 and       −73.6 mV (slow_hot, 16 mA, up); at
-(doc/records/input_step.rst)     16 mA, eight clock phases                   slow_cold and 16 mA the loop does not
-                                                                             return within ±25 mV in 1 µs
+Limit cycles                     1 to 16 mA, 20 offset draws a corner        76.6 mV of ripple and 28 fast moves
+(doc/records/limit_cycles.rst)                                               at fast_cold and 14 mA, with fast
+                                                                             moves in 2 of 20 draws there and 4
+                                                                             of 20 at fast_hot; at most 24.2 mV
+                                                                             and no fast move at the other corners
+Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       99.7 mV undershoot (slow_hot),
+(doc/records/load_steps.rst)     20 ns, eight clock phases, fdr_en 1 and 0   88.9 mV overshoot (slow_cold), with
+                                                                             fdr_en high; 294.9 and 211.8 mV with
+                                                                             it low
+Input step                       100 mV in 1 ns, up and down, at 2 and       −81.3 mV (slow_hot, 16 mA, up),
+(doc/records/input_step.rst)     16 mA, eight clock phases                   back within ±25 mV in 126 ns at most
+                                                                             except at fast_cold
+Starts and histories             every start state at 1, 8 and 16 mA, load   38.8 mV (fast_hot, 16 mA) and no
+(doc/records/histories.rst)      and supply steps at eight phases            fast move late in any run
+Rule search                      48 sets of controller rules                 4 sets meet every row, the chosen
+(doc/records/rule_search.rst)                                                among them
 Rows (doc/records/rows.rst)      the regulation and load-step benches'       the model column of section 4
                                  sequences, offsets off
 ===============================  ==========================================  =====================================
 
-A supply step up of 100 mV in 1 ns at 16 mA raises vout past hi at the slow
-corners. hi then halves the code, and the undershoot that follows sets off lo2.
-At slow_cold four of the eight clock phases leave the loop in a lasting orbit
-of hi and lo2 moves, 0.834 to 0.947 V, until the supply steps back (loop
-model). One transistor run at one of those phases (extracted core, settled at
-16 mA, run by hand) kept an orbit of 0.821 to 0.949 V for the 500 ns to its
-end. This case is listed as open in signoff/pending. The undershoot of the
-record is the deepest excursion after the step up, which is why it is
-negative.
+The offset draws of the limit-cycle record use the schematic comparator's
+sigma of 4.6 mV at vout. At the fast corners a draw that puts lo1 2 to 3 sigma
+closer to the target lets the steady orbit reach it, and lo1 and the take-back
+of rule t then run an orbit of three-switch moves (design review, finding
+32). This waits on the comparator's offset budget (signoff/pending,
+comparator_offset_budget). At fast_cold the orbit itself peaks 20 to 22 mV
+above the target before the supply step, so the input step's recovery to
+±25 mV is never reached there.
 
 10. What was run and what was not
 =================================
 
-The checks below ran in ``make check`` (``.ci/run``) on a clean clone of this
-landing, ``signoff run`` whole on signoff/maedro.toml and
-signoff/sense_core.toml.
+The checks below ran in ``make check`` in the working tree of this landing
+(section 4) and in ``.ci/run`` on a clean clone of it, ``signoff run`` whole
+on signoff/maedro.toml and signoff/sense_core.toml.
 
 - Every bench of section 4 at its corners, on transistors, with the drawn
   sense core extracted (Magic, capacitance only) and the other analog blocks as
   schematics with junction areas and estimated wire loads. The controller runs
   in ngspice through d_cosim (Verilator), with the routed clk to on[] delay of
-  each timing corner.
+  each timing corner. The regulation bench carries the 1 mA window after a
+  release, the 16 mA window after a settled full step and the 16 mA window
+  after a 100 mV supply step up.
 - The ten mismatch samples of the DC-error bench at typical.
+- The short en glitches at 8 mA at typ, fast_cold and fast_hot.
 - DRC and LVS of the drawn sense core and of the comparator cell alone.
-- The controller's cocotb bench against the model's controller (24775 cycles),
+- The controller's cocotb bench against the model's controller (25113 cycles),
   its reset test in Icarus, and its flow run at slow, typical and fast.
 - The model bench at typ, and the model's own load step at every corner from
   the switch bench of that corner.
@@ -401,20 +422,26 @@ signoff/sense_core.toml.
 - The unit tests of the model, the measurements and the controller link.
 
 Run outside CI, once each: the model bench at every corner (``make
-characterise``), the records of section 9 (``make records``), the plots of
-section 6 (``make plots``), the crossed corners of doc/crossed_corners.rst
-(``make -j2 crossed``, on the schematic sense core of an earlier landing), and
-three copies of transistor decks run by hand: the model bench's step at typ to
-700 ns, the same step with the earlier controller delay, and the supply step
-at slow_cold.
+characterise``), the records of section 9 (``make records``, ``make
+histories``, ``make rule-search``), the plots of section 6
+(``doc/plots/datasheet_plots.py`` on the model bench's run folder of the
+``make check`` above), the crossed corners of doc/crossed_corners.rst (``make
+-j2 crossed``, on the schematic sense core of an earlier landing), and hand
+runs of transistor decks with the decisions and the code saved: the model
+bench's step at typ, the regulation bench at fast_hot and the supply step at
+slow_cold with the rules of the landing before (doc/loop_model.rst, section
+12), a short en glitch at 8 mA with the taps saved
+(doc/notes/en_glitch_tap_recovery.rst) and the tap lag of the sense core alone
+on a 10 mV/ns ramp.
 
 Not run or not covered:
 
 - No Monte Carlo of the drawn comparator. The offset sigma (3.7 mV at the tap)
   comes from 32 samples of the schematic comparator, and the model's records
-  draw offsets from it.
+  draw offsets from it. The ripple rows are not run with offsets on the
+  transistors.
 - No noise in any transient run. ngspice devices are silent in transient, and
-  the model's 0.3 to 0.54 mV of comparator noise is an estimate from .noise of
+  the model's 0.3 to 0.56 mV of comparator noise is an estimate from .noise of
   the linearised input pair.
 - Only the sense core is drawn and extracted. The switch cells, the clock
   gate, the wiring between the blocks and the top level have no layout, so
@@ -423,5 +450,5 @@ Not run or not covered:
   delay.
 - The flow's LVS fails as installed and was not run. Its DRC reported density
   and fill errors only, which chip-level fill covers.
-- Supply steps are run on the model, where only the switch current follows
-  vin, and once on the transistors at slow_cold, by hand.
+- Supply steps of 100 mV are run on the transistors in the regulation bench,
+  one up step a corner, and in the model at eight phases up and down.

@@ -53,77 +53,72 @@ note in doc/notes/ or doc/comparator.rst.
 
 The table gives every row of the specification and of the project with its
 worst figure over the five corners (or the mismatch run where the row says
-so), its figure at the typical corner (tt, 1.2 V, 27 C), the worst figure of
-an earlier landing whose benches ran the schematic of the sense core, and the
-loop model's worst figure for the same bench sequence. Every bench of
-signoff/maedro.toml runs the extracted netlist of the drawn sense core
-(Magic, capacitance only) and the controller with its routed clk to on[]
-delay, so the first two columns are extracted figures. They come from `make
-check` in a clean clone of this landing (`signoff run`, whole, on
-signoff/maedro.toml and signoff/sense_core.toml). The schematic column comes
-from the same command on commit 0284982. The model column comes from
-`make records` (doc/records/rows.rst) on the characterisation that the model
-bench wrote at each corner (`make characterise`, this landing), with the
-measured trip errors and no offset draws. The datasheet, doc/datasheet.rst,
-gives the same figures by corner. The simulator options changed after that
-check (section 5). The runs repeated with the new options gave the figures of
-the table to within one unit of their last digit, except the model bench's
-transistor undershoot at typ, 64.0 instead of 63.4 mV (doc/notes/run_time.rst,
-section 3).
+so), its figure at the typical corner (tt, 1.2 V, 27 C), the loop model's
+worst figure for the same bench sequence, and the worst figure of the landing
+before this one (commit 244a331, first rules, regulation bench without the
+history windows). Every bench of signoff/maedro.toml runs the extracted
+netlist of the drawn sense core (Magic, capacitance only) and the controller
+with its routed clk to on[] delay, so the first two columns are extracted
+figures. They come from `make check` in the working tree of this landing, with
+other runs sharing the cores, before the last changes of the review (the debt
+cleared with fdr_en low, the wake exit of one switch with fdr_en low, the
+RTL's parameter defaults and the fault patch), which no bench sequence
+exercises; the controller rows come from `python3 flow/run_flow.py` and the
+controller benches on the final RTL. The model column comes from `make
+records` (doc/records/rows.rst) on the characterisation that the model bench
+wrote at each corner (`make characterise`, this landing), with the measured
+trip errors and tap lags and no offset draws. The datasheet,
+doc/datasheet.rst, gives the same figures by corner.
 
-| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Worst, schematic core (0284982) | Model, worst |
-|-----------------------------|-----------------|--------------------------|----------------|-------------------------|------------|
-| regulation_typ (8 mA)       | within ±25 mV   | +0.7 mV (typ)            | +0.7 mV        | +0.6 mV (typ)           | +0.1 mV (typ) |
-| regulation (8 mA)           | within ±25 mV   | −2.0 mV (fast_hot)       | +0.7 mV        | −2.9 mV (fast_hot)      | +2.2 mV (slow_cold) |
-| dc_error_2ma                | within ±25 mV   | +6.5 mV (fast_hot)       | +0.5 mV        | +3.1 mV (fast_hot)      | +4.4 mV (slow_hot) |
-| dc_error_16ma               | within ±25 mV   | +1.7 mV (fast_cold)      | +0.8 mV        | +2.6 mV (slow_cold)     | +2.8 mV (fast_hot) |
-| dc_error_2ma_mismatch       | within ±25 mV   | +10.0 mV (sample 1 of 10)|                | −8.1 mV (sample 5)      |            |
-| dc_error_16ma_mismatch      | within ±25 mV   | −13.9 mV (sample 7 of 10)|                | −9.9 mV (sample 5)      |            |
-| ripple_1ma                  | at most 40 mV   | 18.5 mV (fast_cold)      | 11.2 mV        | 18.3 mV (fast_cold)     | 19.0 mV (fast_cold) |
-| ripple_8ma                  | at most 40 mV   | 33.4 mV (slow_cold)      | 24.3 mV        | 25.0 mV (fast_hot)      | 22.0 mV (slow_cold) |
-| ripple_16ma                 | at most 40 mV   | 68.7 mV (fast_hot), missed | 9.1 mV       | 26.3 mV (fast_cold)     | 15.9 mV (fast_cold) |
-| ripple_without_fast_shift   | 0 captures      | 2 (fast_hot), missed     | 0              | 0                       | 0          |
-| ripple_stretch              | at most 20 mV   |                          | 24.3 mV, missed | 19.5 mV (typ)          |            |
-| undershoot                  | at most 120 mV  | 96.9 mV (slow_hot)       | 67.3 mV        | 92.8 mV (slow_hot)      | 81.4 mV (slow_hot) |
-| overshoot                   | at most 120 mV  | 113.8 mV (fast_cold)     | 104.5 mV       | 105.3 mV (typ)          | 91.8 mV (typ) |
-| undershoot_stretch          | at most 90 mV   | 96.9 mV (slow_hot), missed | 67.3 mV      | 92.8 mV (slow_hot)      |            |
-| undershoot without FDR      | record          | 176.1 mV (slow_hot)      | 86.5 mV        | 174.5 mV (slow_hot)     | 171.3 mV (slow_hot) |
-| overshoot without FDR       | record          | 155.6 mV (slow_hot)      | 88.6 mV        | 155.5 mV (slow_hot)     | 187.9 mV (typ) |
-| wakeup_time (2 mA)          | at most 1000 ns | 207 ns (slow_hot)        | 135 ns         | 207 ns (slow_hot)       | 207 ns (slow_hot) |
-| wakeup_peak (2 mA)          | at most 0.95 V  | 0.935 V (fast_cold)      | 0.916 V        | 0.935 V (fast_cold)     | 0.927 V (fast_hot) |
-| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                | 12.9 uA (fast_hot)      |            |
-| quiescent_current           | at most 600 uA  |                          | 416 uA         | 346 uA (typ)            |            |
-| model_agreement             | at most 15 mV   |                          | 6.3 mV (model 57.1, transistors 63.4 mV) |     |            |
-| controller_bench            | 0 mismatches    | 0 of 24775 cycles        |                |                         |            |
-| controller_reset            | 0 unknown       | 0                        |                |                         |            |
-| controller_routing          | 0 violations    | 0                        |                |                         |            |
-| controller_setup / _hold    | at least 0 ns   | +0.030 ns (slow) / +0.065 ns (fast) |     |                         |            |
-| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.917 V (fast_cold) / 0.912 V (typ) | 0.910 / 0.912 V | 0.917 V (fast_cold) / 0.913 V (typ) | |
-| glitch_recovery_1ma / _16ma | within ±25 mV   | +6.3 mV (fast_cold) / +0.5 mV (typ) | +3.7 / +0.5 mV | +6.1 mV (fast_cold) / −2.0 mV (slow_hot) | |
-| comparator_decision (schematic comparator) | at most 0.9 ns | 0.806 ns (slow_cold) | 0.436 ns | 0.707 ns (slow_cold)  |            |
-| decision_drawn (drawn comparator, sense_core) | at most 0.9 ns | 0.885 ns (slow_cold) | 0.543 ns |                  |            |
-| trip_lo                     | within ±6 mV    | +1.0 mV (fast_hot)       | +0.5 mV        | −1.3 mV (slow_hot)      |            |
-| trip_hi / lo1 / lo2         | within ±6 mV    | −2.3 (slow_hot) / +1.5 (fast_hot) / +1.5 mV (fast_hot) | −1.5 / +0.5 / +0.2 mV | +2.7 (fast_cold) / −0.8 (slow_hot) / −1.7 mV (slow_cold) | |
-| model_undershoot            | at most 120 mV  |                          |                |                         | 73.3 mV (slow_cold) |
-| controller_on_delay_slow / _typ / _fast | at most 0.771 / 0.521 / 0.356 ns | 0.770 / 0.520 / 0.355 ns | |          |            |
+| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Model, worst | Before (244a331) |
+|-----------------------------|-----------------|--------------------------|----------------|--------------|------------------|
+| regulation_typ (8 mA)       | within ±25 mV   | −0.3 mV (typ)            | −0.3 mV        | −0.3 mV (typ) | +0.7 mV (typ) |
+| regulation (8 mA)           | within ±25 mV   | −3.0 mV (fast_cold)      | −0.3 mV        | −2.4 mV (fast_cold) | −2.0 mV (fast_hot) |
+| dc_error_2ma                | within ±25 mV   | +5.3 mV (fast_hot)       | +1.0 mV        | +6.2 mV (fast_cold) | +6.5 mV (fast_hot) |
+| dc_error_16ma               | within ±25 mV   | +0.2 mV (typ)            | +0.2 mV        | +0.7 mV (fast_hot) | +1.7 mV (fast_cold) |
+| dc_error_2ma_mismatch       | within ±25 mV   | +9.7 mV (sample 1 of 10) |                |              | +10.0 mV (sample 1) |
+| dc_error_16ma_mismatch      | within ±25 mV   | −9.7 mV (sample 4 of 10) |                |              | −13.9 mV (sample 7) |
+| ripple_1ma (two windows)    | at most 40 mV   | 27.1 mV (fast_cold)      | 13.6 mV        | 26.8 mV (fast_cold) | 18.5 mV (fast_cold) |
+| ripple_8ma                  | at most 40 mV   | 35.0 mV (slow_cold)      | 14.3 mV        | 35.1 mV (slow_cold) | 33.4 mV (slow_cold) |
+| ripple_16ma (three windows) | at most 40 mV   | 26.9 mV (fast_cold)      | 15.8 mV        | 27.2 mV (fast_cold) | 68.7 mV (fast_hot), missed |
+| ripple_without_fast_shift   | 0 captures      | 0                        | 0              | 0            | 2 (fast_hot), missed |
+| ripple_stretch              | at most 20 mV   |                          | 15.8 mV        |              | 24.3 mV, missed |
+| undershoot                  | at most 120 mV  | 98.8 mV (slow_hot)       | 72.7 mV        | 101.0 mV (slow_hot) | 96.9 mV (slow_hot) |
+| overshoot                   | at most 120 mV  | 85.1 mV (slow_cold)      | 73.7 mV        | 85.6 mV (slow_hot) | 113.8 mV (fast_cold) |
+| undershoot_stretch          | at most 90 mV   | 98.8 mV (slow_hot), missed | 72.7 mV      |              | 96.9 mV (slow_hot), missed |
+| undershoot without FDR      | record          | 220.7 mV (slow_cold)     | 145.1 mV       | 218.3 mV (slow_cold) | 176.1 mV (slow_hot) |
+| overshoot without FDR       | record          | 157.0 mV (slow_hot)      | 149.1 mV       | 163.7 mV (fast_hot) | 155.6 mV (slow_hot) |
+| wakeup_time (2 mA)          | at most 1000 ns | 209 ns (slow_hot)        | 137 ns         | 209 ns (slow_hot) | 207 ns (slow_hot) |
+| wakeup_peak (2 mA)          | at most 0.95 V  | 0.944 V (fast_cold)      | 0.920 V        | 0.944 V (fast_cold) | 0.935 V (fast_cold) |
+| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                |              | 12.9 uA (fast_hot) |
+| quiescent_current           | at most 600 uA  |                          | 421 uA         |              | 416 uA |
+| model_agreement             | at most 15 mV   |                          | 8.2 mV (model 77.1, transistors 68.9 mV) | | 6.3 mV |
+| controller_bench            | 0 mismatches    | 0 of 25113 cycles        |                |              | 0 of 24775 |
+| controller_reset            | 0 unknown       | 0                        |                |              | 0 |
+| controller_routing          | 0 violations    | 0                        |                |              | 0 |
+| controller_setup / _hold    | at least 0 ns   | +0.029 ns (slow) / +0.095 ns (fast) |     |              | +0.030 / +0.065 ns |
+| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.925 V (fast_cold) / 0.910 V (typ) | 0.912 / 0.910 V | | 0.917 / 0.912 V |
+| glitch_recovery_1ma / _16ma | within ±25 mV   | +8.7 mV (fast_cold) / +0.3 mV (slow_hot) | +3.8 / +0.1 mV | | +6.3 / +0.5 mV |
+| glitch_peak_8ma (new)       | at most 0.95 V  | 0.917 V (fast_hot)       | 0.915 V        |              |  |
+| glitch_recovery_8ma (new)   | within ±25 mV   | +6.8 mV (fast_cold)      | −0.2 mV        |              |  |
+| comparator_decision (schematic comparator) | at most 0.9 ns | 0.806 ns (slow_cold) | 0.436 ns |      | 0.806 ns (slow_cold) |
+| trip_lo                     | within ±6 mV    | +1.0 mV (fast_hot)       | +0.0 mV        |              | +1.0 mV (fast_hot) |
+| trip_hi / lo1 / lo2         | within ±6 mV    | −2.0 (slow_hot) / +1.5 (fast_hot) / +1.5 mV (fast_hot) | −1.0 / +1.0 / +0.5 mV | | −2.3 / +1.5 / +1.5 mV |
+| model_undershoot            | at most 120 mV  |                          |                | 90.5 mV (slow_hot) | 73.3 mV (slow_cold) |
+| controller_on_delay_slow / _typ / _fast | at most 0.771 / 0.521 / 0.356 ns | 0.771 / 0.512 / 0.346 ns | | | 0.770 / 0.520 / 0.355 ns |
 
-The load-step rows come from a sequence with releases 20 and 27.5 ns after a
-rise and rises 17.5 and 27.5 ns after a release, which the loop model's dwell
-sweep found worst, besides the settled steps. The 16 mA ripple window starts
-100 ns after its step (doc/notes/step_sets_off_hi.rst). The model bench
-compares the model's and the transistors' undershoot for one settled 1 to
-16 mA step at typ. The model read 3.9 to 13.0 mV less than the transistors at
-the five corners in `make characterise`, so it is optimistic. After that
-step the transistors keep an orbit of hi and lo2 moves of about 110 mV at typ,
-which the rows do not catch (doc/notes/lock_in_after_full_step.rst, listed in
-signoff/pending). The model shows it since its comparators see the taps' lag
-behind vout (doc/notes/model_tap_lag.rst, doc/loop_model.rst section 12). The
-model column and the 3.9 to 13.0 mV above come from the model before that
-change, and `make check`, `make characterise` and `make records` were not run
-again with it. The model bench alone at typ (`signoff sim`) now gives 0.77 mV
-of undershoot error (model 64.19 mV, transistors 63.42 mV). The
-controller figures come from its cocotb bench and reset test in Icarus and its
-run through the kit's stock OpenROAD flow (doc/controller_timing.rst).
+The ripple rows take the worst of their windows: 1 mA reached from 2 mA and
+after a settled 16 to 1 mA release, 16 mA reached from 8 mA, by a settled 1 to
+16 mA step and after a 100 mV supply step up (section 2 of
+doc/controller_timing.rst gives the rules that keep the loop out of the
+orbits that the landing before showed after the last two). The load-step rows
+come from a sequence with releases 20 and 27.5 ns after a rise and rises 17.5
+and 27.5 ns after a release besides the settled steps, and the records without
+FDR from a settled 16 mA stretch. The controller's setup and clk to on[]
+figures come from the flow on the final RTL; the same flow inside `make
+check`, on the RTL before the last review changes, gave +0.007 ns and
+0.765 ns. The undershoot stretch goal of 90 mV is missed at the slow corners
+(signoff/pending).
 
 ## 3. Commands
 
@@ -188,38 +183,36 @@ calls `make check`.
 ## 5. Run time
 
 The time of each bench run, one ngspice thread a run, is given below from the
-same `make check` in a clean clone on the 8-core machine (ngspice's total
-analysis time, or the wall time of a command bench). The two configurations
-run at the same time.
+`make check` of section 2, in the working tree with the loop model's searches
+running beside it on three to four more cores (ngspice's total analysis time,
+which follows the wall time on a busy machine, or the wall time of a command
+bench). The two configurations run at the same time. The options are
+`method=gear reltol=1e-3 rshunt=1e12 klu xtrtol=2` for the macro
+(doc/notes/run_time.rst).
 
-| Bench              | Simulated | Runs                       | CPU time a run   |
+| Bench              | Simulated | Runs                       | Time a run       |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 870 ns    | 5 corners                  | 13.7 to 16.4 min |
-| loadstep           | 800 ns    | 5 corners                  | 13.5 to 16.2 min |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 5.5 to 8.0 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 6.9 to 7.2 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 10.4 to 12.3 min |
-| quiescent          | 360 ns    | typ                        | 7.2 min          |
-| trip               | 880 ns    | 5 corners                  | 6.6 to 8.1 min   |
-| trip, sense_core   | 880 ns    | typ, slow_cold, fast_hot   | 7.4 to 8.3 min   |
-| model              | six decks, 40 to 230 ns | typ          | 7.7 min (wall); 9.5 min with the lag deck, on a shared machine |
-| model_step         | switch sweeps and the model | 5 corners, and the fault | 1.0 to 1.1 min (wall) |
-| flow               | OpenROAD flow | once                   | 5.4 min (wall)   |
+| regulation         | 1590 ns   | 5 corners                  | 22.1 to 23.8 min |
+| loadstep           | 860 ns    | 5 corners                  | 7.4 to 10.2 min  |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 3.5 to 7.1 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 3.0 to 3.2 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 6.0 to 6.1 min   |
+| glitch_8ma         | 420 ns    | typ, fast_cold, fast_hot   | 4.2 to 4.7 min   |
+| quiescent          | 360 ns    | typ                        | 3.4 min          |
+| trip               | 480 ns    | 5 corners                  | 2.3 to 3.0 min   |
+| trip, sense_core   | 480 ns    | typ, slow_cold, fast_hot   | 5.3 to 6.2 min   |
+| model              | seven decks, 40 to 600 ns | typ          | about 10 min (wall) |
+| model_step         | switch sweeps and the model | 5 corners, and the fault | about 1 min (wall) |
+| flow               | OpenROAD flow | once                   | 4.1 min (wall)   |
 | controller, reset  | Icarus    | once each, and the fault   | under 0.3 min    |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 1.0 min          |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.5 min          |
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
-| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
+| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.4 min          |
 
-The whole of .ci/run took 3029 s (50 min) of wall time on a clean clone of
-2ed4ace, above the 30 minute aim (signoff/pending, ci_time). An earlier
-clean-clone run of fe992a9, with two hand runs of one ngspice thread each
-beside it for part of the time, took 2738 s and gave the same figures. The
-times in the table come from that earlier run. The five regulation and five load-step runs
-are the longest chains, and the ten mismatch samples and the trip runs fill the
-cores beside them.
-
-The simulator options changed after that run. KLU and xtrtol = 2 (ngspice
-otherwise cuts trtol to 1 in any deck with an XSPICE device) took a
-regulation run at typ from 604 to 452 s of CPU in runs made side by side, with
-every printed figure within 0.07 mV and 0.02 ns of its value before
-(doc/notes/run_time.rst). The whole of .ci/run has not been timed with them.
+That `make check` took 38.7 min of wall time, with the searches beside it.
+The whole of .ci/run on a clean clone of this landing took CI_WALL (section
+2 of the closing record in signoff/pending, ci_time). The five regulation runs
+are the longest chain. The regulation bench grew from 870 to 1590 ns for the
+windows after a release, a full step and a supply step, and the trip bench
+went from 880 to 480 ns with a ramp of 0.4 mV/ns (doc/notes/run_time.rst,
+section 5).
