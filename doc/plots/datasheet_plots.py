@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+from compare import read_raw  # noqa: E402
 import characterised  # noqa: E402
 import loop  # noqa: E402
 import scenarios  # noqa: E402
@@ -29,37 +30,6 @@ WAKE_LOAD_MA = 2
 ORBIT_AT_NS  = 350.0
 ORBIT_MA     = 8
 WAKE_STOP_NS = 600.0
-
-
-# ---------------------------------------------------------------------------
-# ngspice raw files
-# ---------------------------------------------------------------------------
-def read_raw(path):
-    """Vectors of an ngspice raw file, ASCII or binary, real values only."""
-    data = Path(path).read_bytes()
-    binary = b"Binary:\n" in data
-    marker = b"Binary:\n" if binary else b"Values:\n"
-    if marker not in data:
-        raise ValueError(f"{path} is not an ngspice raw file")
-    head, body = data.split(marker, 1)
-    lines = head.decode("latin1").splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split()[1] for k in range(count)]
-    if binary:
-        import struct
-        values = struct.unpack(f"<{count * points}d", body[:8 * count * points])
-    else:
-        words = body.decode("latin1").split()
-        values, k = [], 0
-        while k < len(words) and len(values) < count * points:
-            k += 1                                   # point index
-            values.extend(float(words[k + j]) for j in range(count))
-            k += count
-    if len(values) != count * points:
-        raise ValueError(f"{path} holds {len(values)} values, expected {count * points}")
-    return {name: [values[p * count + i] for p in range(points)] for i, name in enumerate(names)}
 
 
 # ---------------------------------------------------------------------------
@@ -98,7 +68,7 @@ def main(argv=None):
     step = read_raw(run / "step" / "vout.raw")
     model = scenarios.sequence(plant, design, [(bench.STEP_AT_NS, 16)], keep=True)["trace"]
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    axis.plot([t * 1e9 - bench.STEP_AT_NS for t in step["time"]], step["v(vout)"],
+    axis.plot([t * 1e9 - bench.STEP_AT_NS for t in step["time"]], step["vout"],
               color="tab:blue", lw=1.0, label="transistors, extracted core")
     axis.plot([t - bench.STEP_AT_NS for t in model.times], model.volts,
               color="tab:orange", lw=1.0, ls="--", label="loop model")
@@ -121,7 +91,7 @@ def main(argv=None):
                           en_edges=(WAKE_EN_NS,))
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), gridspec_kw={"width_ratios": [3, 2]})
     for axis, (start, stop) in zip(axes, ((0, 320), (ORBIT_AT_NS + 150, WAKE_STOP_NS))):
-        axis.plot([t * 1e9 for t in wake["time"]], wake["v(vout)"], color="tab:blue", lw=1.0,
+        axis.plot([t * 1e9 for t in wake["time"]], wake["vout"], color="tab:blue", lw=1.0,
                   label="transistors, extracted core")
         axis.plot(model.times, model.volts, color="tab:orange", lw=1.0, ls="--",
                   label="loop model")
