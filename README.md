@@ -209,9 +209,8 @@ bench). The two configurations run at the same time. The options are
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
 | comparator, drawn  | 28 ns     | typ, slow_cold             | 0.4 min          |
 
-That `make check` took 38.7 min of wall time, with the searches beside it.
-The whole of .ci/run on a clean clone of this landing took CI_WALL (section
-2 of the closing record in signoff/pending, ci_time). The five regulation runs
+That `make check` took 38.7 min of wall time, with the searches beside it,
+against the 30 minute aim (signoff/pending, ci_time). The five regulation runs
 are the longest chain. The regulation bench grew from 870 to 1590 ns for the
 windows after a release, a full step and a supply step, and the trip bench
 went from 880 to 480 ns with a ramp of 0.4 mV/ns (doc/notes/run_time.rst,
