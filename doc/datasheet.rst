@@ -295,29 +295,29 @@ core, the same ``make check``).
 
 The curves below come from transistor runs with the extracted sense core at
 typical, with the loop model beside them on the characterisation of the same
-run folder (``make characterise``, then ``make plots``, doc/plots/datasheet_plots.py).
-The load step is the model bench's own 1 to 16 mA step, settled at 1 mA from a
-start precharged at 0.9 V.
+run folder (the model bench of the ``make check`` of section 4, then
+``doc/plots/datasheet_plots.py --run`` on its folder). The load step is the
+model bench's own 1 to 16 mA step, settled at 1 mA from a start precharged at
+0.9 V.
 
 .. figure:: plots/datasheet_step.png
 
    Settled 1 to 16 mA step at typical, transistors and model.
 
-The first trough agrees within the model bench's 6.3 mV. After it the two
-part. The model settles within about 60 ns, while the transistors overshoot
-past hi, halve the code, fall back to lo2 and keep an orbit of hi and lo2
-moves, 0.837 to 0.947 V with a period of about 50 ns, to the end of the run
-(signoff/pending, doc/notes/lock_in_after_full_step.rst).
+The model's trough is 8.2 mV deeper than the transistors' (the model bench's
+row). Both recover past the target by about 15 to 20 mV, stay below hi,
+and settle within about 100 ns with no further fast move. With the rules of
+the landing before, the transistors kept an orbit of hi and lo2 moves of
+110 mV after this step (doc/notes/lock_in_after_full_step.rst).
 
 .. figure:: plots/datasheet_wake.png
 
    Wake from 0 V at 2 mA and the orbit at 8 mA, typical, transistors and
    model.
 
-The wake ramp and its exit agree closely. At 8 mA the transistors orbit at
-about 24 mV peak to peak and the model at about 8 mV, because the model's
-comparators have no decision memory and see vout without the taps' lag
-(doc/loop_model.rst, section 9).
+The wake ramp and its exit agree closely, and with the taps' lag in the model
+the orbit at 8 mA follows the transistors' capture by capture for most of the
+window, at about 14 mV peak to peak.
 
 7. Layout
 =========
