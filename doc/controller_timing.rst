@@ -119,20 +119,21 @@ tight as the flow would close, in a few runs of the flow: 0.75 ns closed with
 bit took 1.45 ns at slow.
 
 The figures below come from one run of ``python3 flow/run_flow.py``, which
-repeats exactly, on the RTL of this landing (die 118 by 123 µm, 377 cells).
+repeats exactly, on the RTL of this landing (die of 14580 µm², 347 cells
+without fill). The slowest on[] bit at slow comes out at the 0.771 ns that the
+top level takes (row controller_on_delay_slow), with no margin left, and the
+flow of the landing before gave 0.770 ns.
 
 =======  ===============  ==============  ================================
 Corner   Setup slack, ns  Hold slack, ns  clk to on[], slowest and fastest
                                           bit, ns
 =======  ===============  ==============  ================================
-slow     +0.030           +0.181          0.770, 0.709
-typ      +0.280           +0.109          0.520, 0.472
-fast     +0.445           +0.065          0.355, 0.322
+slow     +0.029           +0.262          0.771, 0.710
+typ      +0.288           +0.158          0.512, 0.473
+fast     +0.454           +0.095          0.346, 0.323
 =======  ===============  ==============  ================================
 
-The worst setup path at slow is on[20], the flop's clock through two buf_16
-stages (0.35 ns) and its clock to output (0.42 ns). The worst hold path at
-fast is the reset synchroniser. Detailed routing gave no violation, and
+The worst hold path at fast is the reset synchroniser. Detailed routing gave no violation, and
 no net breaks the antenna, slew, capacitance or fanout limits. The flow's LVS
 (``make lvs``) fails as installed and was not run. Its DRC was run once by
 hand outside the flow bench and reported 15 density and fill errors, which
