@@ -1090,7 +1090,7 @@ vout               12 levels from 15 mV below the lo2 trip to 15 mV above the hi
                    trip, with the design's taps and offsets
 lead               0 to 7 eighths of a period from the start to the first clk
                    edge, with the start's switches conducting and nothing captured
-P segment          on or off during the lead
+P segment          on or off during the run-in
 =================  ==============================================================
 
 Each code runs every flag setting and every one of the 192 combinations of
@@ -1098,7 +1098,7 @@ vout level, lead and P segment, which gives 336 starts a code and 8400 a
 corner and load. The combinations are paired with the settings at an offset
 that moves by a stride with the code. The search takes the smallest stride with
 which every setting meets every level and every lead and P state over the
-codes (5 as designed). The lead and the P segment only set vout at the first
+codes (5 as designed). The run-in and the P segment only set vout at the first
 sample, by up to 53 mV at typ against levels 10.7 mV apart, so the full product
 with the flags (192 times as long) adds little. The flags reached from a
 running state are a fifth of the product of their ranges (336 of 1728),

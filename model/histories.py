@@ -273,7 +273,7 @@ def preroll(plant, design, load, vout, units, span):
 def start_run(plant, design, amps, start, stop_ns=START_RUN_NS):
     load = Load.constant(amps)
 
-    # The lead carries the P segment's units in the code, because a run
+    # The run-in carries the P segment's units in the code, because a run
     # starts with the P segment off.
     units = start.code + (design.p_units if start.p_on else 0)
     vout = preroll(plant, design, load, start.vout, units, start.lead * PERIOD_NS / START_PHASES)
@@ -599,12 +599,12 @@ def search(sources, workers=1, loads=LOADS_MA, codes=None, limits=None):
             f"cover it. vout starts at {VOUT_LEVELS} levels from {1e3 * VOUT_MARGIN_V:g} mV "
             f"below the lo2 trip to as far above the hi trip ({trip_text} at the first "
             f"corner). The start lies 0 to {START_PHASES - 1} eighths of a period before the "
-            "first clk edge (the lead), during which vout moves under the start's code, "
+            "first clk edge (the run-in), during which vout moves under the start's code, "
             "with the P segment on or off, and nothing is captured. The model's first edge "
             "samples but captures nothing, so a running start carries no latched decisions "
             "into the controller, and a capture of any decisions there would only lead to "
             "another state of the grid. The P segment's state at the start acts through "
-            "the lead, because the model's run starts with the P segment off until its first "
+            "the run-in, because the model's run starts with the P segment off until its first "
             "decision is latched. The figure "
             f"of a start is the peak to peak of vout over the last {LATE_NS:g} ns and the "
             "number of fast moves (rules a, b and c) in that window.")
@@ -629,7 +629,7 @@ def search(sources, workers=1, loads=LOADS_MA, codes=None, limits=None):
             f"{per_code * len(codes)} a corner and load. The code and the flag settings are "
             "run in full, because together they are the controller state. Each code also "
             f"runs every one of the {len(points)} points of vout level, lead and P segment "
-            "at least once. Those three only set vout at the first sample, which the lead "
+            "at least once. Those three only set vout at the first sample, which the run-in "
             f"moves by up to {1e3 * reach:.1f} mV at {corner}, against levels "
             f"{1e3 * (levels[1] - levels[0]):.1f} mV apart. Every code is therefore started "
             "from every decision region and at many distances from each trip. The "
