@@ -79,9 +79,8 @@ The table below gives every row of the specification with its limit and its
 worst figure over the five corners, on the extracted drawn core and in the
 loop model, with the corner of each in parentheses, beside the worst
 extracted figure of the landing before this one (commit 244a331, first rules).
-The extracted figures come from ``make check`` in the working tree of this
-landing, before the last changes of the design review, which no bench sequence
-exercises (README, section 2). The model figures come from ``make records``
+The extracted figures come from ``.ci/run`` (``make check``) on a clean clone
+of commit 2f97086 (README, section 2). The model figures come from ``make records``
 (doc/records/rows.rst), which runs the model on each bench's own sequence from
 the model bench's characterisation of the corner, with the measured trip
 errors and tap lags and without offset draws or noise. Every figure is
@@ -197,10 +196,8 @@ guard of three captures on lo2 costs 2.6 mV of undershoot against a guard of
 two and saves 36 mV of overshoot (doc/records/rule_search.rst). The undershoot stretch goal stays missed at the
 slow corners (92.0 mV at slow_cold, 98.8 mV at slow_hot).
 
-The rows of the controller, all met, are listed below. The cocotb bench and
-the reset test come from the same ``make check``, and the flow figures from
-``python3 flow/run_flow.py`` on the final RTL (the flow inside ``make check``,
-on the RTL before the review's last changes, gave +0.007 ns of setup slack).
+The rows of the controller, all met, are listed below. They come from the
+same run.
 
 ========================================  ==============  =========================
 Row                                       Limit           Figure
@@ -265,7 +262,7 @@ design review's cycle model). en is meant for idle lanes.
 ----------------------
 
 The table below gives the wake from 0 V at 2 mA at every corner, from the
-regulation bench (en rising at 10 ns, extracted core, ``make check`` of
+regulation bench (en rising at 10 ns, extracted core, the run of
 section 4) and from the loop model on the same sequence (doc/records/rows.rst).
 The wake time is the last time vout crosses 0.9 V ± 25 mV after en rises.
 
@@ -288,14 +285,15 @@ low the analog blocks draw 12.9 µA at fast_hot (powerdown bench, vout held at
 at 1 mA and fast_cold and recovers to +8.7 mV of mean error, and at 16 mA
 peaks at 0.910 V at typ. En pulses of 3.3 and 1.1 ns at 8 mA peak at 0.917 V
 at fast_hot and recover to +6.8 mV at fast_cold (glitch benches, extracted
-core, the same ``make check``).
+core, the same run).
 
 6. Load step, ripple and wake
 =============================
 
 The curves below come from transistor runs with the extracted sense core at
 typical, with the loop model beside them on the characterisation of the same
-run folder (the model bench of the ``make check`` of section 4, then
+run folder (the model bench of a ``make check`` in the working tree of this
+landing, whose figures the run of section 4 repeated, then
 ``doc/plots/datasheet_plots.py --run`` on its folder). The load step is the
 model bench's own 1 to 16 mA step, settled at 1 mA from a start precharged at
 0.9 V.
@@ -396,9 +394,9 @@ above the target before the supply step, so the input step's recovery to
 10. What was run and what was not
 =================================
 
-The checks below ran in ``make check`` in the working tree of this landing
-(section 4) and in ``.ci/run`` on a clean clone of it, ``signoff run`` whole
-on signoff/maedro.toml and signoff/sense_core.toml.
+The checks below ran in ``.ci/run`` on a clean clone of commit 2f97086
+(section 4), ``signoff run`` whole on signoff/maedro.toml and
+signoff/sense_core.toml, which both closed SIGNOFF PASS.
 
 - Every bench of section 4 at its corners, on transistors, with the drawn
   sense core extracted (Magic, capacitance only) and the other analog blocks as
@@ -424,8 +422,8 @@ on signoff/maedro.toml and signoff/sense_core.toml.
 Run outside CI, once each: the model bench at every corner (``make
 characterise``), the records of section 9 (``make records``, ``make
 histories``, ``make rule-search``), the plots of section 6
-(``doc/plots/datasheet_plots.py`` on the model bench's run folder of the
-``make check`` above), the crossed corners of doc/crossed_corners.rst (``make
+(``doc/plots/datasheet_plots.py`` on the model bench's run folder of a
+``make check`` in the working tree), the crossed corners of doc/crossed_corners.rst (``make
 -j2 crossed``, on the schematic sense core of an earlier landing), and hand
 runs of transistor decks with the decisions and the code saved: the model
 bench's step at typ, the regulation bench at fast_hot and the supply step at

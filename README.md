@@ -59,12 +59,11 @@ before this one (commit 244a331, first rules, regulation bench without the
 history windows). Every bench of signoff/maedro.toml runs the extracted
 netlist of the drawn sense core (Magic, capacitance only) and the controller
 with its routed clk to on[] delay, so the first two columns are extracted
-figures. They come from `make check` in the working tree of this landing, with
-other runs sharing the cores, before the last changes of the review (the debt
-cleared with fdr_en low, the wake exit of one switch with fdr_en low, the
-RTL's parameter defaults and the fault patch), which no bench sequence
-exercises; the controller rows come from `python3 flow/run_flow.py` and the
-controller benches on the final RTL. The model column comes from `make
+figures. They come from `.ci/run` (`make check`) on a clean clone of commit
+2f97086, which closed SIGNOFF PASS on both configurations. An earlier `make
+check` in the working tree, before the last changes of the design review
+(the debt cleared with fdr_en low, the wake exit of one switch with fdr_en
+low), gave the same figure for every row but the flow's. The model column comes from `make
 records` (doc/records/rows.rst) on the characterisation that the model bench
 wrote at each corner (`make characterise`, this landing), with the measured
 trip errors and tap lags and no offset draws. The datasheet,
@@ -114,9 +113,8 @@ doc/controller_timing.rst gives the rules that keep the loop out of the
 orbits that the landing before showed after the last two). The load-step rows
 come from a sequence with releases 20 and 27.5 ns after a rise and rises 17.5
 and 27.5 ns after a release besides the settled steps, and the records without
-FDR from a settled 16 mA stretch. The controller's setup and clk to on[]
-figures come from the flow on the final RTL; the same flow inside `make
-check`, on the RTL before the last review changes, gave +0.007 ns and
+FDR from a settled 16 mA stretch. The flow inside the earlier `make check`,
+on the RTL before the last review changes, gave +0.007 ns of setup slack and
 0.765 ns. The undershoot stretch goal of 90 mV is missed at the slow corners
 (signoff/pending).
 
@@ -183,35 +181,36 @@ calls `make check`.
 ## 5. Run time
 
 The time of each bench run, one ngspice thread a run, is given below from the
-`make check` of section 2, in the working tree with the loop model's searches
-running beside it on three to four more cores (ngspice's total analysis time,
-which follows the wall time on a busy machine, or the wall time of a command
+`.ci/run` of section 2 on a clean clone on the 8-core machine, with nothing
+else running (ngspice's total analysis time, or the wall time of a command
 bench). The two configurations run at the same time. The options are
 `method=gear reltol=1e-3 rshunt=1e12 klu xtrtol=2` for the macro
 (doc/notes/run_time.rst).
 
 | Bench              | Simulated | Runs                       | Time a run       |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 1590 ns   | 5 corners                  | 22.1 to 23.8 min |
-| loadstep           | 860 ns    | 5 corners                  | 7.4 to 10.2 min  |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 3.5 to 7.1 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 3.0 to 3.2 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 6.0 to 6.1 min   |
-| glitch_8ma         | 420 ns    | typ, fast_cold, fast_hot   | 4.2 to 4.7 min   |
-| quiescent          | 360 ns    | typ                        | 3.4 min          |
-| trip               | 480 ns    | 5 corners                  | 2.3 to 3.0 min   |
-| trip, sense_core   | 480 ns    | typ, slow_cold, fast_hot   | 5.3 to 6.2 min   |
+| regulation         | 1590 ns   | 5 corners                  | 14.3 to 16.0 min |
+| loadstep           | 860 ns    | 5 corners                  | 6.6 to 7.2 min   |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 2.3 to 4.8 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 2.7 to 3.0 min   |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 5.0 to 5.2 min   |
+| glitch_8ma         | 420 ns    | typ, fast_cold, fast_hot   | 3.6 to 3.9 min   |
+| quiescent          | 360 ns    | typ                        | 2.8 min          |
+| trip               | 480 ns    | 5 corners                  | 1.9 to 2.4 min   |
+| trip, sense_core   | 480 ns    | typ, slow_cold, fast_hot   | 3.8 to 4.2 min   |
 | model              | seven decks, 40 to 600 ns | typ          | about 10 min (wall) |
 | model_step         | switch sweeps and the model | 5 corners, and the fault | about 1 min (wall) |
-| flow               | OpenROAD flow | once                   | 4.1 min (wall)   |
+| flow               | OpenROAD flow | once                   | 3.3 min (wall)   |
 | controller, reset  | Icarus    | once each, and the fault   | under 0.3 min    |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 0.5 min          |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.4 min          |
 | comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
-| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.4 min          |
+| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
 
-That `make check` took 38.7 min of wall time, with the searches beside it,
-against the 30 minute aim (signoff/pending, ci_time). The five regulation runs
-are the longest chain. The regulation bench grew from 870 to 1590 ns for the
-windows after a release, a full step and a supply step, and the trip bench
-went from 880 to 480 ns with a ramp of 0.4 mV/ns (doc/notes/run_time.rst,
-section 5).
+The whole of .ci/run took 1791 s (29.9 min) of wall time, 1789 s of it in
+`make check`, within the 30 minute aim by 9 s. The five regulation runs are
+the longest chain. The regulation bench grew from 870 to 1590 ns for the
+windows after a release, a full step and a supply step, and KLU, xtrtol = 2
+and the trip bench's faster ramp (880 to 480 ns) paid for it
+(doc/notes/run_time.rst). The earlier `make check` in the working tree, with
+the loop model's searches on three to four more cores beside it, took
+38.7 min. On a machine with fewer cores the run takes longer in proportion.
