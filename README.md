@@ -9,10 +9,9 @@ controller adds 3 or 6 switches a clock instead of 1, and above the target it
 removes 6 (fast droop response). When vout crosses the target after a fast
 up-move, the controller takes back part of it. A two-unit proportional
 segment follows the target comparator within the clock to damp the limit
-cycle. The sense
-core (ladder, reference replica, input capacitors and the four comparators)
-is drawn in Magic, and every bench of the macro runs its extracted netlist
-(section 2).
+cycle. The sense core (ladder, reference replica, input capacitors and the
+four comparators) is drawn in Magic, and every bench of the macro runs its
+extracted netlist (section 2).
 
 ## 1. Block diagram
 
@@ -42,9 +41,10 @@ The loop is shown below.
 | layout      | layout/sense_core.tcl   | Magic script of the sense core and, on the way, the comparator alone, built into build/ by make |
 
 The loop model (model/loop.py, written as its equations) chose the
-proportional segment, N_I, M and the taps (doc/loop_model.rst), and its model
-bench (model/bench.py) now takes its parameters from block simulations at the
-corner it runs at and compares its load step with the transistors'. The
+proportional segment, N_I, M, the taps and the controller's rules
+(doc/loop_model.rst), and its model bench (model/bench.py) takes its
+parameters from block simulations at the corner it runs at, the lag of each
+ladder tap among them, and compares its load step with the transistors'. The
 datasheet is doc/datasheet.rst. The design review findings and the run that covers
 each are in doc/design_review.rst, and each design failure met on the way has a
 note in doc/notes/ or doc/comparator.rst.
