@@ -208,7 +208,7 @@ bench). The two configurations run at the same time. The options are
 
 The whole of .ci/run took 1791 s (29.9 min) of wall time, 1789 s of it in
 `make check`, within the 30 minute aim by 9 s. A second clean clone, of commit
-c0a2dea (the same code with the documents of this landing), took 1701 s and
+c0a2dea (with the documents and the histories generator's text of this landing), took 1701 s and
 gave the same figure for every row. The five regulation runs are
 the longest chain. The regulation bench grew from 870 to 1590 ns for the
 windows after a release, a full step and a supply step, and KLU, xtrtol = 2
