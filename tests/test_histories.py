@@ -76,20 +76,13 @@ def test_a_new_state_field_needs_a_range(monkeypatch):
         histories.flag_settings(DESIGN)
 
 
-
-def test_a_range_narrower_than_the_rules_fails(monkeypatch):
+@pytest.mark.parametrize("extra, message", [({"hi_wait": (0, 1)}, "outside flag_ranges"),
+                                             ({"absent": (0, 1)}, "absent")])
+def test_a_range_that_does_not_fit_the_rules_fails(monkeypatch, extra, message):
+    # a range narrower than the controller reaches, or for a field State lacks
     ranges = histories.flag_ranges
-    monkeypatch.setattr(histories, "flag_ranges",
-                        lambda design: dict(ranges(design), hi_wait=(0, 1)))
-    with pytest.raises(ValueError, match="outside flag_ranges"):
-        histories.flag_settings(DESIGN)
-
-
-def test_a_range_without_a_field_fails(monkeypatch):
-    ranges = histories.flag_ranges
-    monkeypatch.setattr(histories, "flag_ranges",
-                        lambda design: dict(ranges(design), absent=(0, 1)))
-    with pytest.raises(ValueError, match="absent"):
+    monkeypatch.setattr(histories, "flag_ranges", lambda design: dict(ranges(design), **extra))
+    with pytest.raises(ValueError, match=message):
         histories.flag_settings(DESIGN)
 
 
