@@ -65,12 +65,17 @@ XDUT clk inp inn q vin 0 comparator
 * controller input and wire
 XCLQ q 0 cparasitic c=15f
 
-* two P-segment drivers, each loaded by its 18u switch gate
-XMD1 g1 q    vdrv vdrv sg13_lv_pmos w=2u  l=0.13u ng=1
-XMD2 g1 q    m1   0    sg13_lv_nmos w=2u  l=0.13u ng=1
+* the P segment's buffer, which drives the two switch drivers, each loaded
+* by its 18u switch gate
+XMB1 qb q    vdrv vdrv sg13_lv_pmos w=1u  l=0.13u ng=1
+XMB2 qb q    0    0    sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB3 qs qb   vdrv vdrv sg13_lv_pmos w=4u  l=0.13u ng=2
+XMB4 qs qb   0    0    sg13_lv_nmos w=2u  l=0.13u ng=1
+XMD1 g1 qs   vdrv vdrv sg13_lv_pmos w=2u  l=0.13u ng=1
+XMD2 g1 qs   m1   0    sg13_lv_nmos w=2u  l=0.13u ng=1
 XMD3 m1 vdrv 0    0    sg13_lv_nmos w=2u  l=0.13u ng=1
-XMD4 g2 q    vdrv vdrv sg13_lv_pmos w=2u  l=0.13u ng=1
-XMD5 g2 q    m2   0    sg13_lv_nmos w=2u  l=0.13u ng=1
+XMD4 g2 qs   vdrv vdrv sg13_lv_pmos w=2u  l=0.13u ng=1
+XMD5 g2 qs   m2   0    sg13_lv_nmos w=2u  l=0.13u ng=1
 XMD6 m2 vdrv 0    0    sg13_lv_nmos w=2u  l=0.13u ng=1
 XMS1 vdrv g1 vdrv vdrv sg13_lv_pmos w=18u l=0.13u ng=6
 XMS2 vdrv g2 vdrv vdrv sg13_lv_pmos w=18u l=0.13u ng=6
