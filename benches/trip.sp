@@ -36,11 +36,11 @@ Rramp  rampsrc vout 0.1
 XGATE  clk en clk_g vin 0 clock_gate
 XCORE  vout vref clk_g en vin 0 hi lo lo1 lo2 sense_core
 
-* next-stage loads: the P segment's two drivers on lo, a logic input on the rest
+* next-stage loads: the P segment's buffer and wire on lo, a logic input on the rest
 * A small cap_cmim would put its 55 mohm series resistor in a femtosecond time
 * constant, which stops ngspice on a time step too small.
 XLHI   hi  0  cparasitic c=10f
-XLLO   lo  0  cparasitic c=30f
+XLLO   lo  0  cparasitic c=15f
 XLL1   lo1 0  cparasitic c=10f
 XLL2   lo2 0  cparasitic c=10f
 

@@ -88,7 +88,7 @@ correcting. The rules were chosen on the loop model with that lag
 
 ``flow/run_flow.py`` (``make flow``, and the flow bench of signoff) takes the
 controller through the kit's stock OpenROAD flow, from synthesis (slang, N_I =
-2, M = 8, mapped at the slow Liberty) to routing and the final report, with
+4, M = 8, mapped at the slow Liberty) to routing and the final report, with
 CORNERS = slow fast. The settings are in ``flow/config.mk`` and the
 constraints in ``flow/controller.sdc``. After the flow the routed design is
 timed once more at the typical Liberty. The constraints are listed below.
@@ -97,11 +97,8 @@ timed once more at the typical Liberty. The constraints are listed below.
 Constraint             Value
 =====================  =======================================================
 clk_g                  2.5 ns on the clk port, propagated after the tree
-hi, lo1, lo2           0.9 ns after the rising edge at most (the decision
+hi, lo, lo1, lo2       0.9 ns after the rising edge at most (the decision
                        budget at slow_cold), 0 ns at least
-lo                     0.95 ns at most (1 mV decided in 0.938 ns at slow_cold
-                       in the extracted core with the P segment's drivers on
-                       lo, model bench), 0 ns at least
 input transition       0.1 ns
 fdr_en, rst_n          one period at most, no hold check (static pin, and the
                        reset synchroniser)

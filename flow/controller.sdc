@@ -15,13 +15,9 @@ create_clock -name clk_g -period 2.5 [get_ports clk]
 # here. Their decisions therefore count from that edge at the port, and the
 # clock tree of this block adds to the setup margin and takes from the hold
 # margin. They take up to 0.9 ns at slow_cold, and the earliest change is
-# taken at the edge itself, which bounds hold for any decision time. lo also
-# drives the P segment's two switch drivers, and in the extracted core it
-# decided 1 mV at its tap in 0.938 ns at slow_cold (model bench), so it gets
-# 0.95 ns.
+# taken at the edge itself, which bounds hold for any decision time.
 set decisions [get_ports {hi lo lo1 lo2}]
 set_input_delay -clock clk_g -max 0.9 $decisions
-set_input_delay -clock clk_g -max 0.95 [get_ports lo]
 set_input_delay -clock clk_g -min 0.0 $decisions
 set_input_transition 0.1 [all_inputs]
 

@@ -262,7 +262,7 @@ EN_NS = 5.0                   # en rises in every sense core deck
 CORE_SURROUNDINGS = sources(EN_NS) + """XGATE  clk en clk_g vin 0 clock_gate
 XCORE  vout vref clk_g en vin 0 hi lo lo1 lo2 sense_core
 XLHI   hi  0  cparasitic c=10f
-XLLO   lo  0  cparasitic c=30f
+XLLO   lo  0  cparasitic c=15f
 XLL1   lo1 0  cparasitic c=10f
 XLL2   lo2 0  cparasitic c=10f
 """

@@ -37,7 +37,7 @@ characterise: rtl layout
 # Records
 # ---------------------------------------------------------------------------
 
-records: record-limit-cycles record-load-steps record-input-step record-rows
+records: record-limit-cycles record-load-steps record-input-step record-rows record-rows-taps
 
 # The records always run, because a file target would keep a record made
 # from other characterisation files whenever those are older than it.
@@ -56,6 +56,12 @@ record-input-step:
 record-rows:
 	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
 	$(PYTHON) model/records.py rows $(RECORD_FLAGS)
+
+# The same rows with hi and lo1 one unit further out, the other way to
+# clear the comparators' offset
+record-rows-taps:
+	$(if $(strip $(CHARACTERISATION)),,$(error CHARACTERISATION names no characterisation file))
+	$(PYTHON) model/records.py rows --taps 76 84 --out doc/records/rows_taps_76_84.rst $(RECORD_FLAGS)
 
 # ---------------------------------------------------------------------------
 # Search over every start and history

@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterised  # noqa: E402
-from loop import BAND_V, KIT_CORNERS, ROOT, TARGET_V, Load, Supply, simulate  # noqa: E402
+from loop import BAND_V, KIT_CORNERS, ROOT, TARGET_V, Design, Load, Supply, simulate  # noqa: E402
 from scenarios import BENCH_LATCH_LO, CLOCK_PHASE_NS, load_step, orbit, supply_step  # noqa: E402
 from tables import fmt, rst_table  # noqa: E402
 
@@ -118,10 +118,17 @@ NOISE_SEED = 1
 # ---------------------------------------------------------------------------
 # Characterisation
 # ---------------------------------------------------------------------------
+# hi and lo1 taps in place of the design's, for a record of another ladder
+TAPS = None
+
+
 @lru_cache(maxsize=None)
 def corner_model(path):
     data = characterised.read(path)
-    return data, characterised.plant(data), characterised.design(data)
+    design = characterised.design(data)
+    if TAPS is not None:
+        design = replace(design, tap_hi=TAPS[0], tap_1=TAPS[1])
+    return data, characterised.plant(data), design
 
 
 def offsets(design, sigma, corner, draw):
@@ -587,10 +594,17 @@ def main(argv=None):
     parser.add_argument("--characterisation", action="append", required=True, metavar="FILE",
                         help="JSON of one locked corner, once per corner")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--taps", type=int, nargs=2, metavar=("HI", "LO1"),
+                        help="hi and lo1 tap units in place of the design's")
     parser.add_argument("--out", help="file for the record instead of doc/records/")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
+
+    if args.taps is not None:
+        global TAPS
+        TAPS = tuple(args.taps)
+        Design(tap_hi=TAPS[0], tap_1=TAPS[1])
 
     command = "python3 model/records.py " + shlex.join(sys.argv[1:] if argv is None else argv)
     paths = ordered(args.characterisation)

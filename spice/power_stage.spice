@@ -30,7 +30,11 @@ XS21 on21 en vin vout vss switch_cell
 XS22 on22 en vin vout vss switch_cell
 XS23 on23 en vin vout vss switch_cell
 
-* proportional segment, driven from the lo latch
-XP0 lo en vin vout vss switch_cell
-XP1 lo en vin vout vss switch_cell
+* proportional segment, driven from the lo latch through its own buffer
+XBP1 lo_b lo   vin vin sg13_lv_pmos w=1u l=0.13u ng=1   $ the one gate on lo besides the controller input
+XBP2 lo_b lo   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBP3 lo_p lo_b vin vin sg13_lv_pmos w=4u l=0.13u ng=2   $ two switch inputs and their wires, about 30 fF
+XBP4 lo_p lo_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XP0 lo_p en vin vout vss switch_cell
+XP1 lo_p en vin vout vss switch_cell
 .ends power_stage
