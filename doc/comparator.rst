@@ -359,7 +359,11 @@ The rules below set the wiring. Each one answers a fault that an earlier
 drawing showed (section 6.6).
 
 - lpb, lnb, q and qbi stay within the east block, and lpb and lnb cross to it
-  on metal4, so the output stage drives about 5 fF of wire.
+  on metal4, so the output stage drives about 6 fF of wire.
+- lpb and lnb each run on metal4 over the whole StrongARM, so that lp and ln
+  carry the same capacitance within 0.02 fF. Each 0.1 fF between them read as
+  0.7 mV of offset at ff, 1.08 V and 125 C
+  (doc/notes/crossed_comparator_memory.rst).
 - sp and sn are straps over the NMOS row that swap heights over the tail.
 - Each channel's track order is the same read upwards with p and n swapped,
   and grounded shields close its ends, so lp and ln, and sp and sn, see the
@@ -377,12 +381,14 @@ Magic, capacitance only, one run a corner).
 Corner          decision,    lp, ln       sp, sn       lpb, lnb     q, qbi
                 ns           fF           fF           fF           fF
 ==============  ===========  ===========  ===========  ===========  ===========
-typ             0.543        10.9, 11.0   12.0, 12.1   4.8, 5.2     5.9, 4.7
-slow_cold       0.885        10.9, 11.0   12.0, 12.1   4.8, 5.2     5.9, 4.7
+typ             0.496        11.0, 11.0   12.0, 12.1   5.7, 6.4     5.9, 4.7
+slow_cold       0.835        11.0, 11.0   12.0, 12.1   5.7, 6.4     5.9, 4.7
+fast_hot_low    0.524        11.0, 11.0   12.0, 12.1   5.7, 6.4     5.9, 4.7
 ==============  ===========  ===========  ===========  ===========  ===========
 
 The wiring figures are the extracted capacitance on each net, couplings
-included, from the extracted netlist of make check of this landing. The row
+included, from the extracted netlist of those runs. The decisions are those of
+the bench with the P segment's buffer on q. The row
 decision_drawn of signoff/sense_core.toml holds the drawn
 comparator to the 0.9 ns budget at typ and slow_cold. The comparator rows of
 the macro stay on the schematic comparator, and the trip rows of the drawn
@@ -398,3 +404,8 @@ input was ramped ±4 mV over 60 periods each way (run by hand at fast_hot), the
 schematic comparator reads +1.4 mV and the drawn one −0.5 mV. The cause of
 the schematic's +1.4 mV was not traced. The hi trip point then sits closer to the load-step overshoot at
 fast_hot (doc/notes/step_sets_off_hi.rst).
+
+With lpb and lnb drawn over the whole StrongARM, the drawn core reads
+−1.01 mV on hi and −0.01 mV on lo at typ, and −1.03 and −0.02 mV at
+fast_hot_low (``signoff sim signoff/sense_core.toml trip``, extracted). The
+trip bench was not run again at fast_hot.

@@ -483,12 +483,16 @@ proc comparator {} {
         set ::comparator_link($net) $x
     }
 
-    # lpb and lnb cross to the SR latch on metal4, over the inner shields
+    # lpb and lnb cross to the SR latch on metal4, over the inner shields.
+    # Both start at the mirror image of the StrongARM's east end, so each
+    # covers both halves. lpb alone over the ln half put 0.1 fF more on ln
+    # than on lp, which read as -1.15 mV of offset at ff, 1.08 V, 125 C.
+    set x_west [expr {2 * $device(XMT,x) - ($device(A2,x) + $device(A2,x2))}]
     foreach net {lpb lnb} level {shield_n shield_p} gate_of {XM21 XM17} {
         set y $track(ngate,$level)
-        set x1 $link($net)
+        set x1 $x_west
         set x2 $device($gate_of,x)
-        via 3 $x1 $y
+        via 3 $link($net) $y
         via 1 $x2 $y
         via 2 $x2 $y
         via 3 $x2 $y
