@@ -603,8 +603,8 @@ def main(argv=None):
 
     if args.taps is not None:
         global TAPS
+        Design(tap_hi=args.taps[0], tap_1=args.taps[1])
         TAPS = tuple(args.taps)
-        Design(tap_hi=TAPS[0], tap_1=TAPS[1])
 
     command = "python3 model/records.py " + shlex.join(sys.argv[1:] if argv is None else argv)
     paths = ordered(args.characterisation)
