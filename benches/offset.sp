@@ -8,12 +8,11 @@ comparator offset, found by the comparator's own delta-sigma loop
 * the source over the last 24 clocks, where it alternates between the two
 * levels that bracket the trip point. Steps are 1 mV for 24 clocks, which
 * reach any offset within 20 mV, and 0.1 mV after that. A run is one mismatch
-* sample; the source networks are those of the comparator bench, so the
-* residue of the kick is part of the figure as it is in the sense core.
+* sample.
 .param vdd=1.2
 .include ../spice/comparator.spice
 
-.param tper=2.5n tfirst=1n vcm=0.72 cref=20p
+.param tper=2.5n tfirst=1n vcm=0.72
 .param ncoarse=24 nfine=40 nmean=24
 .param coarse=1m fine=0.1m
 .param vhalf={vdd/2}
@@ -52,11 +51,12 @@ Btap  tsrc 0 V={vcm}+v(vx)
 XRT   tsrc tpin 0 rppd w=0.5u l=2.87u
 XCT   tpin 0    cap_cmim w=10u l=10u
 
-* reference: 1 kOhm feed, decoupled node, own branch of the same resistance
+* reference: a stiff 0.72 V through the same network as the tap, so that
+* the kick is common mode. Fed through a decoupled node, as in the
+* comparator bench, the reference would stand about Q / (2 cref) high and
+* add 0.3 to 1 mV to every sample.
 Vref  rsrc 0 {vcm}
-XRR0  rsrc vref 0 rppd w=0.5u l=1.7u
-XCR0  vref 0    cap_cmim w={sqrt(cref/1.5e-3)} l={sqrt(cref/1.5e-3)}
-XRR   vref rpin 0 rppd w=0.5u l=2.87u
+XRR   rsrc rpin 0 rppd w=0.5u l=2.87u
 XCR   rpin 0    cap_cmim w=10u l=10u
 
 * ---------------------------------------------------------------------------
