@@ -5,7 +5,7 @@ comparator decision time, supply current and kickback
 .param vdd=1.2
 .include ../spice/comparator.spice
 
-.param tper=2.5n tfirst=1n vcm=0.72 dm=1m cref=20p
+.param tper=2.5n tfirst=1n vcm=0.72 dm=1m
 .param vhalf={vdd/2}
 
 * ---------------------------------------------------------------------------
@@ -40,14 +40,13 @@ Vtap  tsrc 0 PWL(0 {vcm+dm}
 XRT   tsrc tpin 0 rppd w=0.5u l=2.87u
 XCT   tpin 0    cap_cmim w=10u l=10u
 
-* reference: 1 kOhm feed, decoupled node, own branch of the same resistance.
-* cref stands in for a stiff reference. The kick lifts a small node by about
-* Q / (2 cref) at each edge (1.6 mV at 5 pF, typ), which would read as an
-* error of the comparator.
+* reference: a stiff 0.72 V through the same network as the tap, as the
+* replica ladder gives each reference input in the sense core, so that the
+* kick is common mode. A reference fed through a decoupled node stands about
+* Q / (2 cref) high at each edge, 0.75 mV at typ with 20 pF and the 30 fC
+* kick of the present input pair, and the bench would then measure that node.
 Vref  rsrc 0 {vcm}
-XRR0  rsrc vref 0 rppd w=0.5u l=1.7u
-XCR0  vref 0    cap_cmim w={sqrt(cref/1.5e-3)} l={sqrt(cref/1.5e-3)}
-XRR   vref rpin 0 rppd w=0.5u l=2.87u
+XRR   rsrc rpin 0 rppd w=0.5u l=2.87u
 XCR   rpin 0    cap_cmim w=10u l=10u
 
 * zero-volt probes for the input charge
