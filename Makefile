@@ -11,6 +11,7 @@ all: rtl
 include rtl/build.mk
 include flow/timing.mk
 include benches/crossed/crossed.mk
+include benches/offset/offset.mk
 include model/model.mk
 include flow/flow.mk
 
