@@ -163,19 +163,19 @@ proc tap_strip {kind x1 x2 y} {
 # NMOS under the PMOS that shares its gate, and lpb and lnb reach it on
 # metal4.
 set comparator_nmos {
-    {A1   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.0}
-    {B1   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 0.5}
+    {A1   nmos 2.5 0.3  4 inp  {tail sp tail sp tail} 0.0}
+    {B1   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 0.5}
     {XM3  nmos 3   0.3  1 ln   {sp lp}                1.5}
-    {XM12 nmos 1.5 0.13 1 lp   {vss lpb}              1.1}
-    {XMT  nmos 2   0.13 2 clk  {vss tail vss}         1.8}
-    {XM14 nmos 1.5 0.13 1 ln   {lnb vss}              1.8}
+    {XM12 nmos 0.9 0.13 1 lp   {vss lpb}              1.1}
+    {XMT  nmos 1.75 0.13 2 clk {vss tail vss}         1.8}
+    {XM14 nmos 0.9 0.13 1 ln   {lnb vss}              1.8}
     {XM4  nmos 3   0.3  1 lp   {ln sn}                1.1}
-    {B2   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 1.5}
-    {A2   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.5}
-    {XM21 nmos 2.5 0.13 1 lpb  {vss qbi}              0.8}
-    {XM22 nmos 2.5 0.13 1 q    {vss qbi}              0.5}
-    {XM18 nmos 1.5 0.13 2 qbi  {vss q vss}            0.5}
-    {XM17 nmos 1.5 0.13 2 lnb  {vss q vss}            0.5}
+    {B2   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 1.5}
+    {A2   nmos 2.5 0.3  4 inp  {tail sp tail sp tail} 0.5}
+    {XM21 nmos 3   0.13 1 lpb  {vss qbi}              0.8}
+    {XM22 nmos 3   0.13 1 q    {vss qbi}              0.5}
+    {XM18 nmos 0.5 0.13 2 qbi  {vss q vss}            0.5}
+    {XM17 nmos 1   0.13 2 lnb  {vss q vss}            0.5}
 }
 
 # The precharge and equaliser fingers share one strip. Its two sn-sp
@@ -187,10 +187,10 @@ set comparator_pmos {
     {PRE  pmos 0.5 0.13 7 clk {sn sp vin lp ln vin sn sp}  XMT}
     {XM13 pmos 1   0.13 1 ln  {lnb vin}                    XM14}
     {XM6  pmos 1.5 0.13 1 lp  {ln vin}                     XM4}
-    {XM19 pmos 1.5 0.13 1 lpb {vin m2}                     XM21}
-    {XM20 pmos 1.5 0.13 1 q   {m2 qbi}                     XM22}
-    {XM16 pmos 3.5 0.13 2 qbi {q m1 q}                     XM18}
-    {XM15 pmos 3.5 0.13 2 lnb {vin m1 vin}                 XM17}
+    {XM19 pmos 2   0.13 1 lpb {vin m2}                     XM21}
+    {XM20 pmos 2   0.13 1 q   {m2 qbi}                     XM22}
+    {XM16 pmos 1.5 0.13 2 qbi {q m1 q}                     XM18}
+    {XM15 pmos 1.5 0.13 2 lnb {vin m1 vin}                 XM17}
 }
 
 # Stripes joined on the spot by a via stack and a metal2 strap: net,
@@ -207,15 +207,15 @@ set comparator_stacks {
     {lp  XM5   0.0 {XM5 1}}
     {ln  XM4  -1.1 {XM4 0}}
     {ln  XM6   0.0 {XM6 0}}
-    {lpb XM12 -0.5 {XM12 1}}
+    {lpb XM12 -0.8 {XM12 1}}
     {lpb XM11  0.0 {XM11 1}}
     {qbi XM21  0.0 {XM21 1} {XM22 1}}
-    {qbi XM20 -0.4 {XM20 1}}
-    {m2  XM19  0.4 {XM19 1} {XM20 0}}
+    {qbi XM20 -0.65 {XM20 1}}
+    {m2  XM19 -0.2 {XM19 1} {XM20 0}}
     {q   XM18  0.0 {XM18 1} {XM17 1}}
-    {q   XM16 -1.0 {XM16 0} {XM16 2}}
-    {m1  XM16  1.0 {XM16 1} {XM15 1}}
-    {lnb XM14 -0.5 {XM14 0}}
+    {q   XM16  0.0 {XM16 0} {XM16 2}}
+    {m1  XM16  0.45 {XM16 1} {XM15 1}}
+    {lnb XM14 -0.8 {XM14 0}}
     {lnb XM13  0.0 {XM13 0}}
 }
 
@@ -379,6 +379,9 @@ proc comparator {} {
             if {$mark eq "-"} continue
             set stacked($name,$k) 1
             via 1 $xs_k $y
+            # the stripe reaches a strap that lies past a short device
+            rect m1 [expr {$xs_k - 0.13}] [expr {min($y, $device($name,y))}] \
+                    [expr {$xs_k + 0.13}] [expr {max($y, $device($name,y))}]
         }
         if {$net in {sp sn}} {
             set twist [expr {$net eq "sn" ? 0.0 : ($offset > 0 ? -0.6 : 0.6)}]
