@@ -174,7 +174,7 @@ set comparator_nmos {
     {A2   nmos 2.5 0.3  4 inp  {tail sp tail sp tail} 0.5}
     {XM21 nmos 3   0.13 1 lpb  {vss qbi}              0.8}
     {XM22 nmos 3   0.13 1 q    {vss qbi}              0.5}
-    {XM18 nmos 0.5 0.13 2 qbi  {vss q vss}            0.5}
+    {XM18 nmos 1   0.13 2 qbi  {vss q vss}            0.5}
     {XM17 nmos 1   0.13 2 lnb  {vss q vss}            0.5}
 }
 
@@ -211,10 +211,10 @@ set comparator_stacks {
     {lpb XM11  0.0 {XM11 1}}
     {qbi XM21  0.0 {XM21 1} {XM22 1}}
     {qbi XM20 -0.65 {XM20 1}}
-    {m2  XM19 -0.2 {XM19 1} {XM20 0}}
+    {m2  XM19  0.15 {XM19 1} {XM20 0}}
     {q   XM18  0.0 {XM18 1} {XM17 1}}
     {q   XM16  0.0 {XM16 0} {XM16 2}}
-    {m1  XM16  0.45 {XM16 1} {XM15 1}}
+    {m1  XM16  0.9 {XM16 1} {XM15 1}}
     {lnb XM14 -0.8 {XM14 0}}
     {lnb XM13  0.0 {XM13 0}}
 }

@@ -36,7 +36,7 @@ XM14 lnb  ln  vss  vss sg13_lv_nmos w=0.9u l=0.13u ng=1   $ matched to XM12
 XM15 m1   lnb vin  vin sg13_lv_pmos w=3u   l=0.13u ng=2   $ gate at the rail end, so lnb sees no stack state
 XM16 q    qbi m1   vin sg13_lv_pmos w=3u   l=0.13u ng=2   $ series pair lifts 15 fF and the P segment's buffer
 XM17 q    lnb vss  vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ resets q one stage after lnb, 0.08 ns faster than 1u at slow_cold
-XM18 q    qbi vss  vss sg13_lv_nmos w=1u   l=0.13u ng=2   $ holds q low through precharge
+XM18 q    qbi vss  vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ holds q low through precharge, matched to XM17
 
 * SR latch, qbi side
 XM19 m2   lpb vin  vin sg13_lv_pmos w=2u   l=0.13u ng=1   $ lpb carries 5 um of gate like lnb, no side favoured
