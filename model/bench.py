@@ -54,14 +54,23 @@ DECISION_CYCLES = 8
 NOISE_F_START = 1e6
 NOISE_F_STOP  = 1e10
 
-# Offset of the comparators from mismatch, one sigma at vout. The model bench
-# has no Monte Carlo of its own; this is the 32-sample run at typical of the
-# comparator design note (3.7 mV at the tap).
-OFFSET_SIGMA_V = loop.SIGMA_MEAS_V
+# Offset of the comparators from mismatch, one sigma at the tap. The model
+# bench has no mismatch run of its own; these are the drawn comparator's
+# 32-sample runs at each corner (make offset-sigma).
+OFFSET_SIGMA_TAP_V = {"typ": 2.67e-3, "slow_cold": 2.50e-3, "slow_hot": 3.11e-3,
+                      "fast_cold": 2.44e-3, "fast_hot": 3.33e-3}
+OFFSET_SIGMA_V = {corner: sigma * loop.LADDER_UNITS / loop.TAP_0
+                  for corner, sigma in OFFSET_SIGMA_TAP_V.items()}
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def offset_sigma(corner):
+    if corner not in OFFSET_SIGMA_V:
+        raise BenchError(f"no offset sigma measured at {corner}")
+    return OFFSET_SIGMA_V[corner]
 
 
 # ---------------------------------------------------------------------------
@@ -772,7 +781,7 @@ def main(argv=None):
             "c_out_factor": CAP_FACTORS[env["SIGNOFF_CAP"]],
             "switch_rows": characterise_switches(env, work / "switch"),
             "t_logic_ns": controller_latency(env["SIGNOFF_PROCESS"]),
-            "offset_sigma_v": OFFSET_SIGMA_V,
+            "offset_sigma_v": offset_sigma(corner),
             "source": {"bench": f"model {args.mode}", "corner": corner,
                        "netlist": env["SIGNOFF_NETLIST"]}}
 

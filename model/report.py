@@ -78,7 +78,7 @@ def report_tables(rows, design, plots=None):
             stressed = replace(design, offset_hi=-margin(sigma), offset_lo1=margin(sigma))
             cells += [orbit(plant, stressed, load * 1e-3)["fast_moves"] for load in ORBIT_LOADS_MA]
         body.append(cells)
-    section("table: orbit stress", ("Corner", *(f"{s} mV, {n} mA" for s in (3, 4.6)
+    section("table: orbit stress", ("Corner", *(f"{s} mV, {n} mA" for s in (3, round(1e3 * SIGMA_MEAS_V, 2))
                                                 for n in ORBIT_LOADS_MA)), body)
 
     body, wake_traces = [], {}

@@ -295,3 +295,16 @@ def test_missing_doubled_or_garbled_latency_fails(tmp_path, text):
 def test_unknown_process_fails():
     with pytest.raises(bench.BenchError):
         bench.controller_latency("sf")
+
+
+# ---------------------------------------------------------------------------
+# Offset sigma by corner
+# ---------------------------------------------------------------------------
+def test_offset_sigma_is_referred_to_vout():
+    assert bench.offset_sigma("typ") == pytest.approx(2.67e-3 * 100 / 80)
+    assert bench.offset_sigma("fast_hot") > bench.offset_sigma("fast_cold")
+
+
+def test_offset_sigma_of_an_unmeasured_corner_fails():
+    with pytest.raises(bench.BenchError):
+        bench.offset_sigma("fast_hot_low")
