@@ -167,7 +167,7 @@ set comparator_nmos {
     {B1   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 0.5}
     {XM3  nmos 3   0.3  1 ln   {sp lp}                1.5}
     {XM12 nmos 0.9 0.13 1 lp   {vss lpb}              1.1}
-    {XMT  nmos 1.75 0.13 2 clk {vss tail vss}         1.8}
+    {XMT  nmos 2   0.13 2 clk  {vss tail vss}         1.8}
     {XM14 nmos 0.9 0.13 1 ln   {lnb vss}              1.8}
     {XM4  nmos 3   0.3  1 lp   {ln sn}                1.1}
     {B2   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 1.5}
@@ -189,7 +189,7 @@ set comparator_pmos {
     {XM6  pmos 1.5 0.13 1 lp  {ln vin}                     XM4}
     {XM19 pmos 2   0.13 1 lpb {vin m2}                     XM21}
     {XM20 pmos 2   0.13 1 q   {m2 qbi}                     XM22}
-    {XM16 pmos 1.5 0.13 2 qbi {q m1 q}                     XM18}
+    {XM16 pmos 2   0.13 2 qbi {q m1 q}                     XM18}
     {XM15 pmos 1.5 0.13 2 lnb {vin m1 vin}                 XM17}
 }
 
@@ -213,8 +213,8 @@ set comparator_stacks {
     {qbi XM20 -0.65 {XM20 1}}
     {m2  XM19  0.15 {XM19 1} {XM20 0}}
     {q   XM18  0.0 {XM18 1} {XM17 1}}
-    {q   XM16  0.0 {XM16 0} {XM16 2}}
-    {m1  XM16  0.9 {XM16 1} {XM15 1}}
+    {q   XM16 -0.25 {XM16 0} {XM16 2}}
+    {m1  XM16  0.65 {XM16 1} {XM15 1}}
     {lnb XM14 -0.8 {XM14 0}}
     {lnb XM13  0.0 {XM13 0}}
 }
