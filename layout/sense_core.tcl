@@ -163,15 +163,15 @@ proc tap_strip {kind x1 x2 y} {
 # NMOS under the PMOS that shares its gate, and lpb and lnb reach it on
 # metal4.
 set comparator_nmos {
-    {A1   nmos 2.5 0.3  4 inp  {tail sp tail sp tail} 0.0}
-    {B1   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 0.5}
+    {A1   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.0}
+    {B1   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 0.5}
     {XM3  nmos 3   0.3  1 ln   {sp lp}                1.5}
     {XM12 nmos 0.9 0.13 1 lp   {vss lpb}              1.1}
     {XMT  nmos 2   0.13 2 clk  {vss tail vss}         1.8}
     {XM14 nmos 0.9 0.13 1 ln   {lnb vss}              1.8}
     {XM4  nmos 3   0.3  1 lp   {ln sn}                1.1}
-    {B2   nmos 2.5 0.3  4 inn  {tail sn tail sn tail} 1.5}
-    {A2   nmos 2.5 0.3  4 inp  {tail sp tail sp tail} 0.5}
+    {B2   nmos 2.5 0.2  4 inn  {tail sn tail sn tail} 1.5}
+    {A2   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.5}
     {XM21 nmos 3   0.13 1 lpb  {vss qbi}              0.8}
     {XM22 nmos 3   0.13 1 q    {vss qbi}              0.5}
     {XM18 nmos 1   0.13 2 qbi  {vss q vss}            0.5}

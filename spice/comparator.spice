@@ -7,8 +7,8 @@
 XMT  tail clk vss  vss sg13_lv_nmos w=4u   l=0.13u ng=2   $ lo decides 1 mV in the core within 0.9 ns at slow_cold and slow_hot
 
 * input pair
-XM1  sp   inp tail vss sg13_lv_nmos w=20u  l=0.3u  ng=8   $ 6 um2, 1.6 mV sigma per device, larger costs 5 uA per um2
-XM2  sn   inn tail vss sg13_lv_nmos w=20u  l=0.3u  ng=8   $ 2 nm length term only 0.2 mV at 0.3 um, two halves of 4
+XM1  sp   inp tail vss sg13_lv_nmos w=20u  l=0.2u  ng=8   $ 4 um2, 2 mV sigma per device, each um2 more costs 4 uA
+XM2  sn   inn tail vss sg13_lv_nmos w=20u  l=0.2u  ng=8   $ short L keeps Vt high, so Vov and channel charge stay low
 
 * cross-coupled latch
 XM3  lp   ln  sp   vss sg13_lv_nmos w=3u   l=0.3u  ng=1   $ Vt 0.1 V below minimum L, regenerates at 1.08 V
