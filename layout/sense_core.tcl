@@ -174,8 +174,8 @@ set comparator_nmos {
     {A2   nmos 2.5 0.2  4 inp  {tail sp tail sp tail} 0.5}
     {XM21 nmos 3   0.13 1 lpb  {vss qbi}              0.8}
     {XM22 nmos 3   0.13 1 q    {vss qbi}              0.5}
-    {XM18 nmos 1   0.13 2 qbi  {vss q vss}            0.5}
-    {XM17 nmos 1   0.13 2 lnb  {vss q vss}            0.5}
+    {XM18 nmos 0.75 0.13 2 qbi {vss q vss}            0.5}
+    {XM17 nmos 0.75 0.13 2 lnb {vss q vss}            0.5}
 }
 
 # The precharge and equaliser fingers share one strip. Its two sn-sp
@@ -183,12 +183,12 @@ set comparator_nmos {
 # diffusion.
 set comparator_pmos {
     {XM5  pmos 1.5 0.13 1 ln  {vin lp}                     XM3}
-    {XM11 pmos 1   0.13 1 lp  {vin lpb}                    XM12}
+    {XM11 pmos 0.8 0.13 1 lp  {vin lpb}                    XM12}
     {PRE  pmos 0.5 0.13 7 clk {sn sp vin lp ln vin sn sp}  XMT}
-    {XM13 pmos 1   0.13 1 ln  {lnb vin}                    XM14}
+    {XM13 pmos 0.8 0.13 1 ln  {lnb vin}                    XM14}
     {XM6  pmos 1.5 0.13 1 lp  {ln vin}                     XM4}
-    {XM19 pmos 2   0.13 1 lpb {vin m2}                     XM21}
-    {XM20 pmos 2   0.13 1 q   {m2 qbi}                     XM22}
+    {XM19 pmos 1.5 0.13 1 lpb {vin m2}                     XM21}
+    {XM20 pmos 1.5 0.13 1 q   {m2 qbi}                     XM22}
     {XM16 pmos 2   0.13 2 qbi {q m1 q}                     XM18}
     {XM15 pmos 1.5 0.13 2 lnb {vin m1 vin}                 XM17}
 }
@@ -210,9 +210,9 @@ set comparator_stacks {
     {lpb XM12 -0.8 {XM12 1}}
     {lpb XM11  0.0 {XM11 1}}
     {qbi XM21  0.0 {XM21 1} {XM22 1}}
-    {qbi XM20 -0.65 {XM20 1}}
-    {m2  XM19  0.15 {XM19 1} {XM20 0}}
-    {q   XM18  0.0 {XM18 1} {XM17 1}}
+    {qbi XM20 -0.4 {XM20 1}}
+    {m2  XM19  0.4 {XM19 1} {XM20 0}}
+    {q   XM18 -0.1 {XM18 1} {XM17 1}}
     {q   XM16 -0.25 {XM16 0} {XM16 2}}
     {m1  XM16  0.65 {XM16 1} {XM15 1}}
     {lnb XM14 -0.8 {XM14 0}}

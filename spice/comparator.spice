@@ -27,20 +27,20 @@ XME1 lp   clk ln   vin sg13_lv_pmos w=0.5u l=0.13u ng=1   $ removes the precharg
 XME2 sp   clk sn   vin sg13_lv_pmos w=1u   l=0.13u ng=1   $ odd ng gives sp and sn equal junctions, as drawn
 
 * isolation inverters
-XM11 lpb  lp  vin  vin sg13_lv_pmos w=1u   l=0.13u ng=1   $ lifts lpb and its metal4 run in time at slow_cold
-XM12 lpb  lp  vss  vss sg13_lv_nmos w=0.9u l=0.13u ng=1   $ pulls lpb down in the precharge, 5 um of NOR gate
-XM13 lnb  ln  vin  vin sg13_lv_pmos w=1u   l=0.13u ng=1   $ matched to XM11
+XM11 lpb  lp  vin  vin sg13_lv_pmos w=0.8u l=0.13u ng=1   $ lifts lpb and its metal4 run in time at slow_cold
+XM12 lpb  lp  vss  vss sg13_lv_nmos w=0.9u l=0.13u ng=1   $ pulls lpb down in the precharge, 4.5 um of NOR gate
+XM13 lnb  ln  vin  vin sg13_lv_pmos w=0.8u l=0.13u ng=1   $ matched to XM11
 XM14 lnb  ln  vss  vss sg13_lv_nmos w=0.9u l=0.13u ng=1   $ matched to XM12
 
 * SR latch, q side drives the load
 XM15 m1   lnb vin  vin sg13_lv_pmos w=3u   l=0.13u ng=2   $ gate at the rail end, so lnb sees no stack state
 XM16 q    qbi m1   vin sg13_lv_pmos w=4u   l=0.13u ng=2   $ wider than XM15, q rises 25 ps sooner, and lnb keeps its load
-XM17 q    lnb vss  vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ resets q one stage after lnb, 0.08 ns faster than 1u at slow_cold
-XM18 q    qbi vss  vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ holds q low through precharge, matched to XM17
+XM17 q    lnb vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=2   $ resets q one stage after lnb
+XM18 q    qbi vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=2   $ holds q low through precharge, matched to XM17
 
 * SR latch, qbi side
-XM19 m2   lpb vin  vin sg13_lv_pmos w=2u   l=0.13u ng=1   $ lpb carries 5 um of gate like lnb, no side favoured
-XM20 qbi  q   m2   vin sg13_lv_pmos w=2u   l=0.13u ng=1   $ matched to XM19
+XM19 m2   lpb vin  vin sg13_lv_pmos w=1.5u l=0.13u ng=1   $ lpb carries 4.5 um of gate like lnb, no side favoured
+XM20 qbi  q   m2   vin sg13_lv_pmos w=1.5u l=0.13u ng=1   $ matched to XM19
 XM21 qbi  lpb vss  vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ pulls qbi down fast, a set takes two stages
 XM22 qbi  q   vss  vss sg13_lv_nmos w=3u   l=0.13u ng=1   $ holds qbi low through precharge
 .ends comparator
