@@ -57,8 +57,8 @@ NOISE_F_STOP  = 1e10
 # Offset of the comparators from mismatch, one sigma at the tap. The model
 # bench has no mismatch run of its own; these are the drawn comparator's
 # 32-sample runs at each corner (make offset-sigma).
-OFFSET_SIGMA_TAP_V = {"typ": 2.92e-3, "slow_cold": 2.67e-3, "slow_hot": 3.27e-3,
-                      "fast_cold": 2.81e-3, "fast_hot": 3.69e-3}
+OFFSET_SIGMA_TAP_V = {"typ": 2.93e-3, "slow_cold": 2.76e-3, "slow_hot": 3.21e-3,
+                      "fast_cold": 2.83e-3, "fast_hot": 3.55e-3}
 OFFSET_SIGMA_V = {corner: sigma * loop.LADDER_UNITS / loop.TAP_0
                   for corner, sigma in OFFSET_SIGMA_TAP_V.items()}
 

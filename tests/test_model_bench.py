@@ -301,7 +301,7 @@ def test_unknown_process_fails():
 # Offset sigma by corner
 # ---------------------------------------------------------------------------
 def test_offset_sigma_is_referred_to_vout():
-    assert bench.offset_sigma("typ") == pytest.approx(2.92e-3 * 100 / 80)
+    assert bench.offset_sigma("typ") == pytest.approx(2.93e-3 * 100 / 80)
     assert bench.offset_sigma("fast_hot") > bench.offset_sigma("fast_cold")
 
 
