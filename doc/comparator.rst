@@ -364,16 +364,17 @@ output stages close to this one, the chosen pair at 0.2 µm and a 20 µm by
 taken with a slightly stronger output stage (inverter PMOS 1 µm, XM17 to XM20
 2 µm), which the 0.2 µm pair also had before its last trim.
 
-==============================  ==============  ==============
-Figure, drawn, extracted        Pair 20/0.2 µm  Pair 20/0.3 µm
-==============================  ==============  ==============
-offset sigma by the shares      3.5 mV typ,     3.2 mV typ,
-                                4.4 mV fast_hot 4.5 mV fast_hot
-offset sigma, typ, 32 samples   2.93 mV         3.54 mV
-supply, toggling, typ           79.5 µA         89.1 µA
-quiescent current, typ          411 µA          444 µA
-decision, slow_cold             0.822 ns        0.817 ns
-==============================  ==============  ==============
+================================  ==============  ==============
+Figure, drawn, extracted          Pair 20/0.2 µm  Pair 20/0.3 µm
+================================  ==============  ==============
+offset sigma by the shares, typ   3.5 mV          3.2 mV
+offset sigma by the shares,       4.4 mV          4.5 mV
+fast_hot
+offset sigma, typ, 32 samples     2.93 mV         3.54 mV
+supply, toggling, typ             79.5 µA         89.1 µA
+quiescent current, typ            411 µA          444 µA
+decision, slow_cold               0.822 ns        0.817 ns
+================================  ==============  ==============
 
 The pair at 0.2 µm was chosen. By the shares the 0.3 µm pair lowers the offset
 by 8 % at typ and not at all at fast_hot, where the latch devices dominate,
