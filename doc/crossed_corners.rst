@@ -28,15 +28,15 @@ controller of doc/controller_timing.rst). The limits are those of the locked
 rows and of the project's rows: decision at most 0.9 ns, trip errors within
 ±6 mV, power-down current at most 30 µA and DC error within ±25 mV.
 
-==============  ===========  =========================  ==========  ==============
-Crossing        Decision,    Trip error hi / lo / lo1   Power-down  DC error at 2
-                ns           / lo2, mV                  current, µA / 16 mA, mV
-==============  ===========  =========================  ==========  ==============
-slow_cold_high  0.409        +1.7 / −0.3 / −0.3 / −1.3  6.0         +3.3 / −0.5
-fast_hot_low    no value     +2.2 / −0.8 / −0.5 / −1.0  10.7        −0.3 / −2.4
-slow_hot_bcs    0.757        +2.2 / −0.3 / −0.8 / −1.8  5.0         −0.7 / +3.4
-fast_cold_wcs   0.281        +0.5 / −0.5 / 0.0 / −0.5   6.2         −0.7 / −0.6
-==============  ===========  =========================  ==========  ==============
+==============  ===========  =========================  ============  ==============
+Crossing        Decision,    Trip error hi / lo / lo1   Power-down    DC error at 2
+                ns           / lo2, mV                  current, µA   / 16 mA, mV
+==============  ===========  =========================  ============  ==============
+slow_cold_high  0.409        +1.7 / −0.3 / −0.3 / −1.3  6.0           +3.3 / −0.5
+fast_hot_low    no value     +2.2 / −0.8 / −0.5 / −1.0  10.7          −0.3 / −2.4
+slow_hot_bcs    0.757        +2.2 / −0.3 / −0.8 / −1.8  5.0           −0.7 / +3.4
+fast_cold_wcs   0.281        +0.5 / −0.5 / 0.0 / −0.5   6.2           −0.7 / −0.6
+==============  ===========  =========================  ============  ==============
 
 The power-down figures come from the first round of these runs, made before
 the comparator's estimated wire loads were taken out and the reference
@@ -58,8 +58,9 @@ hold there. Every other bench meets its limits at every crossing.
 The miss was a systematic offset, not a memory, and so was a later miss of
 the drawn comparator at this crossing (doc/notes/crossed_comparator_memory.rst).
 The schematic of this run, with the 0.5 µm XME2, trips at +0.88 mV at this
-crossing in both directions of a slow ramp with an ideal reference. With the
-present 1 µm XME2 and the P segment's buffer on q, the schematic follows every
-decision there in 0.442 ns, and the drawn comparator, whose lpb and lnb now
-cross the whole StrongARM, in 0.524 ns (``signoff sim signoff/sense_core.toml
-comparator --corner fast_hot_low``). ``make crossed`` was not run again.
+crossing in both directions of a slow ramp with an ideal reference. The
+crossing is now a corner of ``signoff/sense_core.toml``, where the drawn
+comparator of the present sizes decides within 0.530 ns with no follow error
+(row decision_drawn) and reads −0.52 mV without mismatch in the offset bench,
+and the trip bench holds trip_lo there. ``make crossed`` was not run again for
+the present sizes, so the table above is that of the earlier comparator.

@@ -17,7 +17,8 @@ controller's own bench and flow, and the model bench. The rules of findings
 23, 26 and 27 went through the same review once more, with only the
 specification and the changed design as input and cases worked in a cycle
 model of its own and in Icarus (findings 31 to 40). It ran no circuit
-simulation. Each is carried with
+simulation. Findings 41 to 43 come from the comparator's offset and crossing
+runs on the drawn comparator. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -375,9 +376,10 @@ marked pending is listed in signoff/pending until it exists.
        three back, which locks into an orbit of 63 to 85 mV with fast moves.
        It starts at 2.2 to 2.8 sigma (review's cycle model).
      - Ripple rows in a mismatch draw at the fast corners
-     - Not fixed here. The lo1 clearance joins the hi clearance under the
-       comparator's offset budget, whose fix (a smaller sigma, or lo1
-       further down the ladder) belongs to the comparator's work.
+     - Not fixed. The comparator was resized and redrawn (finding 41), and
+       lo1 further down the ladder puts the model's overshoot past the row.
+       With each corner's sampled sigma the limit-cycle record makes fast
+       moves in none of 20 draws at fast_cold and in 3 at fast_hot.
      - Listed in signoff/pending (comparator_offset_budget); the model's
        limit-cycle record with offset draws.
    * - 33
@@ -449,3 +451,43 @@ marked pending is listed in signoff/pending until it exists.
      - None. The bench's probe counts such captures as fast shifts, which
        errs on the safe side.
      - Regulation bench, row ripple_without_fast_shift.
+   * - 41
+     - hi at unit 77 clears the steady orbit at fast_cold and 1 mA by
+       17.1 mV, which holds 3√2 σ plus 2 mV of kick residue only for
+       σ ≤ 2.85 mV at the tap. The drawn comparator gave 3.62 mV (32-sample
+       offset bench, extracted), the schematic 3.7 mV.
+     - Ripple and fast-shift rows in a mismatch draw at the fast corners
+     - Partly. The NOR was resized with equal loads on lpb and lnb, and a
+       6 µm² input pair was drawn and taken back, since its shares gave 8 %
+       less offset for 10 µA more a comparator. Taps 76 and 84 put the
+       model's overshoot at 144.5 mV. The shares give 3.5 mV at typ and
+       4.4 mV at fast_hot, the fixed 32-sample run 2.93 mV at typ.
+     - Rows offset_drawn (met) and offset_sigma_drawn (pending) of
+       signoff/sense_core.toml; ``make offset-sigma`` at every corner; the
+       model's limit-cycle record with each corner's sigma.
+   * - 42
+     - ff, 1.08 V, 125 C: the comparator bench got −1 mV decisions wrong
+       after runs of +1 mV, which read as a memory of 0.6 mV. It was a
+       −1.15 mV offset from lpb's metal4 run crossing the ln half only
+       (0.1 fF more on ln), shown by the bench's decoupled reference as a
+       memory.
+     - Trip points at the crossing; the comparator's decision row there
+     - lpb and lnb run over both halves. The testbenches feed the reference
+       through the tap's own network from a stiff source. The crossing is
+       a corner of signoff/sense_core.toml.
+     - Row decision_drawn at fast_hot_low (0.530 ns, no follow errors);
+       offset bench without mismatch (−0.52 mV); trip_lo there.
+   * - 43
+     - The offset sigma grows at the hot fast corner, 4.4 mV against 3.5 mV
+       at typ by the shares, because the latch's sensitivities double there
+       and the minimum-length XM5 and XM6 carry a 2 nm length term that
+       does not shrink with area. A 32-sample sigma also moves by 20 %
+       between netlists a few devices apart.
+     - The hi and lo1 clearances at fast_hot; the reading of any one
+       sampled sigma
+     - None in the sizes. XM5 and XM6 at 0.2 µm cut the sampled sigma at
+       fast_hot from 4.6 to 3.9 mV on the schematic but slowed the decision
+       at slow_cold by 32 ps. The model takes each corner's sampled sigma,
+       and doc/comparator.rst gives the shares beside the samples.
+     - ``make offset-sigma``; doc/comparator.rst section 2.1.
+

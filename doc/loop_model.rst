@@ -323,8 +323,11 @@ units. N_I = 1 gives orbits with fast moves at typ and at the fast corners
 hi must clear the orbit's peak above the lo trip point by 3√2 σ of comparator
 offset plus 2 mV of kickback residue, and lo1 must clear the orbit's trough by
 the same amount (the design review, finding 6). With σ = 3 mV at vout, as
-budgeted, this is 14.7 mV. The comparator's measured offset is σ = 3.7 mV at the
-tap, which is 4.6 mV at vout and needs 21.5 mV.
+budgeted, this is 14.7 mV. The first comparator's measured offset was σ = 3.7 mV
+at the tap, which is 4.6 mV at vout and needs 21.5 mV. The drawn comparator of
+doc/comparator.rst gives 2.93 mV at typ and 2.83 mV at fast_cold in its
+32-sample runs (3.66 and 3.54 mV at vout, 17.5 and 17.0 mV of clearance
+needed), and its device shares give 3.5 mV at typ and 4.4 mV at fast_hot.
 
 With fdr_en low and loads from 1 to 16 mA the kit corners' orbits peak 18.0 mV
 above 0.9 V (fast_cold, 1 mA, where the orbit is one-sided) and reach 15.0 mV
@@ -359,11 +362,13 @@ fast_hot   16         13.3             21.8               4.66                  
 
 The smallest clearance is that of hi at fast_cold and 1 mA, 17.1 mV, which
 allows σ = 3.56 mV at vout, or 2.85 mV at the tap. This is the comparator's
-offset budget for the taps of section 3. The measured σ of 3.7 mV at the tap is
-over it, and section 4 shows what such an offset does to the orbit. Meeting it
-needs either a comparator with less offset or the taps n = 76 and n = 84,
-which clear 29.4 mV and 27.9 mV and allow σ = 6.1 mV. The second choice is a
-ladder change and has not been run through the step and wake sweeps.
+offset budget for the taps of section 3. With the sampled σ at fast_cold
+(3.54 mV at vout) hi clears the orbit by 17.1 mV against 17.0 mV needed, a
+margin of 0.1 mV, and with the shares' σ it falls short. Section 4 shows what
+such an offset does to the orbit. The other way is the taps n = 76 and n = 84,
+which clear 29.4 mV and 27.9 mV and allow σ = 6.1 mV. With the characterised
+corners they put the load-step overshoot at 144.5 mV at fast_cold
+(doc/records/rows_taps_76_84.rst), past the 120 mV row, so the taps stay.
 
 At the 5:1 spread the orbit peaks 20.7 mV above and 17.5 mV below 0.9 V
 (wide_fast, section 4), so hi is 0.3 mV short of the budgeted margin there.
@@ -601,8 +606,10 @@ The worst kit-corner ripple is 32.7 mV (fast_cold, after a step from 1 to
 
 To check the margins of section 3.2, the orbits were run again with hi moved
 down and lo1 moved up by the full margin, 14.7 mV for σ = 3 mV and 21.5 mV for
-σ = 4.6 mV at vout. The table below counts the fast moves over the two orbits
-of 1 µs (``report``, from the model).
+σ = 4.6 mV at vout, the first comparator's figure. The table below counts the
+fast moves over the two orbits of 1 µs (``report`` of that landing, from the
+model). The report now takes the drawn comparator's 3.66 mV in place of
+4.6 mV, and the table was not made again.
 
 .. table: orbit stress
 
@@ -981,8 +988,8 @@ start_error_v   each tap's error at vout's scale as en rises, and its       ``De
 t_start_ns      decay                                                       ``start_lo2``, ``t_start``
 sense_load_s    conductance that the sense core puts on vout                ``Plant.g_sense``
 noise_v         rms input-referred noise per decision at vout (.noise)      ``Design.noise_v``
-offset_sigma_v  mismatch, one sigma at vout (32-sample Monte Carlo of       offset draws of section 11
-                doc/comparator.rst)
+offset_sigma_v  mismatch, one sigma at vout (32-sample run of the drawn      offset draws of section 11
+                comparator at the corner, ``make offset-sigma``)
 source          object naming the bench and the netlist                     record headers
 ==============  ==========================================================  ===========================
 
@@ -1303,6 +1310,10 @@ so the deck timed a 0.2 mV decision, not a 1 mV one. It gave 0.549 ns at typ
 and 0.938 ns at slow_cold. The deck now steps vout just after each sample by
 the amount that leaves 1 mV at the tap, and gives 0.493 ns at typ, 0.386 ns at
 fast_hot and 0.828 ns at slow_cold, with 0.399, 0.310 and 0.620 ns at 10 mV.
+With the resized comparator (doc/comparator.rst) it gives 0.511 ns at typ,
+0.384 ns at fast_hot, 0.868 ns at slow_cold and 0.853 ns at slow_hot
+(``make characterise``, extracted core), within the 0.9 ns that the
+controller's constraints give every decision.
 
 13. Commands
 ============

@@ -2,11 +2,14 @@
 Comparator resized for offset and supply
 ==========================================
 
-The comparator was resized to bring its offset sigma towards 2.85 mV at the
-tap and its toggling supply under 80 µA, both on the drawn comparator, while
-keeping the 1 mV decision within 0.78 ns at slow_cold on the schematic. All
-figures below are from the schematic, with q loaded by 15 fF and the P
-segment's buffer as in ``benches/comparator.sp``.
+A first resize of the comparator aimed at an offset sigma of 2.5 mV at the tap
+on the schematic and a toggling supply under 68 µA, so that the drawn
+comparator would meet the 2.85 mV and 80 µA budgets, with the 1 mV decision
+within 0.78 ns at slow_cold on the schematic. It reached neither offset aim,
+and its larger latch was later taken back (section 4). All figures below are
+from the schematic, with q loaded by 15 fF and the P segment's buffer as in
+``benches/comparator.sp``, and with the reference of the comparator bench fed
+through 1 kΩ from 20 pF, as the bench then was.
 
 1. Result
 =========
@@ -111,3 +114,15 @@ tail at 5 µm                                    14 ps faster, offset sum 0.16 m
 NOR with the qbi side sized as the q side       balanced, but a set took 0.89 ns at
                                                 slow_cold through its two stages
 ==============================================  ==========================================
+
+4. Outcome
+==========
+
+The drawn comparator of doc/comparator.rst kept the NOR with equal loads on
+lpb and lnb and the single-finger XME2 from this resize. The 3.5 µm, two-finger
+latch NMOS raised its own sensitivity (0.34 against 0.31) and left its share
+where it was, and was taken back to 3 µm in one finger. The 6 µm² input pair
+was drawn and then taken back to 4 µm², because its shares gave only 8 % less
+offset at typ and none at fast_hot for about 10 µA more a comparator
+(doc/comparator.rst, section 5.3).
+
