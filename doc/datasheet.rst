@@ -323,12 +323,16 @@ window, at about 14 mV peak to peak.
 Only the sense core is drawn. It is built by one Magic script
 (``layout/sense_core.tcl``, ``make layout``) and measures 578.6 µm by 58.9 µm.
 Each comparator is 35.0 µm by 18.5 µm, with its input pair in common-centroid
-ABBA order and its StrongARM half mirror symmetric about the tail. The ladder
+ABBA order and its StrongARM half, latch pair included, mirror symmetric about
+the tail (a common-centroid latch was drawn and made the decision too slow,
+doc/notes/comparator_common_centroid_latch.rst). The ladder
 units are interleaved with dummies at both ends, and the taps and their
 reference tracks leave the array symmetrically
 (doc/comparator.rst, section 7). signoff/sense_core.toml holds the drawn core
 to zero DRC errors and an LVS match, and every bench of the macro runs its
-extracted netlist (Magic, capacitance only). The switch cells, the clock gate,
+extracted netlist (Magic, capacitance only). The comparator rows, the offset
+rows and the comparator's supply row run the drawn comparator cell alone,
+extracted the same way. The switch cells, the clock gate,
 the controller and the top level are not drawn. The controller is placed and
 routed on its own by the flow run (doc/controller_timing.rst, section 3),
 118 µm by 123 µm.
@@ -355,24 +359,24 @@ characterisation that the model bench wrote at each corner (``make
 characterise``, then ``make records``, once, on the design of this landing),
 and each record names its command and its characterisation files. The model's
 comparators carry the trip errors measured on the extracted core, the noise
-estimate of section 4 and, in the limit-cycle record, offsets drawn from the
-mismatch sigma of the schematic comparator (4.6 mV at vout). The figures come
-from the model, not from transistors.
+estimate of section 4 and, in the limit-cycle record, offsets drawn from each
+corner's mismatch sigma of the drawn comparator (2.76 to 3.55 mV at the tap,
+``make offset-sigma``). The figures come from the model, not from transistors.
 
 ===============================  ==========================================  =====================================
 Record                           Case                                        Worst figure
 ===============================  ==========================================  =====================================
-Limit cycles                     1 to 16 mA, 20 offset draws a corner        76.6 mV of ripple and 28 fast moves
-(doc/records/limit_cycles.rst)                                               at fast_cold and 14 mA, with fast
-                                                                             moves in 2 of 20 draws there and 4
-                                                                             of 20 at fast_hot; at most 24.2 mV
-                                                                             and no fast move at the other corners
-Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       99.7 mV undershoot (slow_hot),
-(doc/records/load_steps.rst)     20 ns, eight clock phases, fdr_en 1 and 0   88.9 mV overshoot (slow_cold), with
-                                                                             fdr_en high; 294.9 and 211.8 mV with
+Limit cycles                     1 to 16 mA, 20 offset draws a corner        71.3 mV of ripple and 4 fast moves
+(doc/records/limit_cycles.rst)                                               at fast_hot and 11 mA, with fast
+                                                                             moves in 3 of 20 draws there; at
+                                                                             most 48.5 mV and no fast move at the
+                                                                             other corners
+Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       100.8 mV undershoot (slow_hot),
+(doc/records/load_steps.rst)     20 ns, eight clock phases, fdr_en 1 and 0   88.8 mV overshoot (slow_hot), with
+                                                                             fdr_en high; 295.9 and 173.7 mV with
                                                                              it low
-Input step                       100 mV in 1 ns, up and down, at 2 and       −81.3 mV (slow_hot, 16 mA, up),
-(doc/records/input_step.rst)     16 mA, eight clock phases                   back within ±25 mV in 126 ns at most
+Input step                       100 mV in 1 ns, up and down, at 2 and       −77.5 mV (slow_cold, 16 mA, up),
+(doc/records/input_step.rst)     16 mA, eight clock phases                   back within ±25 mV in 129 ns at most
                                                                              except at fast_cold
 Starts and histories             every start state at 1, 8 and 16 mA, load   38.8 mV (fast_hot, 16 mA) and no
 (doc/records/histories.rst)      and supply steps at eight phases            fast move late in any run
@@ -382,12 +386,13 @@ Rows (doc/records/rows.rst)      the regulation and load-step benches'       the
                                  sequences, offsets off
 ===============================  ==========================================  =====================================
 
-The offset draws of the limit-cycle record use the schematic comparator's
-sigma of 4.6 mV at vout. At the fast corners a draw that puts lo1 2 to 3 sigma
-closer to the target lets the steady orbit reach it, and lo1 and the take-back
-of rule t then run an orbit of three-switch moves (design review, finding
-32). This waits on the comparator's offset budget (signoff/pending,
-comparator_offset_budget). At fast_cold the orbit itself peaks 20 to 22 mV
+The offset draws of the limit-cycle record use each corner's sampled sigma of
+the drawn comparator. At fast_hot a draw that puts lo1 2 to 3 sigma closer to
+the target lets the steady orbit reach it, and lo1 and the take-back of rule t
+then run an orbit of three-switch moves (design review, findings 32 and 41).
+The comparator's shares give about 20 % more sigma than the sampled runs, so
+the record may be short of the worst case. The offset budget is open
+(signoff/pending, comparator_offset_budget). At fast_cold the orbit itself peaks 20 to 22 mV
 above the target before the supply step, so the input step's recovery to
 ±25 mV is never reached there.
 
@@ -434,10 +439,10 @@ on a 10 mV/ns ramp.
 
 Not run or not covered:
 
-- No Monte Carlo of the drawn comparator. The offset sigma (3.7 mV at the tap)
-  comes from 32 samples of the schematic comparator, and the model's records
-  draw offsets from it. The ripple rows are not run with offsets on the
-  transistors.
+- The drawn comparator's offset comes from 32-sample runs at each corner, and
+  a 32-sample sigma moves by about 20 % between netlists a few devices apart
+  (doc/comparator.rst, section 2.1). The ripple rows are not run with offsets
+  on the transistors.
 - No noise in any transient run. ngspice devices are silent in transient, and
   the model's 0.3 to 0.56 mV of comparator noise is an estimate from .noise of
   the linearised input pair.
