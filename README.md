@@ -55,56 +55,68 @@ The table gives every row of the specification and of the project with its
 worst figure over the five corners (or the mismatch run where the row says
 so), its figure at the typical corner (tt, 1.2 V, 27 C), the loop model's
 worst figure for the same bench sequence, and the worst figure of the landing
-before this one (commit 244a331, first rules, regulation bench without the
-history windows). Every bench of signoff/maedro.toml runs the extracted
-netlist of the drawn sense core (Magic, capacitance only) and the controller
-with its routed clk to on[] delay, so the first two columns are extracted
-figures. They come from `.ci/run` (`make check`) on a clean clone of commit
-2f97086, which closed SIGNOFF PASS on both configurations. An earlier `make
-check` in the working tree, before the last changes of the design review
-(the debt cleared with fdr_en low, the wake exit of one switch with fdr_en
-low), gave the same figure for every row but the flow's. The model column comes from `make
+before this one (commit 2f97086, before the comparator was resized and the P
+segment was given its own buffer). Every bench of signoff/maedro.toml runs the
+extracted netlist of the drawn sense core (Magic, capacitance only) and the
+controller with its routed clk to on[] delay, and the comparator rows the
+drawn comparator alone, so the first two columns are extracted figures. They
+come from `.ci/run` (`make check`) on a clean clone of commit be23a2d, which
+closed SIGNOFF PASS on signoff/maedro.toml and SIGNOFF OPEN on
+signoff/sense_core.toml, whose one failing row, offset_sigma_drawn, is listed
+in signoff/pending. The model column comes from `make
 records` (doc/records/rows.rst) on the characterisation that the model bench
 wrote at each corner (`make characterise`, this landing), with the measured
 trip errors and tap lags and no offset draws. The datasheet,
 doc/datasheet.rst, gives the same figures by corner.
 
-| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Model, worst | Before (244a331) |
+| Row                         | Limit           | Worst, extracted core    | Typ, extracted | Model, worst | Before (2f97086) |
 |-----------------------------|-----------------|--------------------------|----------------|--------------|------------------|
-| regulation_typ (8 mA)       | within ±25 mV   | −0.3 mV (typ)            | −0.3 mV        | −0.3 mV (typ) | +0.7 mV (typ) |
-| regulation (8 mA)           | within ±25 mV   | −3.0 mV (fast_cold)      | −0.3 mV        | −2.4 mV (fast_cold) | −2.0 mV (fast_hot) |
-| dc_error_2ma                | within ±25 mV   | +5.3 mV (fast_hot)       | +1.0 mV        | +6.2 mV (fast_cold) | +6.5 mV (fast_hot) |
-| dc_error_16ma               | within ±25 mV   | +0.2 mV (typ)            | +0.2 mV        | +0.7 mV (fast_hot) | +1.7 mV (fast_cold) |
-| dc_error_2ma_mismatch       | within ±25 mV   | +9.7 mV (sample 1 of 10) |                |              | +10.0 mV (sample 1) |
-| dc_error_16ma_mismatch      | within ±25 mV   | −9.7 mV (sample 4 of 10) |                |              | −13.9 mV (sample 7) |
-| ripple_1ma (two windows)    | at most 40 mV   | 27.1 mV (fast_cold)      | 13.6 mV        | 26.8 mV (fast_cold) | 18.5 mV (fast_cold) |
-| ripple_8ma                  | at most 40 mV   | 35.0 mV (slow_cold)      | 14.3 mV        | 35.1 mV (slow_cold) | 33.4 mV (slow_cold) |
-| ripple_16ma (three windows) | at most 40 mV   | 26.9 mV (fast_cold)      | 15.8 mV        | 27.2 mV (fast_cold) | 68.7 mV (fast_hot), missed |
-| ripple_without_fast_shift   | 0 captures      | 0                        | 0              | 0            | 2 (fast_hot), missed |
-| ripple_stretch              | at most 20 mV   |                          | 15.8 mV        |              | 24.3 mV, missed |
-| undershoot                  | at most 120 mV  | 98.8 mV (slow_hot)       | 72.7 mV        | 101.0 mV (slow_hot) | 96.9 mV (slow_hot) |
-| overshoot                   | at most 120 mV  | 85.1 mV (slow_cold)      | 73.7 mV        | 85.6 mV (slow_hot) | 113.8 mV (fast_cold) |
-| undershoot_stretch          | at most 90 mV   | 98.8 mV (slow_hot), missed | 72.7 mV      |              | 96.9 mV (slow_hot), missed |
-| undershoot without FDR      | record          | 220.7 mV (slow_cold)     | 145.1 mV       | 218.3 mV (slow_cold) | 176.1 mV (slow_hot) |
-| overshoot without FDR       | record          | 157.0 mV (slow_hot)      | 149.1 mV       | 163.7 mV (fast_hot) | 155.6 mV (slow_hot) |
-| wakeup_time (2 mA)          | at most 1000 ns | 209 ns (slow_hot)        | 137 ns         | 209 ns (slow_hot) | 207 ns (slow_hot) |
-| wakeup_peak (2 mA)          | at most 0.95 V  | 0.944 V (fast_cold)      | 0.920 V        | 0.944 V (fast_cold) | 0.935 V (fast_cold) |
-| powerdown_current           | at most 30 uA   | 12.9 uA (fast_hot)       |                |              | 12.9 uA (fast_hot) |
-| quiescent_current           | at most 600 uA  |                          | 421 uA         |              | 416 uA |
-| model_agreement             | at most 15 mV   |                          | 8.2 mV (model 77.1, transistors 68.9 mV) | | 6.3 mV |
-| controller_bench            | 0 mismatches    | 0 of 25113 cycles        |                |              | 0 of 24775 |
+| regulation_typ (8 mA)       | within ±25 mV   | −2.0 mV (typ)            | −2.0 mV        | −0.3 mV (typ) | −0.3 mV (typ) |
+| regulation (8 mA)           | within ±25 mV   | −3.8 mV (fast_hot)       | −2.0 mV        | −3.0 mV (fast_cold) | −3.0 mV (fast_cold) |
+| dc_error_2ma                | within ±25 mV   | +7.0 mV (fast_hot)       | +0.5 mV        | +7.7 mV (fast_hot) | +5.3 mV (fast_hot) |
+| dc_error_16ma               | within ±25 mV   | −0.9 mV (fast_cold)      | +0.4 mV        | −0.8 mV (typ) | +0.2 mV (typ) |
+| dc_error_2ma_mismatch       | within ±25 mV   | +8.2 mV (sample 1 of 10) |                |              | +9.7 mV (sample 1) |
+| dc_error_16ma_mismatch      | within ±25 mV   | −10.0 mV (sample 2 of 10) |               |              | −9.7 mV (sample 4) |
+| ripple_1ma (two windows)    | at most 40 mV   | 26.4 mV (fast_cold)      | 14.2 mV        | 27.4 mV (fast_cold) | 27.1 mV (fast_cold) |
+| ripple_8ma                  | at most 40 mV   | 24.7 mV (fast_hot)       | 10.5 mV        | 35.5 mV (slow_cold) | 35.0 mV (slow_cold) |
+| ripple_16ma (three windows) | at most 40 mV   | 27.0 mV (fast_cold)      | 16.0 mV        | 27.2 mV (fast_cold) | 26.9 mV (fast_cold) |
+| ripple_without_fast_shift   | 0 captures      | 0                        | 0              | 0            | 0 |
+| ripple_stretch              | at most 20 mV   |                          | 16.0 mV        |              | 15.8 mV |
+| undershoot                  | at most 120 mV  | 99.0 mV (slow_hot)       | 72.3 mV        | 101.0 mV (slow_hot) | 98.8 mV (slow_hot) |
+| overshoot                   | at most 120 mV  | 85.2 mV (slow_cold)      | 75.5 mV        | 85.6 mV (slow_hot) | 85.1 mV (slow_cold) |
+| undershoot_stretch          | at most 90 mV   | 99.0 mV (slow_hot), missed | 72.3 mV      |              | 98.8 mV (slow_hot), missed |
+| undershoot without FDR      | record          | 220.9 mV (slow_cold)     | 144.8 mV       | 218.3 mV (slow_cold) | 220.7 mV (slow_cold) |
+| overshoot without FDR       | record          | 157.0 mV (slow_hot)      | 149.8 mV       | 183.3 mV (fast_cold) | 157.0 mV (slow_hot) |
+| wakeup_time (2 mA)          | at most 1000 ns | 209 ns (slow_hot)        | 138 ns         | 209 ns (fast_cold) | 209 ns (slow_hot) |
+| wakeup_peak (2 mA)          | at most 0.95 V  | 0.944 V (fast_cold)      | 0.917 V        | 0.944 V (fast_cold) | 0.944 V (fast_cold) |
+| powerdown_current           | at most 30 uA   | 12.8 uA (fast_hot)       |                |              | 12.9 uA (fast_hot) |
+| quiescent_current           | at most 600 uA  |                          | 411 uA         |              | 421 uA |
+| model_agreement             | at most 15 mV   |                          | 1.9 mV (model 72.9, transistors 71.1 mV) | | 8.2 mV |
+| controller_bench            | 0 mismatches    | 0                        |                |              | 0 of 25113 |
 | controller_reset            | 0 unknown       | 0                        |                |              | 0 |
 | controller_routing          | 0 violations    | 0                        |                |              | 0 |
-| controller_setup / _hold    | at least 0 ns   | +0.029 ns (slow) / +0.095 ns (fast) |     |              | +0.030 / +0.065 ns |
-| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.925 V (fast_cold) / 0.910 V (typ) | 0.912 / 0.910 V | | 0.917 / 0.912 V |
-| glitch_recovery_1ma / _16ma | within ±25 mV   | +8.7 mV (fast_cold) / +0.3 mV (slow_hot) | +3.8 / +0.1 mV | | +6.3 / +0.5 mV |
-| glitch_peak_8ma (new)       | at most 0.95 V  | 0.917 V (fast_hot)       | 0.915 V        |              |  |
-| glitch_recovery_8ma (new)   | within ±25 mV   | +6.8 mV (fast_cold)      | −0.2 mV        |              |  |
-| comparator_decision (schematic comparator) | at most 0.9 ns | 0.806 ns (slow_cold) | 0.436 ns |      | 0.806 ns (slow_cold) |
-| trip_lo                     | within ±6 mV    | +1.0 mV (fast_hot)       | +0.0 mV        |              | +1.0 mV (fast_hot) |
-| trip_hi / lo1 / lo2         | within ±6 mV    | −2.0 (slow_hot) / +1.5 (fast_hot) / +1.5 mV (fast_hot) | −1.0 / +1.0 / +0.5 mV | | −2.3 / +1.5 / +1.5 mV |
-| model_undershoot            | at most 120 mV  |                          |                | 90.5 mV (slow_hot) | 73.3 mV (slow_cold) |
-| controller_on_delay_slow / _typ / _fast | at most 0.771 / 0.521 / 0.356 ns | 0.771 / 0.512 / 0.346 ns | | | 0.770 / 0.520 / 0.355 ns |
+| controller_setup / _hold    | at least 0 ns   | +0.029 ns (slow) / +0.095 ns (fast) |     |              | +0.029 / +0.095 ns |
+| glitch_peak_1ma / _16ma     | at most 0.95 V  | 0.925 V (fast_cold) / 0.906 V (slow_hot) | 0.911 / 0.906 V | | 0.925 / 0.910 V |
+| glitch_recovery_1ma / _16ma | within ±25 mV   | +8.3 mV (fast_cold) / −0.4 mV (typ) | +2.0 / −0.4 mV | | +8.7 / +0.3 mV |
+| glitch_peak_8ma             | at most 0.95 V  | 0.917 V (fast_hot)       | 0.916 V        |              | 0.917 V (fast_hot) |
+| glitch_recovery_8ma         | within ±25 mV   | +6.3 mV (fast_cold)      | −0.0 mV        |              | +6.8 mV (fast_cold) |
+| comparator_decision (drawn comparator) | at most 0.9 ns | 0.822 ns (slow_cold) | 0.491 ns |      | 0.806 ns (slow_cold, schematic) |
+| trip_lo                     | within ±6 mV    | −0.5 mV (slow_hot)       | −0.0 mV        |              | +1.0 mV (fast_hot) |
+| trip_hi / lo1 / lo2         | within ±6 mV    | −1.5 (slow_hot) / +1.0 (fast_hot) / −1.5 mV (slow_cold) | −1.0 / −0.0 / −0.5 mV | | −2.0 / +1.5 / +1.5 mV |
+| model_undershoot            | at most 120 mV  |                          |                | 90.5 mV (slow_hot) | 90.5 mV (slow_hot) |
+| controller_on_delay_slow / _typ / _fast | at most 0.771 / 0.521 / 0.356 ns | 0.771 / 0.512 / 0.346 ns | | | 0.771 / 0.512 / 0.346 ns |
+
+The rows of signoff/sense_core.toml judge the drawn core and the drawn
+comparator on their own, at typ, slow_cold, fast_hot and the crossing
+fast_hot_low (ff, 1.08 V, 125 C).
+
+| Row (sense_core)            | Limit           | Worst                    | Before (2f97086) |
+|-----------------------------|-----------------|--------------------------|------------------|
+| trip_lo                     | within ±6 mV    | −0.03 mV (slow_cold)     | +1.0 mV |
+| decision_drawn              | at most 0.9 ns  | 0.822 ns (slow_cold), 0.529 ns at fast_hot_low | 0.885 ns (slow_cold), no value at fast_hot_low |
+| supply_drawn (new)          | at most 80 uA   | 79.5 uA (typ)            | 88.8 uA |
+| offset_drawn (new)          | within ±8.55 mV | −6.51 mV (sample 18 of 32) | not run |
+| offset_sigma_drawn (new)    | at most 2.85 mV | 2.93 mV, missed          | not run |
 
 The ripple rows take the worst of their windows: 1 mA reached from 2 mA and
 after a settled 16 to 1 mA release, 16 mA reached from 8 mA, by a settled 1 to
@@ -113,10 +125,16 @@ doc/controller_timing.rst gives the rules that keep the loop out of the
 orbits that the landing before showed after the last two). The load-step rows
 come from a sequence with releases 20 and 27.5 ns after a rise and rises 17.5
 and 27.5 ns after a release besides the settled steps, and the records without
-FDR from a settled 16 mA stretch. The flow inside the earlier `make check`,
-on the RTL before the last review changes, gave +0.007 ns of setup slack and
-0.765 ns. The undershoot stretch goal of 90 mV is missed at the slow corners
-(signoff/pending).
+FDR from a settled 16 mA stretch. The undershoot stretch goal of 90 mV is
+missed at the slow corners (signoff/pending).
+
+The comparator (doc/comparator.rst) meets its 80 µA supply budget drawn and
+extracted, and the quiescent current fell from 421 to 411 µA. Its offset
+sigma at the tap is 2.93 mV in the 32-sample run at typ, against a 2.85 mV
+budget, and the shares of its devices give 3.5 mV at typ and 4.4 mV at
+fast_hot. A larger input pair lowers the shares by 8 % at typ for 10 µA more a
+comparator, and moving hi and lo1 out puts the model's overshoot past its row,
+so the offset budget stays open (doc/comparator.rst, section 5).
 
 ## 3. Commands
 
@@ -133,6 +151,7 @@ below.
 | `make demo`     | regulation bench at typ on the extracted sense core, plotted into build/demo |
 | `make demo-plot` | the same run, refreshing doc/plots/regulation_typ.png                 |
 | `make layout`   | the sense core and comparator GDS in build/layout, and the extracted netlist |
+| `make offset-sigma` | the drawn comparator's 32-sample offset run at every corner, outside CI |
 | `make timing`   | quick controller synthesis and timing without placement, outside CI    |
 | `make model`    | tables and plots of the loop model from its design-time switch table   |
 | `make flow`     | the controller through the kit's OpenROAD flow, slow, typ and fast     |
@@ -189,30 +208,26 @@ bench). The two configurations run at the same time. The options are
 
 | Bench              | Simulated | Runs                       | Time a run       |
 |--------------------|-----------|----------------------------|------------------|
-| regulation         | 1590 ns   | 5 corners                  | 14.3 to 16.0 min |
-| loadstep           | 860 ns    | 5 corners                  | 6.6 to 7.2 min   |
-| dc_error           | 320 ns    | 10 mismatch samples at typ | 2.3 to 4.8 min   |
-| glitch_1ma         | 350 ns    | typ, fast_cold             | 2.7 to 3.0 min   |
-| glitch_16ma        | 650 ns    | typ, slow_hot              | 5.0 to 5.2 min   |
-| glitch_8ma         | 420 ns    | typ, fast_cold, fast_hot   | 3.6 to 3.9 min   |
-| quiescent          | 360 ns    | typ                        | 2.8 min          |
-| trip               | 480 ns    | 5 corners                  | 1.9 to 2.4 min   |
-| trip, sense_core   | 480 ns    | typ, slow_cold, fast_hot   | 3.8 to 4.2 min   |
-| model              | seven decks, 40 to 600 ns | typ          | about 10 min (wall) |
+| regulation         | 1590 ns   | 5 corners                  | 8.0 to 8.8 min   |
+| loadstep           | 860 ns    | 5 corners                  | 3.4 to 3.8 min   |
+| dc_error           | 320 ns    | 10 mismatch samples at typ | 1.4 to 3.1 min   |
+| glitch_1ma         | 350 ns    | typ, fast_cold             | 1.5 min          |
+| glitch_16ma        | 650 ns    | typ, slow_hot              | 2.5 to 2.8 min   |
+| glitch_8ma         | 420 ns    | typ, fast_cold, fast_hot   | 1.8 to 1.9 min   |
+| quiescent          | 360 ns    | typ                        | 1.7 min          |
+| trip               | 480 ns    | 5 corners                  | 1.0 to 1.2 min   |
+| trip, sense_core   | 480 ns    | typ, slow_cold, fast_hot, fast_hot_low | 2.3 to 2.6 min |
+| offset, sense_core | 163 ns    | 32 mismatch samples at typ | 0.3 min          |
+| model              | seven decks, 40 to 600 ns | typ          | about 5 min (wall) |
 | model_step         | switch sweeps and the model | 5 corners, and the fault | about 1 min (wall) |
-| flow               | OpenROAD flow | once                   | 3.3 min (wall)   |
+| flow               | OpenROAD flow | once                   | about 3 min (wall) |
 | controller, reset  | Icarus    | once each, and the fault   | under 0.3 min    |
-| powerdown          | 150 ns    | fast_hot, and the fault    | 0.4 min          |
-| comparator         | 28 ns     | typ, slow_cold             | 0.1 min          |
-| comparator, drawn  | 28 ns     | typ, slow_cold             | 0.3 min          |
+| powerdown          | 150 ns    | fast_hot, and the fault    | 0.2 min          |
+| comparator, drawn  | 28 ns     | 5 corners in the macro; typ, slow_cold, fast_hot_low alone | 0.1 to 0.2 min |
 
-The whole of .ci/run took 1791 s (29.9 min) of wall time, 1789 s of it in
-`make check`, within the 30 minute aim by 9 s. A second clean clone, of commit
-c0a2dea (with the documents and the histories generator's text of this landing), took 1701 s and
-gave the same figure for every row. The five regulation runs are
-the longest chain. The regulation bench grew from 870 to 1590 ns for the
-windows after a release, a full step and a supply step, and KLU, xtrtol = 2
-and the trip bench's faster ramp (880 to 480 ns) paid for it
-(doc/notes/run_time.rst). The earlier `make check` in the working tree, with
-the loop model's searches on three to four more cores beside it, took
-38.7 min. On a machine with fewer cores the run takes longer in proportion.
+The whole of .ci/run on the clean clone of be23a2d took 975 s (16.3 min) of
+wall time. The landing before took 1701 to 1791 s, and every bench of the
+macro ran here in about 55 % of its time then. The cause was not traced: the
+design changed only in the comparator, the P segment's buffer and the bench
+loads, and neither run had other simulations beside it. The five regulation
+runs are the longest chain (doc/notes/run_time.rst). On a machine with fewer cores the run takes longer in proportion.
