@@ -78,9 +78,9 @@ Corners                     typ (tt, 1.2 V, 27 C), slow_cold and slow_hot
 The table below gives every row of the specification with its limit and its
 worst figure over the five corners, on the extracted drawn core and in the
 loop model, with the corner of each in parentheses, beside the worst
-extracted figure of the landing before this one (commit 244a331, first rules).
-The extracted figures come from ``.ci/run`` (``make check``) on a clean clone
-of commit 2f97086 (README, section 2). The model figures come from ``make records``
+extracted figure of the landing before this one (commit 2f97086, before the
+comparator's resize). The extracted figures come from ``.ci/run`` (``make
+check``) on a clean clone of commit be23a2d (README, section 2). The model figures come from ``make records``
 (doc/records/rows.rst), which runs the model on each bench's own sequence from
 the model bench's characterisation of the corner, with the measured trip
 errors and tap lags and without offset draws or noise. Every figure is
@@ -94,107 +94,108 @@ untrimmed.
      - Limit
      - Extracted core
      - Model
-     - Extracted, 244a331
+     - Extracted, 2f97086
    * - DC error at 2 mA (regulation bench)
      - ±25 mV
+     - +7.0 mV (fast_hot)
+     - +7.7 mV (fast_hot)
      - +5.3 mV (fast_hot)
-     - +6.2 mV (fast_cold)
-     - +6.5 mV (fast_hot)
    * - DC error at 16 mA (regulation bench)
      - ±25 mV
+     - −0.9 mV (fast_cold)
+     - −0.8 mV (typ)
      - +0.2 mV (typ)
-     - +0.7 mV (fast_hot)
-     - +1.7 mV (fast_cold)
    * - DC error at 2 and 16 mA, ten mismatch samples at typ (dc_error bench)
      - ±25 mV
-     - +9.7 mV (sample 1) and −9.7 mV (sample 4)
+     - +8.2 mV (sample 1) and −10.0 mV (sample 2)
      - not run
-     - +10.0 and −13.9 mV
+     - +9.7 mV (sample 1) and −9.7 mV (sample 4)
    * - Mean error at 8 mA (regulation bench)
      - ±25 mV
+     - −3.8 mV (fast_hot)
      - −3.0 mV (fast_cold)
-     - −2.4 mV (fast_cold)
-     - −2.0 mV (fast_hot)
+     - −3.0 mV (fast_cold)
    * - Ripple at 1 mA, from 2 mA and after a 16 to 1 mA release
      - 40 mV
+     - 26.4 mV (fast_cold)
+     - 27.4 mV (fast_cold)
      - 27.1 mV (fast_cold)
-     - 26.8 mV (fast_cold)
-     - 18.5 mV (fast_cold), from 2 mA only
    * - Ripple at 8 mA
      - 40 mV
+     - 24.7 mV (fast_hot)
+     - 35.5 mV (slow_cold)
      - 35.0 mV (slow_cold)
-     - 35.1 mV (slow_cold)
-     - 33.4 mV (slow_cold)
    * - Ripple at 16 mA, from 8 mA, after a settled 1 to 16 mA step and
        after a 100 mV supply step up
      - 40 mV
-     - 26.9 mV (fast_cold)
+     - 27.0 mV (fast_cold)
      - 27.2 mV (fast_cold)
-     - 68.7 mV (fast_hot), missed, from 8 mA only
+     - 26.9 mV (fast_cold)
    * - 3- and 6-switch shifts in the ripple windows
      - 0
      - 0
      - 0
-     - 2 (fast_hot), missed
+     - 0
    * - Undershoot, 1 to 16 mA (load-step bench)
      - 120 mV
-     - 98.8 mV (slow_hot)
+     - 99.0 mV (slow_hot)
      - 101.0 mV (slow_hot)
-     - 96.9 mV (slow_hot)
+     - 98.8 mV (slow_hot)
    * - Overshoot, 16 to 1 mA (load-step bench)
      - 120 mV
-     - 85.1 mV (slow_cold)
+     - 85.2 mV (slow_cold)
      - 85.6 mV (slow_hot)
-     - 113.8 mV (fast_cold)
+     - 85.1 mV (slow_cold)
    * - Undershoot and overshoot with the 3 and 6 shifts off (record, from a
        settled 16 mA stretch)
      - none
+     - 220.9 mV (slow_cold) and 157.0 mV (slow_hot)
+     - 218.3 mV (slow_cold) and 183.3 mV (fast_cold)
      - 220.7 mV (slow_cold) and 157.0 mV (slow_hot)
-     - 218.3 mV (slow_cold) and 163.7 mV (fast_hot)
-     - 176.1 and 155.6 mV (slow_hot), from an unsettled stretch
    * - Wake-up to ±25 mV at 2 mA
      - 1 µs
      - 209 ns (slow_hot)
+     - 209 ns (fast_cold)
      - 209 ns (slow_hot)
-     - 207 ns (slow_hot)
    * - Wake-up peak at 2 mA
      - 0.95 V
      - 0.944 V (fast_cold)
      - 0.944 V (fast_cold)
-     - 0.935 V (fast_cold)
+     - 0.944 V (fast_cold)
    * - Power-down input current, fast_hot
      - 30 µA
-     - 12.9 µA
+     - 12.8 µA
      - not modelled
      - 12.9 µA
    * - Quiescent current at 2 mA, typ
      - 600 µA
-     - 421 µA
+     - 411 µA
      - not modelled
-     - 416 µA
+     - 421 µA
    * - Model undershoot against the transistors', typ (model bench)
      - 15 mV
-     - 8.2 mV (model 77.1 mV, transistors 68.9 mV)
+     - 1.9 mV (model 72.9 mV, transistors 71.1 mV)
      -
-     - 6.3 mV
+     - 8.2 mV
    * - Stretch: undershoot at every corner
      - 90 mV
-     - 98.8 mV (slow_hot), missed
+     - 99.0 mV (slow_hot), missed
      - 101.0 mV (slow_hot)
-     - 96.9 mV (slow_hot), missed
+     - 98.8 mV (slow_hot), missed
    * - Stretch: ripple at typ
      - 20 mV
+     - 16.0 mV
      - 15.8 mV
-     - 22.9 mV
-     - 24.3 mV, missed
+     - 15.8 mV
 
 The history windows and the rules behind them are described in section 2 of
-doc/controller_timing.rst. The overshoot gained 28.7 mV of margin from the
-take-back, which removes part of a fast up-move before a release can find it
-in the code, and the undershoot lost 1.9 mV at slow_hot. In the loop model a
-guard of three captures on lo2 costs 2.6 mV of undershoot against a guard of
-two and saves 36 mV of overshoot (doc/records/rule_search.rst). The undershoot stretch goal stays missed at the
-slow corners (92.0 mV at slow_cold, 98.8 mV at slow_hot).
+doc/controller_timing.rst. The resized comparator and the P segment's buffer
+moved the undershoot and overshoot rows by 0.2 mV at most and the worst ripple
+from 35.0 to 27.0 mV, the 8 mA ripple at slow_cold falling from 35.0 to
+11.9 mV. In the loop model a guard of three captures on lo2 costs 2.6 mV of
+undershoot against a guard of two and saves 36 mV of overshoot
+(doc/records/rule_search.rst). The undershoot stretch goal stays missed at the
+slow corners (92.3 mV at slow_cold, 99.0 mV at slow_hot).
 
 The rows of the controller, all met, are listed below. They come from the
 same run.
@@ -212,9 +213,8 @@ derate
 ========================================  ==============  =========================
 
 The model bench measured the parameters below at each corner on the
-transistors with the extracted sense core (``make characterise``; the
-characterisations of typ, slow_cold and fast_hot were made on the controller
-of the landing before, which the block decks do not contain). The decision is
+transistors with the extracted sense core (``make characterise`` on the
+resized comparator of this landing). The decision is
 timed for 1 mV held at the tap. The tap lag is the first-order lag of each tap
 behind vout. The noise is an estimate, because ngspice has no periodic noise
 analysis: the white floor of the .noise input density of the lo comparator's
@@ -225,11 +225,11 @@ window of half the decision time.
 Corner     Unit switch    Switch on, off  Decision, 1 mV  Tap lag, hi, lo, lo1,   Trip errors, hi, lo,    Noise at   clk_g to
            at 0.9 V (mA)  (ns)            at lo (ns)      lo2 (ns)                lo1, lo2 (mV)           vout (mV)  on[] (ns)
 =========  =============  ==============  ==============  ======================  ======================  =========  =========
-typ        2.09           0.082, 0.049    0.493           1.75, 1.66, 1.50, 1.35  −1.5, +0.5, +0.5, +0.2  0.45       0.52
-slow_cold  1.05           0.127, 0.061    0.828           1.98, 1.87, 1.69, 1.53  −1.0, 0.0, 0.0, −0.8    0.32       0.77
-slow_hot   0.93           0.125, 0.071    0.818           1.91, 1.81, 1.64, 1.47  −2.3, 0.0, +0.3, 0.0    0.42       0.77
-fast_cold  4.15           0.061, 0.036    0.316           1.60, 1.51, 1.37, 1.23  −1.0, +0.7, +1.0, +0.7  0.47       0.36
-fast_hot   3.60           0.066, 0.040    0.386           1.53, 1.45, 1.31, 1.19  −2.0, +1.0, +1.5, +1.2  0.56       0.36
+typ        2.09           0.082, 0.049    0.511           1.75, 1.65, 1.49, 1.35  −0.8, 0.0, +0.2, −0.3   0.44       0.52
+slow_cold  1.05           0.127, 0.061    0.868           1.97, 1.87, 1.69, 1.52  −0.5, −0.3, −0.3, −1.3  0.31       0.77
+slow_hot   0.93           0.125, 0.071    0.852           1.91, 1.80, 1.63, 1.47  −1.5, −0.5, −0.3, −0.8  0.41       0.77
+fast_cold  4.15           0.061, 0.036    0.326           1.59, 1.51, 1.36, 1.23  −0.5, +0.2, +0.5, +0.2  0.46       0.36
+fast_hot   3.60           0.066, 0.040    0.384           1.53, 1.45, 1.31, 1.18  −1.3, +0.2, +0.7, +0.7  0.56       0.36
 =========  =============  ==============  ==============  ======================  ======================  =========  =========
 
 5. Power-down and wake-up
