@@ -43,7 +43,7 @@ XCT   tpin 0    cap_cmim w=10u l=10u
 * reference: a stiff 0.72 V through the same network as the tap, as the
 * replica ladder gives each reference input in the sense core, so that the
 * kick is common mode. A reference fed through a decoupled node stands about
-* Q / (2 cref) high at each edge, 0.75 mV at typ with 20 pF and the 30 fC
+* Q / (2 cref) high at each edge, 0.6 mV at typ with 20 pF and the 23 fC
 * kick of the present input pair, and the bench would then measure that node.
 Vref  rsrc 0 {vcm}
 XRR   rsrc rpin 0 rppd w=0.5u l=2.87u
