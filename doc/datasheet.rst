@@ -378,7 +378,7 @@ Load steps                       1 mA to 2 to 16 mA, edges of 1, 5 and       100
 Input step                       100 mV in 1 ns, up and down, at 2 and       −77.5 mV (slow_cold, 16 mA, up),
 (doc/records/input_step.rst)     16 mA, eight clock phases                   back within ±25 mV in 129 ns at most
                                                                              except at fast_cold
-Starts and histories             every start state at 1, 8 and 16 mA, load   38.8 mV (fast_hot, 16 mA) and no
+Starts and histories             every start state at 1, 8 and 16 mA, load   35.6 mV (fast_hot, 8 mA) and no
 (doc/records/histories.rst)      and supply steps at eight phases            fast move late in any run
 Rule search                      48 sets of controller rules                 4 sets meet every row, the chosen
 (doc/records/rule_search.rst)                                                among them

@@ -1138,29 +1138,25 @@ range in ``flag_ranges``, derived from ``Params`` or ``Design``, or is named in
 count of settings. New rules in ``next_state`` and new plant equations in
 ``simulate`` need no change, because the search only calls them.
 
-The record of this landing (doc/records/histories.rst) was made with ``make
-histories HISTORY_WORKERS=4`` on the characterisations of the five corners
-(``make characterise``), with the chosen rules. It took 4861 s of CPU time and
-1720 s of wall time with other runs sharing the 8 cores. No start and no step
-ends in an orbit with fast moves. The worst cases are listed below. The record
-was made before the debt was cleared with fdr_en low and before the wake exit
-with fdr_en low was cut to one switch (findings 38 and 39 of the design
-review). Both act only with fdr_en low, which the search never sets, and the
-336 settings that the controller now reaches are among the 344 that the
-record ran, so it was not run again.
+The record of this landing (doc/records/histories.rst) was made with
+``python3 model/histories.py`` and ``--workers 8`` on the characterisations of
+the five corners with the resized comparator (``make characterise``), with the
+chosen rules. It took 2964 s of CPU time and 379 s of wall time. No start and
+no step ends in an orbit with fast moves. The worst cases are listed below.
 
 =====================================  ==============================================
 Case                                   Worst
 =====================================  ==============================================
-starts, 8 and 16 mA                    38.8 mV orbit (fast_hot, 16 mA), no fast move
-starts, 1 mA, after the fall           31.1 mV orbit (fast_hot), no fast move; at
+starts, 8 and 16 mA                    35.6 mV orbit (fast_hot, 8 mA), no fast move
+starts, 1 mA, after the fall           31.2 mV orbit (fast_hot), no fast move; at
                                        400 ns 62.5 mV, the fall from about 1.2 V
-load steps, 300 to 400 ns after        31.3 mV (fast_cold, 1 to 16 mA), no fast move,
-                                       last fast move at most 138.5 ns after the
-                                       step (slow_hot, 16 to 1 mA)
-supply steps, 300 to 400 ns after      26.9 mV (fast_cold, 1.22 to 1.32 V), no fast
-                                       move, settled within 142 ns
+load steps, 300 to 400 ns after        31.2 mV (fast_cold, 1 to 16 mA), no fast move
+supply steps, 300 to 400 ns after      31.1 mV (fast_cold, 1.22 to 1.32 V), no fast
+                                       move, settled within 107 ns
 =====================================  ==============================================
+
+The record before the resize gave 38.8 mV at fast_hot and 16 mA for the
+starts, 31.3 mV for the load steps and 26.9 mV for the supply steps.
 
 The earlier record, made with the first rules on the design-time plant,
 showed orbits of 104 mV with fast moves after a full step at typ, from 464 of
