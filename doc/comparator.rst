@@ -42,8 +42,9 @@ vss     ground     ground and NMOS body
 ======  =========  ==========================================================
 
 The input capacitance was 17 fF with clk low and 47 fF with clk high after a
-decision at the earlier sizes (4 µm² input pair, AC run at 100 MHz at typ,
-schematic), and it was not measured again for the 6 µm² pair. q drives about
+decision at the earlier sizes, with the same 4 µm² input pair (AC run at
+100 MHz at typ, schematic). It was not measured again after the latch and
+output stage changed. q drives about
 15 fF of controller input and wire and, for lo, the input of the P segment's
 buffer in ``spice/power_stage.spice``, a 1 µm by 0.5 µm inverter, so that the
 switch drivers of the P segment are no load on the latch.

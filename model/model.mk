@@ -18,9 +18,11 @@ HISTORY_CHARACTERISATION ?=
 # Model bench at every corner, one signoff run folder each
 # ---------------------------------------------------------------------------
 # Each corner's characterisation is copied out of its run folder, because
-# signoff empties a run folder when it starts.
+# signoff empties a run folder when it starts. The files of an earlier run
+# go first, since the check below would take a stale one for a new one.
 characterise: rtl layout
 	@mkdir -p $(CHARACTERISED)
+	@rm -f $(foreach corner,$(CORNERS),$(CHARACTERISED)/$(corner).json)
 	@for corner in $(CORNERS); do \
 	  ( signoff sim signoff/maedro.toml model --corner $$corner --samples 0 \
 	      --out build/signoff/model_$$corner > $(CHARACTERISED)/$$corner.log 2>&1 \
