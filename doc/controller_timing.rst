@@ -43,6 +43,7 @@ reset      rst_n low (asynchronous)                      code 0, wake, lo1 armed
 sync       first three capture edges after rst_n rises   none
 ramp       wake, lo1 high, hi low                        +1 every M captures
 wake end   wake, lo1 low or hi high                      −6, guard, quiet 2, wake over
+                                                         (−1 and wake over with fdr_en low)
 a          hi, fdr_en, no hi hold                        −6, guard, hold, quiet 2, debt
                                                          cleared
 b          lo2, fdr_en, no guard                         +6, guard, quiet 2, debt

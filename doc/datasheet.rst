@@ -49,7 +49,7 @@ vref     input      0.72 V reference, from a source of up to 1 kohm
 clk      input      400 MHz clock, gated inside the macro
 en       input      asynchronous enable, low powers the macro down
 fdr_en   input      static, high enables the 3- and 6-switch moves and the
-                    take-back
+                    take-back, and the rows of section 4 hold with it high
 =======  =========  ==========================================================
 
 3. Operating conditions
@@ -75,16 +75,19 @@ Corners                     typ (tt, 1.2 V, 27 C), slow_cold and slow_hot
 4. Electrical characteristics
 =============================
 
-The table below gives every row of the specification with its limit and its
-worst figure over the five corners, on the extracted drawn core and in the
-loop model, with the corner of each in parentheses, beside the worst
-extracted figure of the landing before this one (commit 2f97086, before the
-comparator's resize). The extracted figures come from ``.ci/run`` (``make
-check``) on a clean clone of commit be23a2d (README, section 2). The model figures come from ``make records``
-(doc/records/rows.rst), which runs the model on each bench's own sequence from
-the model bench's characterisation of the corner, with the measured trip
-errors and tap lags and without offset draws or noise. Every figure is
-untrimmed.
+Every required row of the specification holds at the five corners with fdr_en
+high. With fdr_en low the wake-up peak fails the 0.95 V row, because the wake
+exit then removes one switch instead of six. A mismatch sample at fast_hot
+fails the 16 mA ripple rows (section 9). The table below gives every row with
+its limit and its worst figure over the five corners, on the extracted drawn
+core and in the loop model, with the corner of each in parentheses, beside the
+worst extracted figure of the landing before this one (commit 2f97086, before
+the comparator's resize). The extracted figures come from ``.ci/run`` (``make
+check``) on a clean clone of commit be23a2d (README, section 2). The model
+figures come from ``make records`` (doc/records/rows.rst), which runs the
+model on each bench's own sequence from the model bench's characterisation of
+the corner, with the measured trip errors and tap lags and without offset
+draws or noise. Every figure is untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +254,8 @@ and starts with every switch off. The extra flop keeps the first capture that
 acts on a decision taken at least 5 ns after en, when the ladder taps have come
 back from power-down. It then ramps, adding one switch every eight
 clocks with the fast moves off, and ends the ramp at the first sample with lo1
-low or hi high, which removes six switches. The normal rules take over from
-there. An en pulse low for 20 ns while regulating resets the loop and repeats
+low or hi high, which removes six switches, or one with fdr_en low. The normal
+rules take over from there. An en pulse low for 20 ns while regulating resets the loop and repeats
 the wake from the voltage that vout has kept. The ramp adds one switch every
 eight clocks, so an en pulse of a few ns at a heavy load lets vout fall far
 below the target before the ramp catches up (0.615 V at typ and 16 mA in the
@@ -261,8 +264,8 @@ design review's cycle model). en is meant for idle lanes.
 5.2 Wake time and peak
 ----------------------
 
-The table below gives the wake from 0 V at 2 mA at every corner, from the
-regulation bench (en rising at 10 ns, extracted core, the run of
+The table below gives the wake from 0 V at 2 mA at every corner with fdr_en
+high, from the regulation bench (en rising at 10 ns, extracted core, the run of
 section 4) and from the loop model on the same sequence (doc/records/rows.rst).
 The wake time is the last time vout crosses 0.9 V ± 25 mV after en rises.
 
@@ -392,9 +395,12 @@ the target lets the steady orbit reach it, and lo1 and the take-back of rule t
 then run an orbit of three-switch moves (design review, findings 32 and 41).
 The comparator's shares give about 20 % more sigma than the sampled runs, so
 the record may be short of the worst case. The offset budget is open
-(signoff/pending, comparator_offset_budget). At fast_cold the orbit itself peaks 20 to 22 mV
-above the target before the supply step, so the input step's recovery to
-±25 mV is never reached there.
+(signoff/pending, comparator_offset_budget). On the transistors a mismatch
+sample at fast_hot fails the 16 mA ripple and fast-shift rows after a settled
+1 to 16 mA step, with an orbit of 3- and 6-switch moves that lasts as long as
+the load. At fast_cold the orbit itself peaks 20 to 22 mV above the target
+before the supply step, so the input step's recovery to ±25 mV is never
+reached there.
 
 10. What was run and what was not
 =================================
@@ -441,8 +447,10 @@ Not run or not covered:
 
 - The drawn comparator's offset comes from 32-sample runs at each corner, and
   a 32-sample sigma moves by about 20 % between netlists a few devices apart
-  (doc/comparator.rst, section 2.1). The ripple rows are not run with offsets
-  on the transistors.
+  (doc/comparator.rst, section 2.1). On the transistors a mismatch sample at
+  fast_hot fails the 16 mA ripple and fast-shift rows after a settled 1 to
+  16 mA step, with an orbit of 3- and 6-switch moves that lasts as long as the
+  load.
 - No noise in any transient run. ngspice devices are silent in transient, and
   the model's 0.3 to 0.56 mV of comparator noise is an estimate from .noise of
   the linearised input pair.

@@ -18,7 +18,7 @@ controller's own bench and flow, and the model bench. The rules of findings
 specification and the changed design as input and cases worked in a cycle
 model of its own and in Icarus (findings 31 to 40). It ran no circuit
 simulation. Findings 41 to 43 come from the comparator's offset and crossing
-runs on the drawn comparator. Each is carried with
+runs on the drawn comparator, and finding 44 from the loop model. Each is carried with
 its severity, the fix taken in the design and the run that covers it. A run
 marked pending is listed in signoff/pending until it exists.
 
@@ -490,4 +490,10 @@ marked pending is listed in signoff/pending until it exists.
        at slow_cold by 32 ps. The model takes each corner's sampled sigma,
        and doc/comparator.rst gives the shares beside the samples.
      - ``make offset-sigma``; doc/comparator.rst section 2.1.
+   * - 44
+     - With fdr_en low the one-switch wake exit (finding 39) peaks at
+       0.984 V at typ and 2 mA.
+     - Wake-up peak row with fdr_en low
+     - None, since the rows bind with fdr_en high (datasheet, section 4).
+     - ``report.py wake --no-fdr`` (model)
 

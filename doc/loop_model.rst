@@ -140,7 +140,8 @@ sync       first two capture edges after rst_n rises     none, registers held in
 ramp       wake, lo1 high, hi low                        ramp counts modulo M, +1 when
                                                          ramp was M − 1
 wake end   wake, lo1 low or hi high                      wake 0, −6, guard 2, quiet 2,
-                                                         no other move
+                                                         no other move, or −1 alone with
+                                                         fdr_en low
 a          hi, fdr_en                                    code to min(⌊code/2⌋, code − 3),
                                                          guard 2, quiet 2
 b          lo2, fdr_en, guard 0                          +6, guard 2, quiet 2
@@ -670,8 +671,8 @@ need more than 2 µs to reach its code.
 The controller ends the ramp earlier:
 
   If wake = 1 and (hi = 1 or lo1 = 0): wake <= 0, code -= 6 (saturating at 0),
-  guard <= 2 and quiet <= 2. No other move is made on this edge. The exit acts
-  whatever fdr_en is.
+  guard <= 2 and quiet <= 2. No other move is made on this edge. With fdr_en
+  low the exit removes one switch and sets neither counter.
 
 The exit fires while vout is still dV1 below the target, so the six switches
 have left before vout reaches 0.9 V, and the P segment with the one-switch
@@ -749,22 +750,12 @@ wide_slow  16         420                 0.9056             420                
    the model).
 
 Every kit-corner case settles within 388 ns and peaks at 0.929 V or below,
-inside the 1 µs and 0.95 V limits. With fdr_en low the wake is slower to settle
-but still inside the limits, as the next table shows (``report``, four phases).
-
-.. table: wake without fdr
-
-=========  ===============  ==============
-Corner     Worst time (ns)  Worst peak (V)
-=========  ===============  ==============
-typ        228              0.9108
-slow_cold  365              0.9098
-slow_hot   396              0.9157
-fast_cold  157              0.9262
-fast_hot   188              0.9285
-wide_fast  141              0.9336
-wide_slow  430              0.9162
-=========  ===============  ==============
+inside the 1 µs and 0.95 V limits. With fdr_en low the wake exit removes one
+switch, and the wake peak fails the 0.95 V row. The code then stands several
+switches above the load when the exit fires, and vout rises before the
+one-switch rule takes them back (0.9836 V at typ and 2 mA from 0 V, from
+``python3 model/report.py wake --corner typ --load-ma 2 --no-fdr``). The
+specification's rows bind with fdr_en high.
 
 6. Load step
 ============

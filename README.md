@@ -134,7 +134,9 @@ sigma at the tap is 2.93 mV in the 32-sample run at typ, against a 2.85 mV
 budget, and the shares of its devices give 3.5 mV at typ and 4.4 mV at
 fast_hot. A larger input pair lowers the shares by 8 % at typ for 10 µA more a
 comparator, and moving hi and lo1 out puts the model's overshoot past its row,
-so the offset budget stays open (doc/comparator.rst, section 5).
+so the offset budget stays open (doc/comparator.rst, section 5). On the
+transistors the open budget fails the 16 mA ripple rows in a mismatch sample
+at fast_hot, after a settled 1 to 16 mA step.
 
 ## 3. Commands
 
