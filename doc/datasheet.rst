@@ -251,15 +251,15 @@ When en rises the clock gate opens on the next low phase of clk, so no runt
 pulse reaches the comparators or the controller. The controller leaves reset
 through a three-flop synchroniser, acts from the fourth rising edge of clk_g,
 and starts with every switch off. The extra flop keeps the first capture that
-acts on a decision taken at least 5 ns after en, when the ladder taps have come
-back from power-down. It then ramps, adding one switch every eight
-clocks with the fast moves off, and ends the ramp at the first sample with lo1
-low or hi high, which removes six switches, or one with fdr_en low. The normal
-rules take over from there. An en pulse low for 20 ns while regulating resets the loop and repeats
-the wake from the voltage that vout has kept. The ramp adds one switch every
-eight clocks, so an en pulse of a few ns at a heavy load lets vout fall far
-below the target before the ramp catches up (0.615 V at typ and 16 mA in the
-design review's cycle model). en is meant for idle lanes.
+acts on a decision taken at least 5 ns after en, when the ladder taps have
+come back from power-down. It then ramps, adding one switch every eight clocks
+with the fast moves off, and ends the ramp at the first sample with lo1 low or
+hi high, which removes six switches, or one with fdr_en low. The normal rules
+take over from there. An en pulse low for 20 ns while regulating resets the
+loop and repeats the wake from the voltage that vout has kept. The ramp adds
+one switch every eight clocks, so an en pulse of a few ns at a heavy load lets
+vout fall far below the target before the ramp catches up (0.615 V at typ and
+16 mA in the design review's cycle model). en is meant for idle lanes.
 
 5.2 Wake time and peak
 ----------------------

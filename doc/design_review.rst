@@ -11,16 +11,16 @@ loop model. Findings 12 to 15 come from a second review of the plan, which
 also worked by reading, and each was then checked by the run named beside it.
 The capture change of finding 12 went through the same review once more, with
 only the specification and the changed design as input and cases worked in a
-cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to 30
-come from the loop model, the benches, the crossed corners, the
+cycle model of its own (findings 17, 20 and 21). Findings 16, 18, 19 and 22 to
+30 come from the loop model, the benches, the crossed corners, the
 controller's own bench and flow, and the model bench. The rules of findings
 23, 26 and 27 went through the same review once more, with only the
 specification and the changed design as input and cases worked in a cycle
 model of its own and in Icarus (findings 31 to 40). It ran no circuit
 simulation. Findings 41 to 43 come from the comparator's offset and crossing
-runs on the drawn comparator, and finding 44 from the loop model. Each is carried with
-its severity, the fix taken in the design and the run that covers it. A run
-marked pending is listed in signoff/pending until it exists.
+runs on the drawn comparator, and finding 44 from the loop model. Each is
+carried with its severity, the fix taken in the design and the run that covers
+it. A run marked pending is listed in signoff/pending until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +493,7 @@ marked pending is listed in signoff/pending until it exists.
    * - 44
      - With fdr_en low the one-switch wake exit (finding 39) peaks at
        0.984 V at typ and 2 mA.
-     - Wake-up peak row with fdr_en low
-     - None, since the rows bind with fdr_en high (datasheet, section 4).
-     - ``report.py wake --no-fdr`` (model)
+     - Wake peak with fdr_en low
+     - None, the rows bind with fdr_en high (datasheet, section 4).
+     - ``report.py wake --load-ma 2 --no-fdr`` (model)
 
